@@ -1,0 +1,39 @@
+* Board around the core
+
+* battery behind 0.1 ohm, ripple optional
+Vbattery battery 0 dc {vdd} sin({vdd} {ripple} {ripple_hz})
+Rbattery battery supply 0.1
+
+* supply pin decoupling
+Cdecouple supply decouple 1u
+Rdecouple decouple 0 20m
+
+* stream rail and stream behind 200 ohm
+Vvio vio_source 0 {vio}
+Rvio vio_source vio 1
+Rstream_p stream_p inp 200
+Rstream_n stream_n inn 200
+
+* enable and trim code 16
+Ven en_source 0 {vio}
+Ren en_source en 1k
+Vtrim_low trim_low 0 0
+Vtrim_high trim_high 0 {vio}
+Rt0 trim_low t0 1k
+Rt1 trim_low t1 1k
+Rt2 trim_low t2 1k
+Rt3 trim_low t3 1k
+Rt4 trim_high t4 1k
+
+* output filter and receiver
+* Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor.
+La outa la 45u
+Rla la loadp 0.566
+Ca loadp 0 351.7n
+Lb outb lb 45u
+Rlb lb loadn 0.566
+Cb loadn 0 351.7n
+Rreceiver loadp loadn 16
+
+* start the battery and filter at their working points
+.ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2} v(loadn)={vdd/2}

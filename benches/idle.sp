@@ -1,0 +1,32 @@
+Idle battery current
+.param ripple=0 ripple_hz=10k
+.include benches/board.inc
+.include cells/celda_int2.spice
+.include cells/celda_int3.spice
+.include cells/celda_core.spice
+
+* amplifier, with its two rails sensed apart
+Vsense_p supply pvdd 0
+Vsense_a supply avdd 0
+Xcore pvdd 0 avdd 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
+
+* stream at 50% duty
+Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)
+Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
+
+.save v(outa) i(Vbattery) i(Vsense_p) i(Vsense_a)
+.control
+tran 2n 100u 0 2n uic
+meas tran battery_a avg i(Vbattery) from=50u to=100u
+if battery_a > 0
+  echo "error: battery sinks current"
+  quit 1
+end
+meas tran pvdd_a avg i(Vsense_p) from=50u to=100u
+meas tran avdd_a avg i(Vsense_a) from=50u to=100u
+let idd_ma = -battery_a * 1e3
+let pvdd_ma = pvdd_a * 1e3
+let avdd_ma = avdd_a * 1e3
+print idd_ma pvdd_ma avdd_ma
+.endc
+.end

@@ -1,0 +1,56 @@
+Class-D loop margin
+.param ripple=0 ripple_hz=10k
+.include benches/board.inc
+.include cells/celda_int2.spice
+.include cells/celda_int3.spice
+
+* stream at 50% duty
+Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)
+Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
+
+* amplifier as in celda_core, opened between int1 and int2
+Xbias supply 0 en ib_int1 ib_int2 ib_int3 ib_comparator 0 celda_bias
+Xint1 inp inn outa outb y1p y1n vio supply 0 ib_int1 t0 t1 t2 t3 t4 celda_int1
+Xint2 x1p x1n y2p y2n vio supply 0 ib_int2 celda_int2
+Xint3 y2p y2n y3p y3n vio supply 0 ib_int3 celda_int3
+Xcomparator y3n y3p drive_a drive_b supply 0 ib_comparator celda_comparator
+Xdriver_a drive_a en gpa gna supply 0 celda_gate_driver
+Xdriver_b drive_b en gpb gnb supply 0 celda_gate_driver
+Xbridge gpa gna gpb gnb outa outb supply 0 celda_hbridge
+XCy1p y1p 0 cparasitic c=20f
+XCy1n y1n 0 cparasitic c=20f
+XCy2p y2p 0 cparasitic c=20f
+XCy2n y2n 0 cparasitic c=20f
+XCy3p y3p 0 cparasitic c=20f
+XCy3n y3n 0 cparasitic c=20f
+XCda drive_a 0 cparasitic c=10f
+XCdb drive_b 0 cparasitic c=10f
+XCoa outa 0 cparasitic c=200f
+XCob outb 0 cparasitic c=200f
+
+* injection, seven tones of 10 mV around the crossover
+* Each tone and 400 kHz minus each tone fall outside the set, so carrier sidebands miss them.
+* The OTA output drives int2's 116 k input, so a series source here sees a low impedance behind it.
+Vinject_p1 y1p i1p sin(0 10m 70k)
+Vinject_p2 i1p i2p sin(0 10m 110k)
+Vinject_p3 i2p i3p sin(0 10m 150k)
+Vinject_p4 i3p i4p sin(0 10m 190k)
+Vinject_p5 i4p i5p sin(0 10m 230k)
+Vinject_p6 i5p i6p sin(0 10m 270k)
+Vinject_p7 i6p x1p sin(0 10m 310k)
+Vinject_n1 y1n i1n sin(0 -10m 70k)
+Vinject_n2 i1n i2n sin(0 -10m 110k)
+Vinject_n3 i2n i3n sin(0 -10m 150k)
+Vinject_n4 i3n i4n sin(0 -10m 190k)
+Vinject_n5 i4n i5n sin(0 -10m 230k)
+Vinject_n6 i5n i6n sin(0 -10m 270k)
+Vinject_n7 i6n x1n sin(0 -10m 310k)
+
+.save v(y1p) v(y1n) v(x1p) v(x1n)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 150u 0 2n uic
+wrdata loop.txt v(y1p) v(y1n) v(x1p) v(x1n)
+.endc
+.end

@@ -1,0 +1,20 @@
+* Stream at fixed duty with battery ripple
+.include benches/board.inc
+.include cells/celda_int2.spice
+.include cells/celda_int3.spice
+.include cells/celda_core.spice
+
+* amplifier
+Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
+
+* stream at the deck's duty
+Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
+Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
+
+.save v(outa) v(outb) v(loadp) v(loadn) v(supply)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 150u 0 2n uic
+wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply)
+.endc

@@ -1,0 +1,44 @@
+* CELDA loop comparator
+.subckt celda_comparator inp inn outp outn avdd agnd ibias
+* bias reference and tail
+XMB ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u            ; long L keeps the 3:1 tail ratio over supply
+XMT tail ibias avdd avdd sg13_hv_pmos w=4u l=2u
+XMT2 tail ibias avdd avdd sg13_hv_pmos w=4u l=2u
+XMT3 tail ibias avdd avdd sg13_hv_pmos w=4u l=2u
+
+* input pair
+XM1 da inp tail avdd sg13_hv_pmos w=18u l=0.5u ng=3         ; wide for gm at 15 uA per side
+XM2 db inn tail avdd sg13_hv_pmos w=18u l=0.5u ng=3
+
+* diode and cross-coupled loads
+XMDA da da agnd agnd sg13_hv_nmos w=3u l=0.6u
+XMDB db db agnd agnd sg13_hv_nmos w=3u l=0.6u
+XMXA da db agnd agnd sg13_hv_nmos w=3.6u l=0.6u             ; 1.2 times the diode for a few mV of hysteresis
+XMXB db da agnd agnd sg13_hv_nmos w=3.6u l=0.6u
+
+* current-mirror output stage
+XM6 dc da agnd agnd sg13_hv_nmos w=3u l=0.6u
+XM7 dd db agnd agnd sg13_hv_nmos w=3u l=0.6u
+XM8 dc dc avdd avdd sg13_hv_pmos w=6u l=0.5u
+XM9 dd dc avdd avdd sg13_hv_pmos w=6u l=0.5u
+
+* buffer to the rail
+XMI1P e dd avdd avdd sg13_hv_pmos w=1u l=0.5u               ; small, since dd slews on the mirror current
+XMI1N e dd agnd agnd sg13_hv_nmos w=0.5u l=0.6u
+XMI2P f e avdd avdd sg13_hv_pmos w=2u l=0.5u
+XMI2N f e agnd agnd sg13_hv_nmos w=1u l=0.6u
+XMI3P outp f avdd avdd sg13_hv_pmos w=6u l=0.5u
+XMI3N outp f agnd agnd sg13_hv_nmos w=3u l=0.6u
+XMI4P outn e avdd avdd sg13_hv_pmos w=6u l=0.5u
+XMI4N outn e agnd agnd sg13_hv_nmos w=3u l=0.6u
+
+* wire loads
+XC1 tail agnd cparasitic c=5f
+XC8 ibias agnd cparasitic c=20f
+XC2 da agnd cparasitic c=3f
+XC3 db agnd cparasitic c=3f
+XC4 dc agnd cparasitic c=3f
+XC5 dd agnd cparasitic c=3f
+XC6 outp agnd cparasitic c=10f
+XC7 outn agnd cparasitic c=10f
+.ends

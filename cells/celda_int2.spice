@@ -1,0 +1,34 @@
+* Integrator 2 with series-RC zero
+.subckt celda_int2 inp inn outp outn vio avdd agnd ibias
+
+* input resistors
+XRA1 inp a1 agnd rppd w=1u l=112.0u                  ; 4 x 29.00 k = 116 k
+XRA2 a1 a2 agnd rppd w=1u l=112.0u
+XRA3 a2 a3 agnd rppd w=1u l=112.0u
+XRA4 a3 vgn agnd rppd w=1u l=112.0u
+XRB1 inn b1 agnd rppd w=1u l=112.0u
+XRB2 b1 b2 agnd rppd w=1u l=112.0u
+XRB3 b2 b3 agnd rppd w=1u l=112.0u
+XRB4 b3 vgp agnd rppd w=1u l=112.0u
+
+* integrating networks
+XCP vgn zp cap_cmim w=182.5u l=182.5u              ; 50 pF
+XRZP zp outp agnd rppd w=1u l=224.2u               ; 58 k, zero at 55 kHz
+XCN vgp zn cap_cmim w=182.5u l=182.5u
+XRZN zn outn agnd rppd w=1u l=224.2u
+
+* output clamps
+XD1 outp outp vgn agnd sg13_hv_nmos w=1u l=1u      ; conducts only beyond about 0.8 V across the network, so the normal swing sees no load
+XD2 vgn vgn outp agnd sg13_hv_nmos w=1u l=1u
+XD3 outn outn vgp agnd sg13_hv_nmos w=1u l=1u
+XD4 vgp vgp outn agnd sg13_hv_nmos w=1u l=1u
+
+* amplifier
+Xota vgp vgn outp outn vio avdd agnd ibias celda_ota
+
+* wire loads
+XC1 vgp agnd cparasitic c=20f
+XC2 vgn agnd cparasitic c=20f
+XC3 outp agnd cparasitic c=30f
+XC4 outn agnd cparasitic c=30f
+.ends

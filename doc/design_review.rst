@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read against the plan later. Each finding below is a case that failed on paper, with the fix taken and the bench, row or test that covers it. Where nothing covers a finding yet, the table says so and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Int2 and int3 with 5 pF need 1.3 to 1.6 MΩ. The virtual-ground pole of about 1.4 MHz lies below the OTA crossover and leaves 14 to 26° of margin, while int1's network alone shows 66°.
+     - high
+     - Int2 and int3 use 50 pF with R = 116 k and 145 k and R_z = 58 k. The OTA bench runs all three networks with their next stage as load and prints the worst.
+     - ``ota`` bench, rows ``ota_pm`` and ``ota_cm_pm`` at every corner
+   * - R2
+     - An offset-binary trim code centred on zero reaches −16 and +15 steps, so the positive span and the step limit leave a window of zero width. A switch at int1's virtual ground has too little gate drive from a 1.2 V gate.
+     - high
+     - Steering DAC with a shift of (k − 15.5) steps, spans from the mean of codes 15 and 16, every step between 1.549 and 1.600 mV. Injection through resistors of at least 4·R_fb from VIO-derived voltages, with the switches where VIO-level gates turn them on.
+     - ``trim`` bench at every corner (``trim_span_neg``, ``trim_span_pos``, ``trim_step``) and under 30 samples (``trim_monotonic``, ``offset_trimmed``, ``offset_pretrim``), with all 32 code shifts printed in the run log
+   * - R3
+     - A model with nominal integrator RC misses the transistors' 10 kHz loop gain by about 3 dB at ff_cold, because the zeros move by −18% and +24% with the passives.
+     - high
+     - The model takes each integrator's RC and the comparator's delay and hysteresis from block benches at the same corner.
+     - not covered yet: the model is not built (``signoff/pending``)
+   * - R4
+     - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
+     - medium
+     - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
+     - ``psrr`` bench at ss_hot and ss_cold in every CI run (row ``psrr_10k``)
+   * - R5
+     - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
+     - medium
+     - Comparator hysteresis plus slope times delay exceeds the drift over the longest state.
+     - ``edges_per_period`` of the ``tone`` and ``psrr`` benches, own rows ``tone_edges`` and ``psrr_edges`` (2.0 at every corner)
+   * - R6
+     - On-resistance at ss_hot is about 1.7 times typical, and HV gates are rated to 3.3 V only at L ≥ 0.6 µm (NMOS) and 0.5 µm (PMOS) while the battery reaches 3.7 V at the ripple crest.
+     - medium
+     - Bridge sized for 1.4 Ω at ss_hot. Rated lengths for every device whose gate sees the rail. Operation from 3.3 to 3.7 V is a stated reliability exception.
+     - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. No row holds them yet, because the dead-time overshoot past the rails is still open (``signoff/pending``).
+   * - R7
+     - On a fast ramp the bias is up before AVDD reaches 3.0 V, so a figure measured from 3.0 V is negative and fails a lone maximum.
+     - medium
+     - ``start_us`` runs from AVDD reaching 90% of its final value and is zero when the bias is already up. Ramps are a 10 ns step and a 1 ms ramp, and the raw crossing times are printed.
+     - ``startup`` bench, row ``bias_startup`` at every corner
+   * - R8
+     - With CLK stopped and INP stuck high the loop drives 3.6 V DC into 16 Ω indefinitely, and the gate drivers had no disable.
+     - medium
+     - Gate drivers have an enable that holds both legs low. A clock-free watchdog mutes the bridge 10 µs after the last stream edge.
+     - gate-driver enable built; the watchdog and its stuck-stream run are not built yet (``signoff/pending``)
+   * - R9
+     - Accurate PSRR needs reltol = 1e-4, which roughly doubles the timepoints and the CPU time.
+     - medium
+     - reltol = 1e-4 in the ``[spice]`` options, 250 µs records, the CPU time of one whole-loop run recorded in the README.
+     - ``quiet`` bench (own row ``quiet_load_10k``, 10 kHz load component below 20 µV with the ripple off)
+   * - R10
+     - A 1.6 MΩ rppd spreads 2.8 pF along its length and lags 33° at 127 kHz, but the kit model lumps the capacitance at the terminals.
+     - medium
+     - Int2 and int3 scaled down (R1), and every resistor above 100 kΩ split into at least four series segments.
+     - ``segments`` bench, own row ``segment_phase`` (one instance against eight segments, within 3° at 127 kHz)
+   * - R11
+     - No row measured the class-D loop's own margin, about 34° at ff_cold.
+     - medium
+     - Locked row ``loop_pm`` of at least 30°.
+     - ``loop`` bench, row ``loop_pm`` at every corner
+   * - S1
+     - A bias generator that never starts ends at leakage, reaches 90% of that value when AVDD does, and passes the start-up row with 0 µs.
+     - high
+     - The final value is the bias's working current at the corner. A run whose current does not end within 10% of it prints the record length, which fails the row.
+     - ``startup`` bench, row ``bias_startup``, and the deliberate-bug copy without the start-up device
+   * - S2
+     - A full-scale passage at 100% duty has no INP edge for 20.8 µs, and a 10 µs watchdog mutes the output at the top of the peak.
+     - medium
+     - The stream's duty is stated as 2 to 98% in the port table and datasheet, and the watchdog is tested at both ends of that range.
+     - not covered yet: the watchdog is not built (``signoff/pending``)
+   * - S3
+     - A start-up circuit that arms only as AVDD rises stays disarmed after a power-down, so the bias never restarts from EN.
+     - medium
+     - The bias re-arms its start-up on power-down, and the startup bench releases a power-down with AVDD settled.
+     - ``startup`` bench, third case of ``bias_startup``
+   * - S4
+     - A binary-weighted trim DAC carries √31 times the unit mismatch at the code 15 to 16 step, and the step and span rows had no mismatch samples.
+     - medium
+     - The DAC is built from equal units, so every step carries one unit's mismatch. Step and both spans are held to their limits over the same 30 samples.
+     - own rows ``trim_step_mismatch``, ``trim_span_neg_mismatch`` and ``trim_span_pos_mismatch``

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# Loop margin figures
+
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] loopgain.tcl]
+
+set tones {70e3 110e3 150e3 190e3 230e3 270e3 310e3}
+set start 50e-6
+set stop 150e-6
+
+# read the record
+set path [file join $env(SIGNOFF_DIR) loop.txt]
+puts "loop: reading $path"
+set data [measure::read_table $path]
+set time [dict get $data time]
+set returned [measure::difference [dict get $data v(y1p)] [dict get $data v(y1n)]]
+set injected [measure::difference [dict get $data v(x1p)] [dict get $data v(x1n)]]
+
+# form T = -returned / injected at each tone
+set points {}
+foreach tone $tones {
+    lassign [measure::fourier $time $returned $tone $start $stop] returned_amplitude returned_phase
+    lassign [measure::fourier $time $injected $tone $start $stop] injected_amplitude injected_phase
+    if {$injected_amplitude <= 0} {
+        error "loop: no injected tone at $tone Hz"
+    }
+    set magnitude [expr {$returned_amplitude / $injected_amplitude}]
+    set phase [expr {$returned_phase - $injected_phase + 180.0}]
+    puts [format "loop: %6.0f kHz  |T| = %.3f  phase = %.1f deg" [expr {$tone / 1e3}] $magnitude $phase]
+    lappend points [list $tone $magnitude $phase]
+}
+
+lassign [loopgain::margin $points] crossing margin
+puts [format "crossover_khz = %.1f" [expr {$crossing / 1e3}]]
+puts [format "pm_deg = %.2f" $margin]

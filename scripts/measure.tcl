@@ -1,0 +1,293 @@
+# Waveform and spectrum measurements
+
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# read an ngspice wrdata table
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure::read_table: cannot read '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "measure::read_table: '$path' holds no data rows"
+    }
+
+    # vector names are case-insensitive in ngspice, so keys are lower case
+    set names [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure::read_table: '$path' has no header line"
+        }
+        dict set table $name {}
+    }
+    if {[dict size $table] != [llength $names]} {
+        error "measure::read_table: '$path' repeats a vector name"
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measure::read_table: '$path' line $row has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                error "measure::read_table: '$path' line $row has '$field', not a number"
+            }
+            dict lappend table $name $field
+        }
+    }
+    return $table
+}
+
+# check a sampled signal and its window
+proc measure::check_window {caller times values tstart tstop} {
+    if {[llength $times] != [llength $values]} {
+        error "$caller: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "$caller: fewer than two samples"
+    }
+    foreach t $times x $values {
+        if {![string is double -strict $t] || ![string is double -strict $x]} {
+            error "$caller: sample '$t' '$x' is not a number"
+        }
+    }
+    if {![string is double -strict $tstart] || ![string is double -strict $tstop]} {
+        error "$caller: window '$tstart' to '$tstop' is not a number"
+    }
+    if {$tstop <= $tstart} {
+        error "$caller: empty window $tstart to $tstop"
+    }
+    if {$tstart < [lindex $times 0] || $tstop > [lindex $times end]} {
+        error "$caller: window $tstart to $tstop lies outside the data [lindex $times 0] to [lindex $times end]"
+    }
+}
+
+# cut the linear interpolant to a window
+#
+# Returns the samples inside the window with interpolated end points. Repeated time points,
+# which ngspice writes at breakpoints, are kept because they add no area.
+proc measure::clip {times values tstart tstop} {
+    set clipped_times {}
+    set clipped_values {}
+    set previous_time {}
+    set previous_value {}
+    foreach t $times x $values {
+        if {$previous_time ne "" && $t < $previous_time} {
+            error "measure: time runs backwards at $t"
+        }
+        if {$previous_time ne "" && $t > $previous_time} {
+            foreach edge [list $tstart $tstop] {
+                if {$edge > $previous_time && $edge < $t} {
+                    set fraction [expr {($edge - $previous_time) / ($t - $previous_time)}]
+                    lappend clipped_times $edge
+                    lappend clipped_values [expr {$previous_value + $fraction * ($x - $previous_value)}]
+                }
+            }
+        }
+        if {$t >= $tstart && $t <= $tstop} {
+            lappend clipped_times $t
+            lappend clipped_values $x
+        }
+        set previous_time $t
+        set previous_value $x
+    }
+    return [list $clipped_times $clipped_values]
+}
+
+# integrate samples by trapezoids
+proc measure::integrate {times values} {
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            x0 [lrange $values 0 end-1] x1 [lrange $values 1 end] {
+        set total [expr {$total + 0.5 * ($t1 - $t0) * ($x0 + $x1)}]
+    }
+    return $total
+}
+
+# amplitude and phase of one frequency
+#
+# Returns {amplitude phase_deg} of value = amplitude * cos(2 pi freq t + phase).
+proc measure::fourier {times values freq tstart tstop} {
+    variable pi
+    check_window measure::fourier $times $values $tstart $tstop
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "measure::fourier: frequency '$freq' is not positive"
+    }
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+
+    set omega [expr {2.0 * $pi * $freq}]
+    set cosine_part {}
+    set sine_part {}
+    foreach t $window_times x $window_values {
+        lappend cosine_part [expr {$x * cos($omega * $t)}]
+        lappend sine_part [expr {$x * sin($omega * $t)}]
+    }
+    set span [expr {$tstop - $tstart}]
+    set a [expr {2.0 / $span * [integrate $window_times $cosine_part]}]
+    set b [expr {2.0 / $span * [integrate $window_times $sine_part]}]
+
+    set amplitude [expr {hypot($a, $b)}]
+    set phase [expr {atan2(-$b, $a) * 180.0 / $pi}]
+    return [list $amplitude $phase]
+}
+
+# total harmonic distortion in percent
+proc measure::thd {times values f0 tstart tstop fmax} {
+    if {![string is double -strict $fmax] || ![string is double -strict $f0] || $f0 <= 0} {
+        error "measure::thd: fundamental '$f0' or limit '$fmax' is not a positive number"
+    }
+    set count [expr {int(floor($fmax / $f0 * (1.0 + 1e-12)))}]
+    if {$count < 2} {
+        error "measure::thd: no harmonic of $f0 lies below $fmax"
+    }
+
+    set fundamental [lindex [fourier $times $values $f0 $tstart $tstop] 0]
+    if {$fundamental <= 0} {
+        error "measure::thd: the fundamental is zero"
+    }
+    set power 0.0
+    for {set k 2} {$k <= $count} {incr k} {
+        set amplitude [lindex [fourier $times $values [expr {$k * $f0}] $tstart $tstop] 0]
+        set power [expr {$power + $amplitude * $amplitude}]
+    }
+    return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
+# time-weighted mean
+proc measure::mean {times values tstart tstop} {
+    check_window measure::mean $times $values $tstart $tstop
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+    return [expr {[integrate $window_times $window_values] / ($tstop - $tstart)}]
+}
+
+# time-weighted rms
+#
+# Squares the linear interpolant exactly on each segment, so a coarse triangle wave is right.
+proc measure::rms {times values tstart tstop} {
+    check_window measure::rms $times $values $tstart $tstop
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+    set total 0.0
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            x0 [lrange $window_values 0 end-1] x1 [lrange $window_values 1 end] {
+        set total [expr {$total + ($t1 - $t0) / 3.0 * ($x0 * $x0 + $x0 * $x1 + $x1 * $x1)}]
+    }
+    return [expr {sqrt($total / ($tstop - $tstart))}]
+}
+
+# count threshold crossings in both directions
+proc measure::crossings {times values threshold tstart tstop} {
+    check_window measure::crossings $times $values $tstart $tstop
+    if {![string is double -strict $threshold]} {
+        error "measure::crossings: threshold '$threshold' is not a number"
+    }
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+    set count 0
+    set state {}
+    foreach x $window_values {
+        set above [expr {$x >= $threshold}]
+        if {$state ne "" && $above != $state} {
+            incr count
+        }
+        set state $above
+    }
+    return $count
+}
+
+# IEC 61672 A-weighting as a linear gain
+proc measure::aweight {freq} {
+    if {![string is double -strict $freq] || $freq < 0} {
+        error "measure::aweight: frequency '$freq' is not a number >= 0"
+    }
+    return [expr {[aweight_raw $freq] / [aweight_raw 1000.0]}]
+}
+
+# unnormalized A-weighting response
+proc measure::aweight_raw {freq} {
+    set f2 [expr {double($freq) * $freq}]
+    set numerator [expr {12194.0 ** 2 * $f2 * $f2}]
+    set denominator [expr {($f2 + 20.6 ** 2) * sqrt(($f2 + 107.7 ** 2) * ($f2 + 737.9 ** 2)) * ($f2 + 12194.0 ** 2)}]
+    return [expr {$numerator / $denominator}]
+}
+
+# A-weighted rms of a noise density
+#
+# Interpolates the weighted power density linearly to the band edges, then integrates by trapezoids.
+proc measure::aweighted_rms {freqs density fmin fmax} {
+    check_window measure::aweighted_rms $freqs $density $fmin $fmax
+    set power {}
+    foreach f $freqs d $density {
+        if {$d < 0} {
+            error "measure::aweighted_rms: negative density $d at $f Hz"
+        }
+        set weighted [expr {[aweight $f] * $d}]
+        lappend power [expr {$weighted * $weighted}]
+    }
+    lassign [clip $freqs $power $fmin $fmax] band_freqs band_power
+    return [expr {sqrt([integrate $band_freqs $band_power])}]
+}
+
+# sample-by-sample difference of two signals
+proc measure::difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "measure::difference: [llength $first] samples against [llength $second]"
+    }
+    set result {}
+    foreach a $first b $second {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+# sample-by-sample product of two signals
+proc measure::product {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "measure::product: [llength $first] samples against [llength $second]"
+    }
+    set result {}
+    foreach a $first b $second {
+        lappend result [expr {$a * $b}]
+    }
+    return $result
+}
+
+# largest value of a start value and any number of signals
+proc measure::largest {start args} {
+    set result $start
+    foreach values $args {
+        if {[llength $values] == 0} {
+            error "measure::largest: empty signal"
+        }
+        foreach x $values {
+            if {$x > $result} {
+                set result $x
+            }
+        }
+    }
+    return $result
+}
+
+# linear interpolation of a table at one abscissa
+proc measure::interpolate {abscissae values at} {
+    check_window measure::interpolate $abscissae $values $at [lindex $abscissae end]
+    foreach x0 [lrange $abscissae 0 end-1] x1 [lrange $abscissae 1 end] \
+            y0 [lrange $values 0 end-1] y1 [lrange $values 1 end] {
+        if {$at >= $x0 && $at <= $x1 && $x1 > $x0} {
+            return [expr {$y0 + ($at - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+        }
+    }
+    return [lindex $values end]
+}

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# Ripple figures
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set carrier 400e3
+set ripple_hz 10e3
+set start 50e-6
+set stop 150e-6
+
+# read the record
+set path [file join $env(SIGNOFF_DIR) ripple.txt]
+puts "ripple: reading $path"
+set data [measure::read_table $path]
+set time [dict get $data time]
+set load [measure::difference [dict get $data v(loadp)] [dict get $data v(loadn)]]
+
+# take the 10 kHz components
+lassign [measure::fourier $time $load $ripple_hz $start $stop] load_amplitude
+lassign [measure::fourier $time [dict get $data v(supply)] $ripple_hz $start $stop] pin_amplitude
+
+# count bridge edges
+set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+set edges [measure::crossings $time [dict get $data v(outa)] $threshold $start $stop]
+puts [format "edges_per_period = %.3f" [expr {$edges / (($stop - $start) * $carrier)}]]
+
+# print rejection, or the quiet load component
+if {[lindex $argv 0] eq "quiet"} {
+    puts [format "load_10k_uv = %.3f" [expr {$load_amplitude * 1e6}]]
+} else {
+    if {$load_amplitude <= 0} {
+        error "ripple: no 10 kHz component at the load"
+    }
+    puts [format "psrr_db = %.3f" [expr {20 * log10($pin_amplitude / $load_amplitude)}]]
+}
