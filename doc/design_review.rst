@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
      - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
-     - ``psrr`` bench at ss_hot and ss_cold in every CI run (row ``psrr_10k``)
+     - ``psrr`` bench at ss_hot and ss_cold in every CI run (row ``psrr_10k``): 57.8 and 58.1 dB on the schematic
    * - R5
      - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
      - medium
      - Comparator hysteresis plus slope times delay exceeds the drift over the longest state.
-     - ``edges_per_period`` of the ``tone`` and ``psrr`` benches, own rows ``tone_edges`` and ``psrr_edges`` (2.0 at every corner)
+     - ``edges_per_period`` of the ``tone`` and ``psrr`` benches, own rows ``tone_edges`` and ``psrr_edges`` (2.0 at every corner). The tone run shows 4.33 edges per period at ff_cold, so the case holds for the first cut and is open on ``signoff/pending``.
    * - R6
      - On-resistance at ss_hot is about 1.7 times typical, and HV gates are rated to 3.3 V only at L ≥ 0.6 µm (NMOS) and 0.5 µm (PMOS) while the battery reaches 3.7 V at the ripple crest.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - No row measured the class-D loop's own margin, about 34° at ff_cold.
      - medium
      - Locked row ``loop_pm`` of at least 30°.
-     - ``loop`` bench, row ``loop_pm`` at every corner
+     - ``loop`` bench, row ``loop_pm`` at every corner: 42.5° at tt, 49.4° at ss_hot and 48.7° at ss_cold on the schematic; no crossing is found below 310 kHz at ff_cold, which is open on ``signoff/pending``
    * - S1
      - A bias generator that never starts ends at leakage, reaches 90% of that value when AVDD does, and passes the start-up row with 0 µs.
      - high

@@ -9,9 +9,7 @@ set start 50e-6
 set stop 150e-6
 
 # read the record
-set path [file join $env(SIGNOFF_DIR) loop.txt]
-puts "loop: reading $path"
-set data [measure::read_table $path]
+set data [measure::record loop.txt]
 set time [dict get $data time]
 set returned [measure::difference [dict get $data v(y1p)] [dict get $data v(y1n)]]
 set injected [measure::difference [dict get $data v(x1p)] [dict get $data v(x1n)]]

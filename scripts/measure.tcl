@@ -52,6 +52,17 @@ proc measure::read_table {path} {
     return $table
 }
 
+# read a record that the deck wrote in its run folder
+proc measure::record {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "measure::record: SIGNOFF_DIR is not set"
+    }
+    set path [file join $env(SIGNOFF_DIR) $name]
+    puts "reading $path"
+    return [read_table $path]
+}
+
 # check a sampled signal and its window
 proc measure::check_window {caller times values tstart tstop} {
     if {[llength $times] != [llength $values]} {

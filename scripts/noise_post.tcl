@@ -4,9 +4,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 # read the spectrum
-set path [file join $env(SIGNOFF_DIR) noise.txt]
-puts "noise: reading $path"
-set data [measure::read_table $path]
+set data [measure::record noise.txt]
 set frequency [dict get $data frequency]
 set density [dict get $data onoise_spectrum]
 

@@ -9,9 +9,7 @@ set start 50e-6
 set stop 150e-6
 
 # read the record
-set path [file join $env(SIGNOFF_DIR) ripple.txt]
-puts "ripple: reading $path"
-set data [measure::read_table $path]
+set data [measure::record ripple.txt]
 set time [dict get $data time]
 set load [measure::difference [dict get $data v(loadp)] [dict get $data v(loadn)]]
 

@@ -10,9 +10,7 @@ set start 25e-6
 set stop 225e-6
 
 # read the record
-set path [file join $env(SIGNOFF_DIR) tone.txt]
-puts "tone: reading $path"
-set data [measure::read_table $path]
+set data [measure::record tone.txt]
 set time [dict get $data time]
 set load [measure::difference [dict get $data v(loadp)] [dict get $data v(loadn)]]
 set stream [measure::difference [dict get $data v(inp)] [dict get $data v(inn)]]

@@ -120,3 +120,13 @@ check::fails "measure interpolate outside the table" {measure::interpolate {1.0 
 set mixed [file join [pwd] tests cases measure_mixed_case.txt]
 set table [measure::read_table $mixed]
 check::result "measure table keys in lower case" [dict exists $table i(vbattery)]
+
+# check a record is read from the run folder and fails without one
+set saved_dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+set env(SIGNOFF_DIR) [file join [pwd] tests cases]
+check::result "measure record from the run folder" [dict exists [measure::record measure_mixed_case.txt] i(vbattery)]
+unset env(SIGNOFF_DIR)
+check::fails "measure record without a run folder" {measure::record measure_table.txt}
+if {$saved_dir ne ""} {
+    set env(SIGNOFF_DIR) $saved_dir
+}

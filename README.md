@@ -9,11 +9,48 @@ CELDA is a closed-loop class-D earpiece driver for hearing-aid and earbud chips 
  trim DAC ─────┘   bias (beta multiplier) feeds every block                                             ┘
 ```
 
-Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The design is at its first transistor cut: the whole loop runs at every corner, and nothing is drawn yet.
+Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The design is at its first transistor cut. The whole loop tracks the stream with two bridge edges per stream period at tt, ss_hot and ss_cold, and nothing is drawn yet. At ff_cold (3.6 V) the comparator fires again within a stream state, which is open.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with estimated wire loads). Nothing is drawn or extracted yet, and the model does not exist yet. The whole-loop figures (tone, psrr, quiet, loop, idle) come from the `signoff run` of CI on commit 55f9789, and the block figures from `signoff sim signoff/celda.toml BENCH --corner C` on the same netlists. A row marked open is on `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| psrr_10k | ≥ 55 dB | 61.6 | 57.8 | 58.1 | not measured, the run passed its 45-minute limit (open) | psrr |
+| efficiency | ≥ 80% | 87.8 | 86.2 | 87.7 | 88.3 | tone |
+| dead_time_min | ≥ 1 ns | 2.19 | 3.26 | 2.52 | 1.59 | deadtime |
+| dead_time_max | ≤ 5 ns | 2.44 | 3.76 | 2.93 | 1.66 | deadtime |
+| offset_trimmed | ±2 mV, 30 samples | −0.71 to 0.70 |  |  |  | trim |
+| idle_current | ≤ 2 mA | 0.77 |  |  |  | idle |
+| thdn_1k | ≤ 0.1% | open: model not built |  |  |  | model |
+| pout_1pct | ≥ 160 mW |  | open: model not built |  |  | model |
+| psrr_1k (stretch) | ≥ 75 dB | not built |  |  |  | model |
+| noise_a (stretch) | ≤ 25 µV | 37.0 (missed) |  |  |  | noise |
+| offset_pretrim (stretch) | ±24 mV, 30 samples | −10.5 to 11.2 |  |  |  | trim |
+| function_tt | 7.2 to 9.2 dB | 8.19 |  |  |  | tone |
+| function | 7.2 to 9.2 dB | 8.19 | 8.19 | 8.19 | 8.19 | tone |
+| ota_pm | ≥ 45° | 54.8 | 57.8 | 57.2 | 51.1 | ota |
+| ota_cm_pm | ≥ 45° | 90.8 | 92.1 | 98.4 | 88.0 | ota |
+| bias_startup | ≤ 20 µs | 1.12 | 1.63 | 1.34 | 0.79 | startup |
+| loop_pm | ≥ 30° | 42.5 | 49.4 | 48.7 | no crossing below 310 kHz (open) | loop |
+| trim_span_neg | ≤ −24 mV | −24.48 | −24.42 | −24.45 | −24.54 | trim |
+| trim_span_pos | ≥ 24 mV | 24.34 | 24.30 | 24.36 | 24.39 | trim |
+| trim_step | ≤ 1.6 mV | 1.583 | 1.579 | 1.581 | 1.587 | trim |
+| trim_monotonic | ≥ 0.05 mV, 30 samples | 1.563 to 1.569 |  |  |  | trim |
+| model_match | ±3 dB | open: model not built |  |  |  | model |
+| logic rows (5) | see limits | open: sequencer not built |  |  |  | logic, flow |
+| tone_edges (own) | 2.0 | 2.00 | 2.00 | 2.00 | 4.33 (open) | tone |
+| psrr_edges (own) | 2.0 | 2.00 | 2.00 | 2.00 | not measured (open) | psrr |
+| quiet_load_10k (own) | ≤ 20 µV | 7.0 |  |  |  | quiet |
+| segment_phase (own) | ≤ 3° | 0.14 | 0.16 | 0.15 | 0.13 | segments |
+| trim_step_mismatch (own) | ≤ 1.6 mV, 30 samples | 1.581 to 1.586 |  |  |  | trim |
+| trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | −24.52 to −24.45 |  |  |  | trim |
+| trim_span_pos_mismatch (own) | ≥ 24 mV, 30 samples | 24.31 to 24.38 |  |  |  | trim |
+
+Samples rows ran 30 fixed-seed mismatch samples at typical, and their column gives the range over the samples.
+
+The CPU time of one whole-loop run is about 21 minutes for the 150 µs psrr record at typical and about 40 minutes for the 225 µs tone record, each on one core while seven other runs shared the machine. A whole CI run on 8 cores took 86 minutes (494 CPU minutes), far above the 30-minute aim, because the tone run takes 40 minutes at typical and 70 minutes at ff_cold, where the comparator fires more than twice per stream period. On a 2-core machine CI would not finish within 120 minutes, so the records must shrink before the next corners are closed.
 
 ## Blocks
 
