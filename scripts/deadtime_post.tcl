@@ -7,10 +7,8 @@ source [file join [file dirname [info script]] deadtime.tcl]
 set start 2.5e-6
 
 # read the waveforms
-set path [file join $env(SIGNOFF_DIR) deadtime_gates.txt]
-puts "reading $path"
 if {[catch {
-    set columns [measure::read_table $path]
+    set columns [measure::record deadtime_gates.txt]
     set times [deadtime::column $columns time]
     set pvdd [deadtime::column $columns v(pvdd)]
 
