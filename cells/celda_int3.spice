@@ -1,5 +1,5 @@
 * Integrator 3 with series-RC zero
-.subckt celda_int3 inp inn outp outn vio avdd agnd ibias
+.subckt celda_int3 inp inn outp outn platep platen vio avdd agnd ibias
 
 * input resistors
 XRA1 inp a1 agnd rppd w=1u l=140.05u                  ; 4 x 36.25 k = 145 k
@@ -13,9 +13,9 @@ XRB4 b3 vgp agnd rppd w=1u l=140.05u
 
 * integrating networks
 XCP vgn zp cap_cmim w=182.5u l=182.5u              ; 50 pF
-XRZP zp outp agnd rppd w=1u l=224.2u               ; 58 k, zero at 55 kHz
+XRZP zp platep agnd rppd w=1u l=224.2u               ; 58 k, zero at 55 kHz, joined to outp by the level above
 XCN vgp zn cap_cmim w=182.5u l=182.5u
-XRZN zn outn agnd rppd w=1u l=224.2u
+XRZN zn platen agnd rppd w=1u l=224.2u
 
 * output clamps
 XD1 outp outp vgn agnd sg13_hv_nmos w=1u l=1u      ; conducts only beyond about 0.8 V across the network, so the normal swing sees no load
