@@ -7,17 +7,26 @@ STIMULUS := build/stimulus/tone.inc
 
 all: build test
 
-build: $(STIMULUS) build/celda_trim_dac.spice
+build: $(STIMULUS) build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice
 
 $(STIMULUS): scripts/stream.tcl
 	mkdir -p $(dir $@)
-	tclsh scripts/stream.tcl tone 5e3 0.711 100 > $@
+	tclsh scripts/stream.tcl tone 5e3 0.652 50 > $@
 
 # regenerate the trim DAC and check the committed netlist
 build/celda_trim_dac.spice: scripts/trim_dac_netlist.tcl cells/celda_trim_dac.spice
 	mkdir -p build
 	tclsh scripts/trim_dac_netlist.tcl $@
 	cmp $@ cells/celda_trim_dac.spice
+
+# draw the first integrator
+build/gds/celda_int1.gds: layout/celda_int1.tcl layout/rows.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/celda_int1.tcl
+
+# extract it with parallel fingers merged, for the whole-loop benches
+build/extracted/celda_int1.spice: build/gds/celda_int1.gds layout/extract_int1.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract_int1.tcl
 
 test:
 	tclsh tests/run.tcl
@@ -35,3 +44,8 @@ tt-tone tt-psrr tt-idle:
 
 clean:
 	rm -rf build
+
+# run the block benches once at the corner crossings, outside CI
+.PHONY: crossings
+crossings: build
+	tclsh scripts/crossings.tcl

@@ -26,14 +26,17 @@ Rt3 trim_low t3 1k
 Rt4 trim_high t4 1k
 
 * output filter and receiver
-* Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor.
-La outa la 45u
+* Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor. The inductors start
+* with the receiver's DC current of the deck's differential load voltage (param load_dc).
+.param load_dc=0
+La outa la 45u ic={load_dc/16}
 Rla la loadp 0.566
 Ca loadp 0 351.7n
-Lb outb lb 45u
+Lb outb lb 45u ic={-load_dc/16}
 Rlb lb loadn 0.566
 Cb loadn 0 351.7n
 Rreceiver loadp loadn 16
 
 * start the battery and filter at their working points
-.ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2} v(loadn)={vdd/2}
+* The filter's common mode rings at 40 kHz with a Q near 10 and the receiver does not damp it.
+.ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2+load_dc/2} v(loadn)={vdd/2-load_dc/2}

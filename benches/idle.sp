@@ -1,6 +1,7 @@
 Idle battery current
 .param ripple=0 ripple_hz=10k
 .include benches/board.inc
+.include benches/start.inc
 .include cells/celda_int2.spice
 .include cells/celda_int3.spice
 .include cells/celda_core.spice
@@ -14,16 +15,27 @@ Xcore pvdd 0 avdd 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)
 Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
 
+
 .save v(outa) i(Vbattery) i(Vsense_p) i(Vsense_a)
 .control
-tran 2n 100u 0 2n uic
-meas tran battery_a avg i(Vbattery) from=50u to=100u
+tran 2n 75u 0 2n uic
+
+* average the currents
+* A failed meas keeps its old value, so each starts where its check fails.
+let battery_a = 1
+let pvdd_a = -1
+let avdd_a = -1
+meas tran battery_a avg i(Vbattery) from=25u to=75u
 if battery_a > 0
   echo "error: battery sinks current"
   quit 1
 end
-meas tran pvdd_a avg i(Vsense_p) from=50u to=100u
-meas tran avdd_a avg i(Vsense_a) from=50u to=100u
+meas tran pvdd_a avg i(Vsense_p) from=25u to=75u
+meas tran avdd_a avg i(Vsense_a) from=25u to=75u
+if pvdd_a < 0 or avdd_a < 0
+  echo "error: a rail current was not measured"
+  quit 1
+end
 let idd_ma = -battery_a * 1e3
 let pvdd_ma = pvdd_a * 1e3
 let avdd_ma = avdd_a * 1e3

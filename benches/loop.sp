@@ -28,29 +28,30 @@ XCdb drive_b 0 cparasitic c=10f
 XCoa outa 0 cparasitic c=200f
 XCob outb 0 cparasitic c=200f
 
-* injection, seven tones of 10 mV around the crossover
-* Each tone and 400 kHz minus each tone fall outside the set, so carrier sidebands miss them.
+* injection, four tones of 10 mV around the crossover
+* The tones are odd multiples of 20 kHz, so the 50 us window holds whole periods, their sums and
+* differences miss the set, and no tone meets 400 kHz minus another or three times another.
 * The OTA output drives int2's 116 k input, so a series source here sees a low impedance behind it.
-Vinject_p1 y1p i1p sin(0 10m 70k)
-Vinject_p2 i1p i2p sin(0 10m 110k)
-Vinject_p3 i2p i3p sin(0 10m 150k)
-Vinject_p4 i3p i4p sin(0 10m 190k)
-Vinject_p5 i4p i5p sin(0 10m 230k)
-Vinject_p6 i5p i6p sin(0 10m 270k)
-Vinject_p7 i6p x1p sin(0 10m 310k)
-Vinject_n1 y1n i1n sin(0 -10m 70k)
-Vinject_n2 i1n i2n sin(0 -10m 110k)
-Vinject_n3 i2n i3n sin(0 -10m 150k)
-Vinject_n4 i3n i4n sin(0 -10m 190k)
-Vinject_n5 i4n i5n sin(0 -10m 230k)
-Vinject_n6 i5n i6n sin(0 -10m 270k)
-Vinject_n7 i6n x1n sin(0 -10m 310k)
+Vinject_p1 y1p i1p sin(0 10m 60k)
+Vinject_p2 i1p i2p sin(0 10m 100k)
+Vinject_p3 i2p i3p sin(0 10m 140k)
+Vinject_p4 i3p x1p sin(0 10m 220k)
+Vinject_n1 y1n i1n sin(0 -10m 60k)
+Vinject_n2 i1n i2n sin(0 -10m 100k)
+Vinject_n3 i2n i3n sin(0 -10m 140k)
+Vinject_n4 i3n x1n sin(0 -10m 220k)
+
+* start the loop filter at its working point
+.ic v(y1p)={vio} v(y1n)={vio} v(y2p)={vio} v(y2n)={vio} v(y3p)={vio} v(y3n)={vio}
++ v(xint2.zp)={vio} v(xint2.zn)={vio} v(xint3.zp)={vio} v(xint3.zn)={vio}
++ v(xint2.vgp)={vio} v(xint2.vgn)={vio} v(xint3.vgp)={vio} v(xint3.vgn)={vio}
+
 
 .save v(y1p) v(y1n) v(x1p) v(x1n)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 150u 0 2n uic
+tran 2n 75u 0 2n uic
 wrdata loop.txt v(y1p) v(y1n) v(x1p) v(x1n)
 .endc
 .end

@@ -1,5 +1,8 @@
 * Stream at fixed duty with battery ripple
+* The receiver carries G VIO (2 duty - 1) through the filter's divider, with G = 3.
+.param load_dc={3*vio*(2*duty-1)*16/(16+2*0.566)}
 .include benches/board.inc
+.include benches/start.inc
 .include cells/celda_int2.spice
 .include cells/celda_int3.spice
 .include cells/celda_core.spice
@@ -15,6 +18,6 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 150u 0 2n uic
+tran 2n 125u 0 2n uic
 wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply)
 .endc

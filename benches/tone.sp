@@ -1,6 +1,7 @@
 Tone at 5 kHz and 150 mW
 .param ripple=0 ripple_hz=10k
 .include benches/board.inc
+.include benches/start.inc
 .include build/stimulus/tone.inc
 .include cells/celda_int2.spice
 .include cells/celda_int3.spice
@@ -9,12 +10,13 @@ Tone at 5 kHz and 150 mW
 * amplifier
 Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
 
+
 .save v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(supply) i(Vbattery)
 .save v(xcore.gpa) v(xcore.gna) v(xcore.gpb) v(xcore.gnb)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 225u 0 2n uic
+tran 2n 125u 0 2n uic
 wrdata tone.txt v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(supply) i(Vbattery)
 + v(xcore.gpa) v(xcore.gna) v(xcore.gpb) v(xcore.gnb)
 .endc

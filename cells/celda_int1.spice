@@ -32,9 +32,4 @@ Xtrim vgp vgn vio avdd agnd t0 t1 t2 t3 t4 celda_trim_dac
 * amplifier
 Xota vgp vgn outp outn vio avdd agnd ibias celda_ota
 
-* wire loads
-XC1 vgp agnd cparasitic c=20f
-XC2 vgn agnd cparasitic c=20f
-XC3 outp agnd cparasitic c=30f
-XC4 outn agnd cparasitic c=30f
 .ends

@@ -27,6 +27,7 @@ XD4 vgp vgp outn agnd sg13_hv_nmos w=1u l=1u
 Xota vgp vgn outp outn vio avdd agnd ibias celda_ota
 
 * wire loads
+* The OTA's inner nodes get no estimate here, because celda_ota is drawn inside int1 and carries none.
 XC1 vgp agnd cparasitic c=20f
 XC2 vgn agnd cparasitic c=20f
 XC3 outp agnd cparasitic c=30f

@@ -42,11 +42,4 @@ XM10 dref vcm tcm tcm sg13_hv_pmos w=20u l=1u ng=2
 XM11 cmc cmc agnd agnd sg13_hv_nmos w=8u l=2u
 XM12 dref dref agnd agnd sg13_hv_nmos w=8u l=2u
 
-* wire loads
-XC1 x1n agnd cparasitic c=10f
-XC2 x1p agnd cparasitic c=10f
-XC3 outp agnd cparasitic c=20f
-XC4 outn agnd cparasitic c=20f
-XC5 cmc agnd cparasitic c=10f
-XC6 vcs agnd cparasitic c=10f
 .ends

@@ -4,9 +4,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] loopgain.tcl]
 
-set tones {70e3 110e3 150e3 190e3 230e3 270e3 310e3}
-set start 50e-6
-set stop 150e-6
+set tones {60e3 100e3 140e3 220e3}
+set start 25e-6
+set stop 75e-6
 
 # read the record
 set data [measure::record loop.txt]

@@ -156,6 +156,86 @@ proc measure::fourier {times values freq tstart tstop} {
     return [list $amplitude $phase]
 }
 
+# amplitude, phase and offset of one frequency by least squares
+#
+# Fits value = offset + amplitude * cos(2 pi freq t + phase) over the window with
+# trapezoid weights. Unlike the projection above, an offset does not leak into the
+# amplitude when the window holds no whole number of periods (half a tone period).
+proc measure::fit {times values freq tstart tstop} {
+    variable pi
+    check_window measure::fit $times $values $tstart $tstop
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "measure::fit: frequency '$freq' is not positive"
+    }
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+
+    # form the weighted normal equations
+    set omega [expr {2.0 * $pi * $freq}]
+    set basis {}
+    foreach t $window_times {
+        lappend basis [list 1.0 [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]]
+    }
+    set matrix {}
+    set rhs {}
+    for {set i 0} {$i < 3} {incr i} {
+        set row {}
+        for {set j 0} {$j < 3} {incr j} {
+            set products {}
+            foreach b $basis {
+                lappend products [expr {[lindex $b $i] * [lindex $b $j]}]
+            }
+            lappend row [integrate $window_times $products]
+        }
+        lappend matrix $row
+        set products {}
+        foreach b $basis x $window_values {
+            lappend products [expr {[lindex $b $i] * $x}]
+        }
+        lappend rhs [integrate $window_times $products]
+    }
+
+    # solve by Gaussian elimination with partial pivoting
+    for {set col 0} {$col < 3} {incr col} {
+        set pivot $col
+        for {set r [expr {$col + 1}]} {$r < 3} {incr r} {
+            if {abs([lindex $matrix $r $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-30} {
+            error "measure::fit: the window is too short to separate offset and tone"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $rhs $col]
+            lset rhs $col [lindex $rhs $pivot]
+            lset rhs $pivot $swap
+        }
+        for {set r [expr {$col + 1}]} {$r < 3} {incr r} {
+            set factor [expr {[lindex $matrix $r $col] / [lindex $matrix $col $col]}]
+            for {set c $col} {$c < 3} {incr c} {
+                lset matrix $r $c [expr {[lindex $matrix $r $c] - $factor * [lindex $matrix $col $c]}]
+            }
+            lset rhs $r [expr {[lindex $rhs $r] - $factor * [lindex $rhs $col]}]
+        }
+    }
+    set solution {0.0 0.0 0.0}
+    for {set r 2} {$r >= 0} {incr r -1} {
+        set sum [lindex $rhs $r]
+        for {set c [expr {$r + 1}]} {$c < 3} {incr c} {
+            set sum [expr {$sum - [lindex $matrix $r $c] * [lindex $solution $c]}]
+        }
+        lset solution $r [expr {$sum / [lindex $matrix $r $r]}]
+    }
+    lassign $solution offset a b
+
+    set amplitude [expr {hypot($a, $b)}]
+    set phase [expr {atan2(-$b, $a) * 180.0 / $pi}]
+    return [list $amplitude $phase $offset]
+}
+
 # total harmonic distortion in percent
 proc measure::thd {times values f0 tstart tstop fmax} {
     if {![string is double -strict $fmax] || ![string is double -strict $f0] || $f0 <= 0} {

@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set carrier 400e3
 set ripple_hz 10e3
-set start 50e-6
-set stop 150e-6
+set start 25e-6
+set stop 125e-6
 
 # read the record
 set data [measure::record ripple.txt]

@@ -7,7 +7,7 @@ set carrier 400e3
 set tone 5e3
 set receiver 16.0
 set start 25e-6
-set stop 225e-6
+set stop 125e-6
 
 # read the record
 set data [measure::record tone.txt]
@@ -15,9 +15,10 @@ set time [dict get $data time]
 set load [measure::difference [dict get $data v(loadp)] [dict get $data v(loadn)]]
 set stream [measure::difference [dict get $data v(inp)] [dict get $data v(inn)]]
 
-# take the fundamentals
-lassign [measure::fourier $time $load $tone $start $stop] load_amplitude
-lassign [measure::fourier $time $stream $tone $start $stop] stream_amplitude
+# fit the fundamentals
+# The window holds half a tone period, so each fit carries its own DC term.
+lassign [measure::fit $time $load $tone $start $stop] load_amplitude
+lassign [measure::fit $time $stream $tone $start $stop] stream_amplitude
 if {$stream_amplitude <= 0} {
     error "tone: the stream has no $tone Hz component"
 }
@@ -37,7 +38,6 @@ set edges [measure::crossings $time [dict get $data v(outa)] $threshold $start $
 puts [format "gain_db = %.4f" [expr {20 * log10($load_amplitude / $stream_amplitude)}]]
 puts [format "pout_mw = %.3f" [expr {$load_amplitude ** 2 / 2 / $receiver * 1e3}]]
 puts [format "efficiency_pct = %.3f" [expr {100 * $load_power / $battery_power}]]
-puts [format "thd_pct = %.4f" [measure::thd $time $load $tone $start $stop 20e3]]
 puts [format "edges_per_period = %.3f" [expr {$edges / (($stop - $start) * $carrier)}]]
 
 # find the largest bridge stress

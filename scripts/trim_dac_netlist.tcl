@@ -84,11 +84,6 @@ foreach {side from to} {n sel vgn p ref vgp} {
     }
 }
 
-# write the wire loads
-lappend lines "" "* wire loads"
-lappend lines "XC1 sel agnd cparasitic c=50f"
-lappend lines "XC2 ref agnd cparasitic c=20f"
-lappend lines "XC3 mid agnd cparasitic c=10f"
 lappend lines ".ends"
 
 set handle [open $output w]

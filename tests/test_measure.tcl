@@ -55,6 +55,23 @@ check::near "two tones, 3.5 kHz" $high_amplitude 0.3 0.003
 check::near "two tones, 3.5 kHz phase" $high_phase 45.0 0.5
 check::near "two tones, nothing at 2 kHz" $empty_amplitude 0.0 0.003
 
+puts "  fit with an offset over half a period"
+lassign [sample_tones {0.75 5000.0 30.0} 130e-6 0.2] times values
+lassign [measure::fit $times $values 5000.0 25e-6 125e-6] amplitude phase offset
+check::near "fit amplitude beside an offset" $amplitude 0.75 0.002
+check::near "fit phase +30 deg" $phase 30.0 0.3
+check::near "fit offset +0.2" $offset 0.2 0.002
+lassign [measure::fourier $times $values 5000.0 25e-6 125e-6] projected
+check::result "projection alone is biased by the offset" [expr {abs($projected - 0.75) > 0.05}] "(got $projected)"
+lassign [sample_tones {0.4 5000.0 -120.0} 130e-6 -0.1] times values
+lassign [measure::fit $times $values 5000.0 25e-6 125e-6] amplitude phase offset
+check::near "fit amplitude, negative offset" $amplitude 0.4 0.002
+check::near "fit phase -120 deg" $phase -120.0 0.3
+check::near "fit offset -0.1" $offset -0.1 0.002
+check::fails "fit of a garbled value fails" {measure::fit {0 1e-6 2e-6} {0 x 1} 5000.0 0 2e-6}
+check::fails "fit outside the record fails" {measure::fit $times $values 5000.0 25e-6 200e-6}
+check::fails "fit at zero frequency fails" {measure::fit $times $values 0 25e-6 125e-6}
+
 puts "  distortion"
 lassign [sample_tones {1.0 1000.0 0.0 0.02 2000.0 10.0 0.01 3000.0 -20.0} 2.1e-3] times values
 check::near "thd of 2nd and 3rd" [measure::thd $times $values 1000.0 0.0 2e-3 10000.0] 2.2361 0.01

@@ -1,6 +1,25 @@
 Whole-loop time step
 ====================
 
-With the default maximum step (the print step of 20 ns) the whole-loop transients still stopped with "timestep too small" after 2 to 38 us, once at a bridge edge and once as the comparator's cross-coupled load began to regenerate after a long step. Looser tolerances (chgtol, abstol, vntol, trtol) only moved the stop.
+Every whole-loop testbench runs with a 2 ns maximum step. With 5, 10 or 20 ns the loop stops with "timestep too small" at its first comparator regeneration or its first bridge edges, and the 2 ns step is a workaround whose cause is not yet removed. The runs below were made by hand at typical, with the first-cut netlists, and are not part of CI.
 
-A maximum step of 2 ns ran 40 us of the loop at typical without a stop. Every whole-loop testbench sets it in its ``tran`` line. It costs about 8 s of CPU for each microsecond of the loop.
+What was seen
+-------------
+
+Each stop begins with one Newton failure at an edge, after which every shorter step fails too, down to 1e-20 s. With ``set ngdebug`` the stopped whole loop reports node ``supply`` as NaN on every retry, so once a NaN has entered the solution the run cannot recover at any step.
+
+The stop needs a battery path that is not ideal. A 12 us run at a 20 ns step stopped at 5.1 us with the board as it is (0.1 ohm, 1 uF with 20 mohm), and ran through with an ideal battery, or with only the AVDD blocks on the board and PVDD on an ideal source. With PVDD on the board it stopped whether the drivers, the bridge, or both sat on the board, and with the PMOS wells tied to an ideal source. A package model (1 and 2 nH bond wires, 200 pF and 20 pF on the die) and a die capacitor of 100 pF, 300 pF or 1 nF at the supply pin stopped as well.
+
+The options itl4 = 100, gmin = 1e-10, rshunt = 1e10, vntol = 1e-4 with abstol = 1e-9, reltol = 1e-3, the trapezoidal method and the sparse solver instead of KLU all stopped at the same edge. Gear with maxord = 1 and trtol = 1 ran through but took five times and twice the CPU of the 2 ns step.
+
+The bridge alone with ideal gate drive behind the board stops too, so the loop is not needed to show it. Over ten runs each, with every edge moved by a few tenths of a nanosecond from run to run, the bridge of eight instances of 76 fingers per switch stopped in 5 of 10 runs at a 20 ns step and in 1 of 10 at 2 ns, four instances of 152 fingers stopped in 4 and 5 of 10, and two instances of 304 fingers stopped in none of 40 runs (20 and 2 ns, with the board and with 0.1 ohm alone). Without the 1 uF decoupling capacitor, eight instances stopped in none of 20 runs.
+
+What was changed
+----------------
+
+The bridge is now two instances per switch, which removed the stop of the bridge alone and cut 24 PSP instances from every iteration of the loop. The whole loop still stops at 5, 10 and 20 ns with it, so the 2 ns step stays. Each whole-loop testbench now starts near its working point (filter capacitors, inductor currents and the loop filter's nodes), which shortens the records.
+
+What is still open
+------------------
+
+The device or matrix entry that first turns NaN has not been found. The next step is a reduced loop (comparator, drivers and bridge on the board, with the integrators replaced by the int3 output waveform recorded from a full run) that can be bisected in seconds.
