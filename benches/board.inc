@@ -26,13 +26,13 @@ Rt3 trim_low t3 1k
 Rt4 trim_high t4 1k
 
 * output filter and receiver
-* Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor. The inductors start
-* with the receiver's DC current of the deck's differential load voltage (param load_dc).
-.param load_dc=0
-La outa la 45u ic={load_dc/16}
+* Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor. The capacitors start at the
+* differential load voltage load_dc, which every deck sets. The inductors start empty, because
+* an initial current into a bridge output that sits at 0 V stops the first time point.
+La outa la 45u
 Rla la loadp 0.566
 Ca loadp 0 351.7n
-Lb outb lb 45u ic={-load_dc/16}
+Lb outb lb 45u
 Rlb lb loadn 0.566
 Cb loadn 0 351.7n
 Rreceiver loadp loadn 16

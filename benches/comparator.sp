@@ -1,5 +1,4 @@
-Comparator delay, hysteresis and current
-.param vup=0 vdn=0
+Comparator hysteresis, offset, delay and current
 
 * supplies
 Vdd avdd 0 {vdd}
@@ -10,8 +9,8 @@ Ren ens en 1k
 
 * differential input around the int3 common mode, behind the int3 output resistance
 Vcm cm 0 1.2
-Vpos inp_s cm PWL(0 -0.05 1u -0.05 50u 0.05 100u -0.05)
-Vneg cm inn_s PWL(0 -0.05 1u -0.05 50u 0.05 100u -0.05)
+Vpos inp_s cm PWL(0 -0.15 1u -0.15 50u 0.15 100u -0.15)
+Vneg cm inn_s PWL(0 -0.15 1u -0.15 50u 0.15 100u -0.15)
 Rinp inp_s inp 1k
 Rinn inn_s inn 1k
 Cinp inp 0 0.2p
@@ -30,41 +29,119 @@ Cgnb gnb 0 18p
 .nodeset v(gpa)={vdd} v(gna)={vdd} v(gpb)=0 v(gnb)=0
 
 .control
-save v(outp) v(outn) v(avdd) i(Vdd)
+save v(inp) v(inn) v(outp) v(outn) v(avdd) i(Vdd)
 
-* find both trip points on a slow triangle
+* sweep a slow triangle across both trip points
+echo "comparator: slow triangle"
 tran 10n 100u
+if time[length(time) - 1] < 99.9e-6
+  echo "comparator: triangle run stopped early"
+  quit 1
+end
 let half = v(avdd)[0] / 2
 set half_supply = "$&half"
+let low_level = 0.05 * v(avdd)[0]
+let high_level = 0.95 * v(avdd)[0]
+
+* count the edges of each output, one per direction
+let outp_rises = -1
+let outp_falls = -1
+let outn_rises = -1
+let outn_falls = -1
+let points = length(time)
+let outp_above = v(outp) gt half
+let outn_above = v(outn) gt half
+let outp_change = outp_above[1,points-1] - outp_above[0,points-2]
+let outn_change = outn_above[1,points-1] - outn_above[0,points-2]
+let outp_rises = mean(outp_change gt 0) * (points - 1)
+let outp_falls = mean(outp_change lt 0) * (points - 1)
+let outn_rises = mean(outn_change gt 0) * (points - 1)
+let outn_falls = mean(outn_change lt 0) * (points - 1)
+if (abs(outp_rises - 1) > 0.5) or (abs(outp_falls - 1) > 0.5) or (abs(outn_rises - 1) > 0.5) or (abs(outn_falls - 1) > 0.5)
+  echo "comparator: $&outp_rises and $&outp_falls edges on outp, $&outn_rises and $&outn_falls on outn, one each expected"
+  quit 1
+end
+
+* check both outputs reach the rails in each state
+let outp_low = 1e3
+let outp_high = -1e3
+let outn_low = 1e3
+let outn_high = -1e3
+meas tran outp_low max v(outp) from=0 to=1u
+meas tran outp_high min v(outp) from=49u to=51u
+meas tran outn_high min v(outn) from=0 to=1u
+meas tran outn_low max v(outn) from=49u to=51u
+if (outp_low > low_level) or (outn_low > low_level) or (outp_high < high_level) or (outn_high < high_level)
+  echo "comparator: outputs do not reach the rails"
+  quit 1
+end
+
+* read the trip points at the comparator pins
+let tup = -1
+let tdn = -1
 meas tran tup when v(outp)=$half_supply rise=1
 meas tran tdn when v(outp)=$half_supply fall=1
 if (tup < 1e-6) or (tdn < tup)
   echo "comparator: trip points not found"
   quit 1
 end
-let vup_found = 2 * (-0.05 + 0.1 * (tup - 1e-6) / 49e-6)
-let vdn_found = 2 * (0.05 - 0.1 * (tdn - 50e-6) / 50e-6)
+let vdiff = v(inp) - v(inn)
+let vup_found = 1e3
+let vdn_found = 1e3
+meas tran vup_found find vdiff at=$&tup
+meas tran vdn_found find vdiff at=$&tdn
+if (abs(vup_found) > 0.3) or (abs(vdn_found) > 0.3)
+  echo "comparator: trip voltages not read"
+  quit 1
+end
 let hysteresis_mv = (vup_found - vdn_found) * 1000
 let offset_mv = (vup_found + vdn_found) * 500
 print hysteresis_mv
-echo "offset $&offset_mv mV"
-echo "trip points $&vup_found V and $&vdn_found V"
+print offset_mv
+echo "comparator: trip points $&vup_found V and $&vdn_found V"
 
-* step 20 mV past each trip point
+* step 20 mV past each trip point from well beyond the other one
+echo "comparator: steps"
 let step_up = vup_found / 2 + 0.01
 let step_dn = vdn_found / 2 - 0.01
 set step_up = "$&step_up"
 set step_dn = "$&step_dn"
 reset
-alter @Vpos[pwl] = [ 0 -0.05 1u -0.05 1.001u $step_up 2u $step_up 2.001u 0.05 3u 0.05 3.001u $step_dn 4u $step_dn ]
-alter @Vneg[pwl] = [ 0 -0.05 1u -0.05 1.001u $step_up 2u $step_up 2.001u 0.05 3u 0.05 3.001u $step_dn 4u $step_dn ]
+alter @Vpos[pwl] = [ 0 -0.15 1u -0.15 1.001u $step_up 2u $step_up 2.001u 0.15 3u 0.15 3.001u $step_dn 4u $step_dn ]
+alter @Vneg[pwl] = [ 0 -0.15 1u -0.15 1.001u $step_up 2u $step_up 2.001u 0.15 3u 0.15 3.001u $step_dn 4u $step_dn ]
 tran 0.5n 4u
+if time[length(time) - 1] < 3.99e-6
+  echo "comparator: step run stopped early"
+  quit 1
+end
+
+* count the edges again, so a ringing output fails
+let half = v(avdd)[0] / 2
+let outp_edges = -1
+let outn_edges = -1
+let points = length(time)
+let outp_above = v(outp) gt half
+let outn_above = v(outn) gt half
+let outp_change = outp_above[1,points-1] - outp_above[0,points-2]
+let outn_change = outn_above[1,points-1] - outn_above[0,points-2]
+let outp_edges = mean(abs(outp_change)) * (points - 1)
+let outn_edges = mean(abs(outn_change)) * (points - 1)
+if (abs(outp_edges - 2) > 0.5) or (abs(outn_edges - 2) > 0.5)
+  echo "comparator: $&outp_edges edges on outp and $&outn_edges on outn in the step run, two each expected"
+  quit 1
+end
+
+* time each edge from the middle of its input step
+let tpr = -1
+let tnf = -1
+let tpf = -1
+let tnr = -1
 meas tran tpr when v(outp)=$half_supply rise=1 from=1u
 meas tran tnf when v(outn)=$half_supply fall=1 from=1u
 meas tran tpf when v(outp)=$half_supply fall=1 from=3u
 meas tran tnr when v(outn)=$half_supply rise=1 from=3u
-if (tpr < 1e-6) or (tnf < 1e-6) or (tpf < 3e-6) or (tnr < 3e-6)
-  echo "comparator: an output did not switch"
+if (tpr < 1e-6) or (tnf < 1e-6) or (tpf < 3e-6) or (tnr < 3e-6) or (tpr > 2e-6) or (tnf > 2e-6)
+  echo "comparator: an output did not switch on its step"
   quit 1
 end
 let delay_rise = max(tpr, tnf) - 1.0005e-6
@@ -73,7 +150,12 @@ let delay_ns = max(delay_rise, delay_fall) * 1e9
 print delay_ns
 
 * average current in both states
+let idd = 1
 meas tran idd avg i(Vdd) from=0.5u to=4u
+if idd > 0
+  echo "comparator: supply current not read"
+  quit 1
+end
 let idd_ua = -idd * 1e6
 print idd_ua
 .endc

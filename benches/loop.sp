@@ -1,5 +1,5 @@
 Class-D loop margin
-.param ripple=0 ripple_hz=10k
+.param ripple=0 ripple_hz=10k load_dc=0
 .include benches/board.inc
 .include cells/celda_int2.spice
 .include cells/celda_int3.spice

@@ -41,6 +41,10 @@ Rlb lb loadn 0.566
 Cb loadn 0 351.7n
 Rreceiver loadp loadn 16
 
+* Start the operating point with gmin stepping and shunt every node by 1 Tohm, because
+* the plain Newton start fails on the drawn int1's extraction.
+.option rshunt=1e12 noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,15 +1,19 @@
 OTA stability in the three integrator networks
+.include cells/celda_int2.spice
+.include cells/celda_int3.spice
 
 * supplies and references
+* Each integrator gets its own VIO source, which is its OTA's vcm pin in AC.
 Vdd avdd 0 {vdd}
 Vdd1 avdd1 0 {vdd}
 Vio vio 0 {vio}
-Vcm1 vcm1 0 dc {vio} ac 0
-Vcm2 vcm2 0 dc {vio} ac 0
-Vcm3 vcm3 0 dc {vio} ac 0
+Vio1 vio1 0 dc {vio} ac 0
+Vio2 vio2 0 dc {vio} ac 0
+Vio3 vio3 0 dc {vio} ac 0
 
 * bias mirror outputs
-* Each OTA gets its own mirror so that no AC path couples the three networks.
+* Every block gets its own mirror, the size of a celda_bias output, so that the bias
+* couples no network to another.
 Iref1 avdd nref1 10u
 XMR1 nref1 nref1 0 0 sg13_hv_nmos w=4u l=4u ng=4
 XMB1 ib1 nref1 0 0 sg13_hv_nmos w=4u l=4u ng=4
@@ -19,10 +23,13 @@ XMB2 ib2 nref2 0 0 sg13_hv_nmos w=4u l=4u ng=4
 Iref3 avdd nref3 10u
 XMR3 nref3 nref3 0 0 sg13_hv_nmos w=4u l=4u ng=4
 XMB3 ib3 nref3 0 0 sg13_hv_nmos w=4u l=4u ng=4
+Iref4 avdd nref4 10u
+XMR4 nref4 nref4 0 0 sg13_hv_nmos w=4u l=4u ng=4
+XMB4 ib4 nref4 0 0 sg13_hv_nmos w=4u l=4u ng=4
 
-* int1 stream and bridge
+* stream and bridge
 * The stream is at its 50% average behind the 200 ohm driver. The servo stands for the
-* class-D loop and holds the bridge outputs near vdd/2, which puts the virtual grounds
+* class-D loop and holds the bridge outputs near vdd/2, which puts int1's virtual grounds
 * where the loop has them. The 1 MH chokes open the servo in AC and the 1 F capacitors
 * make the bridge outputs AC grounds, as the H-bridge does.
 Vstream stream 0 {vio/2}
@@ -36,198 +43,150 @@ Lb srvb outb 1e6
 Ca outa 0 1
 Cb outb 0 1
 
-* int1 network
-XR1a s1p y1n 0 rppd w=1u l=193.25u
-XR1b s1n y1p 0 rppd w=1u l=193.25u
-XF1a outb f1a 0 rppd w=1u l=132.79u
-XF2a f1a f2a 0 rppd w=1u l=132.79u
-XF3a f2a f3a 0 rppd w=1u l=132.79u
-XF4a f3a y1n 0 rppd w=1u l=132.79u
-XF1b outa f1b 0 rppd w=1u l=132.79u
-XF2b f1b f2b 0 rppd w=1u l=132.79u
-XF3b f2b f3b 0 rppd w=1u l=132.79u
-XF4b f3b y1p 0 rppd w=1u l=132.79u
-XC1p y1n o1p cap_cmim w=57.7u l=57.7u
-XC1n y1p o1n cap_cmim w=57.7u l=57.7u
+* int1 at trim code 15
 Vt0 t0 0 {vio}
 Vt1 t1 0 {vio}
 Vt2 t2 0 {vio}
 Vt3 t3 0 {vio}
 Vt4 t4 0 0
-Xtrim y1p y1n vio avdd 0 t0 t1 t2 t3 t4 celda_trim_dac
-XW1p y1p 0 cparasitic c=20f
-XW1n y1n 0 cparasitic c=20f
-XW1q o1p 0 cparasitic c=30f
-XW1r o1n 0 cparasitic c=30f
-Xota1 x1p x1n o1p o1n vcm1 avdd1 0 ib1 celda_ota
+Xint1 s1p s1n outa outb o1p o1n x1p x1n vio1 avdd1 0 ib1 t0 t1 t2 t3 t4 celda_int1
+XW1p o1p 0 cparasitic c=20f
+XW1n o1n 0 cparasitic c=20f
 
-* int1 load, int2 input resistors
-* Their far ends are int2's virtual grounds, which sit at VIO and are quiet in AC.
-XL11a o1p l11a 0 rppd w=1u l=112.0u
-XL12a l11a l12a 0 rppd w=1u l=112.0u
-XL13a l12a l13a 0 rppd w=1u l=112.0u
-XL14a l13a vio 0 rppd w=1u l=112.0u
-XL11b o1n l11b 0 rppd w=1u l=112.0u
-XL12b l11b l12b 0 rppd w=1u l=112.0u
-XL13b l12b l13b 0 rppd w=1u l=112.0u
-XL14b l13b vio 0 rppd w=1u l=112.0u
+* int2 as int1's load, loaded by int3
+* Int2's inputs take int1's outputs through 100 uF, so int1 sees int2's own input network
+* and virtual grounds in AC. At DC the servo returns int2's output difference to its
+* inputs around VIO, which closes int2 as the whole loop does. The servo carries almost
+* no DC current, so it is filtered by 10 Mohm and 1 F and fed through 10 Mohm, which
+* keeps it from loading the stage before down to 10 Hz. Chokes of 1 GH in its place moved
+* the margins by up to 3 deg, a numerical effect that the resistors do not show.
+C12p o1p f2p 100u
+C12n o1n f2n 100u
+E2p g2p vio o2p o2n 0.5
+E2n g2n vio o2p o2n -0.5
+R2p g2p h2p 10meg
+R2n g2n h2n 10meg
+C2p h2p 0 1
+C2n h2n 0 1
+R2q h2p f2p 10meg
+R2r h2n f2n 10meg
+Xint2 f2p f2n o2p o2n x2p x2n vio2 avdd 0 ib2 celda_int2
+XW2p o2p 0 cparasitic c=20f
+XW2n o2n 0 cparasitic c=20f
 
-* int2 network
-* The far ends of the input resistors follow the outputs through chokes, which closes
-* the integrator at DC, and are AC grounds like int1's outputs in the loop.
-L2p o2p f2p 1e6
-L2n o2n f2n 1e6
-C2p f2p 0 1
-C2n f2n 0 1
-XR21a f2p r21a 0 rppd w=1u l=112.0u
-XR22a r21a r22a 0 rppd w=1u l=112.0u
-XR23a r22a r23a 0 rppd w=1u l=112.0u
-XR24a r23a y2n 0 rppd w=1u l=112.0u
-XR21b f2n r21b 0 rppd w=1u l=112.0u
-XR22b r21b r22b 0 rppd w=1u l=112.0u
-XR23b r22b r23b 0 rppd w=1u l=112.0u
-XR24b r23b y2p 0 rppd w=1u l=112.0u
-XC2p y2n z2p cap_cmim w=182.5u l=182.5u
-XZ2p z2p o2p 0 rppd w=1u l=224.2u
-XC2n y2p z2n cap_cmim w=182.5u l=182.5u
-XZ2n z2n o2n 0 rppd w=1u l=224.2u
-XD21 o2p o2p y2n 0 sg13_hv_nmos w=1u l=1u
-XD22 y2n y2n o2p 0 sg13_hv_nmos w=1u l=1u
-XD23 o2n o2n y2p 0 sg13_hv_nmos w=1u l=1u
-XD24 y2p y2p o2n 0 sg13_hv_nmos w=1u l=1u
-XW2p y2p 0 cparasitic c=20f
-XW2n y2n 0 cparasitic c=20f
-XW2q o2p 0 cparasitic c=30f
-XW2r o2n 0 cparasitic c=30f
-Xota2 x2p x2n o2p o2n vcm2 avdd 0 ib2 celda_ota
+* int3, loaded by the comparator
+* The servo sets 30 mV across int3's outputs, which tips the comparator into one of its
+* states as in the loop and not onto its metastable point. A run where it has taken no
+* state is refused below.
+C23p o2p f3p 100u
+C23n o2n f3n 100u
+E3p g3p vio o3p o3n 0.5
+E3n g3n vio o3p o3n -0.5
+Vd3p g3p d3p 0.015
+Vd3n g3n d3n -0.015
+R3p d3p h3p 10meg
+R3n d3n h3n 10meg
+C3p h3p 0 1
+C3n h3n 0 1
+R3q h3p f3p 10meg
+R3r h3n f3n 10meg
+Xint3 f3p f3n o3p o3n x3p x3n vio3 avdd 0 ib3 celda_int3
+XW3p o3p 0 cparasitic c=20f
+XW3n o3n 0 cparasitic c=20f
+Xcomparator o3n o3p drva drvb avdd 0 ib4 celda_comparator
+XWda drva 0 cparasitic c=10f
+XWdb drvb 0 cparasitic c=10f
 
-* int2 load, int3 input resistors
-XL21a o2p l21a 0 rppd w=1u l=140.05u
-XL22a l21a l22a 0 rppd w=1u l=140.05u
-XL23a l22a l23a 0 rppd w=1u l=140.05u
-XL24a l23a vio 0 rppd w=1u l=140.05u
-XL21b o2n l21b 0 rppd w=1u l=140.05u
-XL22b l21b l22b 0 rppd w=1u l=140.05u
-XL23b l22b l23b 0 rppd w=1u l=140.05u
-XL24b l23b vio 0 rppd w=1u l=140.05u
-
-* int3 network
-L3p o3p f3p 1e6
-L3n o3n f3n 1e6
-C3p f3p 0 1
-C3n f3n 0 1
-XR31a f3p r31a 0 rppd w=1u l=140.05u
-XR32a r31a r32a 0 rppd w=1u l=140.05u
-XR33a r32a r33a 0 rppd w=1u l=140.05u
-XR34a r33a y3n 0 rppd w=1u l=140.05u
-XR31b f3n r31b 0 rppd w=1u l=140.05u
-XR32b r31b r32b 0 rppd w=1u l=140.05u
-XR33b r32b r33b 0 rppd w=1u l=140.05u
-XR34b r33b y3p 0 rppd w=1u l=140.05u
-XC3p y3n z3p cap_cmim w=182.5u l=182.5u
-XZ3p z3p o3p 0 rppd w=1u l=224.2u
-XC3n y3p z3n cap_cmim w=182.5u l=182.5u
-XZ3n z3n o3n 0 rppd w=1u l=224.2u
-XD31 o3p o3p y3n 0 sg13_hv_nmos w=1u l=1u
-XD32 y3n y3n o3p 0 sg13_hv_nmos w=1u l=1u
-XD33 o3n o3n y3p 0 sg13_hv_nmos w=1u l=1u
-XD34 y3p y3p o3n 0 sg13_hv_nmos w=1u l=1u
-XW3p y3p 0 cparasitic c=20f
-XW3n y3n 0 cparasitic c=20f
-XW3q o3p 0 cparasitic c=30f
-XW3r o3n 0 cparasitic c=30f
-Xota3 x3p x3n o3p o3n vcm3 avdd 0 ib3 celda_ota
-
-* int3 load, comparator inputs
-* The comparator's 18 um by 0.5 um input gates are taken as 30 fF per side.
-XL3p o3p 0 cparasitic c=30f
-XL3n o3n 0 cparasitic c=30f
-
-* differential breaks at the OTA inputs
-Vi1p x1p y1p dc 0 ac 1
-Vi1n x1n y1n dc 0 ac -1
+* differential breaks between each OTA output and its capacitor plate
+* The breaks sit on the integrator ports that celda_core joins, so int1's also holds for
+* its extracted layout.
+Vi1p x1p o1p dc 0 ac 0
+Vi1n x1n o1n dc 0 ac 0
 Ii1p 0 x1p dc 0 ac 0
 Ii1n 0 x1n dc 0 ac 0
-Vi2p x2p y2p dc 0 ac 1
-Vi2n x2n y2n dc 0 ac -1
+Vi2p x2p o2p dc 0 ac 0
+Vi2n x2n o2n dc 0 ac 0
 Ii2p 0 x2p dc 0 ac 0
 Ii2n 0 x2n dc 0 ac 0
-Vi3p x3p y3p dc 0 ac 1
-Vi3n x3n y3n dc 0 ac -1
+Vi3p x3p o3p dc 0 ac 0
+Vi3n x3n o3n dc 0 ac 0
 Ii3p 0 x3p dc 0 ac 0
 Ii3n 0 x3n dc 0 ac 0
 
 * common-mode drives at the OTA outputs
-Ic1p 0 o1p dc 0 ac 0
-Ic1n 0 o1n dc 0 ac 0
 Ic2p 0 o2p dc 0 ac 0
 Ic2n 0 o2n dc 0 ac 0
 Ic3p 0 o3p dc 0 ac 0
 Ic3n 0 o3n dc 0 ac 0
+
+* Start the operating point with gmin stepping and shunt every node by 1 Tohm, because
+* the plain Newton start fails on the drawn int1's extraction.
+.option rshunt=1e12 noopiter
 
 .control
 set num_threads=1
 
 * check the operating point
 op
-let vg1 = (v(y1p)+v(y1n))/2
-let vg2 = (v(y2p)+v(y2n))/2
-let vg3 = (v(y3p)+v(y3n))/2
 let cm1 = (v(o1p)+v(o1n))/2
 let cm2 = (v(o2p)+v(o2n))/2
 let cm3 = (v(o3p)+v(o3n))/2
-echo "virtual grounds $&vg1 $&vg2 $&vg3 V, output common modes $&cm1 $&cm2 $&cm3 V"
-if vg1 < 0.8 or vg1 > 0.95 or vg2 < 1.1 or vg2 > 1.3 or vg3 < 1.1 or vg3 > 1.3
-  echo "error: virtual grounds away from their loop operating point"
-  quit 1
-end
+let dm1 = v(o1p)-v(o1n)
+let dm3 = v(o3p)-v(o3n)
+let bridge = (v(outa)+v(outb))/2
+let vg2 = (v(xint2.vgp)+v(xint2.vgn))/2
+let vg3 = (v(xint3.vgp)+v(xint3.vgn))/2
+let decided = abs(v(drva)-v(drvb))
+echo "output common modes $&cm1 $&cm2 $&cm3 V, bridge $&bridge V, int2 and int3 virtual grounds $&vg2 $&vg3 V"
 if abs(cm1-1.2) > 0.05 or abs(cm2-1.2) > 0.05 or abs(cm3-1.2) > 0.05
   echo "error: output common mode away from vcm"
   quit 1
 end
+if abs(dm1) > 0.01 or abs(bridge-v(mid)) > 0.1 or vg2 < 1.1 or vg2 > 1.3 or vg3 < 1.1 or vg3 > 1.3
+  echo "error: an integrator is away from its loop operating point"
+  quit 1
+end
+if abs(dm3-0.03) > 0.005 or decided < v(avdd)/2
+  echo "error: the comparator has not taken a state"
+  quit 1
+end
 
-* read the OTA current
-* Take the current from a short transient and not from the operating point, which
-* ngspice replaces silently by a transient one when it fails.
-tran 1n 500n
-let idd = 1
-meas tran idd avg i(vdd1) from=300n to=500n
-if idd > 0
+* read the int1 OTA current
+* The current is read at the operating point, because transients of this bench stopped
+* with 'timestep too small' on the large servo parts. The checks above catch an operating
+* point that ngspice has replaced by a transient one with a latch left in between.
+let idd = i(vdd1)
+if idd > -10u
   echo "error: no OTA supply current"
   quit 1
 end
-let idd_ua = -1e6*idd
+set idd_ua = "$&idd"
 
-* inject voltage
-ac dec 20 10 1g
-let vv1 = v(x1p)
-let iv1 = i(vi1p)
-let vv2 = v(x2p)
-let iv2 = i(vi2p)
-let vv3 = v(x3p)
-let iv3 = i(vi3p)
-let aoldb = db((v(o1p)-v(o1n))/(v(x1p)-v(x1n)))
-
-* inject current
+* break each differential loop in turn
+* Tian's method needs a voltage and a current injection at the same break with every
+* other source quiet, because the networks load each other as in the loop. The drive
+* is antisymmetric, so the p side carries the differential half circuit.
+set pm_worst = 360
 foreach k 1 2 3
+  alter vi{$k}p ac = 1
+  alter vi{$k}n ac = -1
+  ac dec 20 10 1g
+  let vv = v(x{$k}p)
+  let iv = i(vi{$k}p)
+  set vplot = $curplot
+  set vplot{$k} = $curplot
   alter vi{$k}p ac = 0
   alter vi{$k}n ac = 0
   alter ii{$k}p ac = 1
   alter ii{$k}n ac = -1
-end
-ac dec 20 10 1g
-
-* combine by Tian's method
-* The drive is antisymmetric, so the p side carries the differential half circuit.
-let t1 = -1/(1-1/(2*(ac1.iv1*v(x1p)-ac1.vv1*i(vi1p))+ac1.vv1+i(vi1p)))
-let t2 = -1/(1-1/(2*(ac1.iv2*v(x2p)-ac1.vv2*i(vi2p))+ac1.vv2+i(vi2p)))
-let t3 = -1/(1-1/(2*(ac1.iv3*v(x3p)-ac1.vv3*i(vi3p))+ac1.vv3+i(vi3p)))
-
-* find differential margins
-let pm_deg = 360
-foreach k 1 2 3
-  let tdb = db(t{$k})
-  let tph = cph(t{$k})*180/pi
+  ac dec 20 10 1g
+  alter ii{$k}p ac = 0
+  alter ii{$k}n ac = 0
+  let vv = {$vplot}.vv
+  let iv = {$vplot}.iv
+  let t = -1/(1-1/(2*(iv*v(x{$k}p)-vv*i(vi{$k}p))+vv+i(vi{$k}p)))
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
   let fc = -1
   meas ac fc when tdb=0 fall=1
   if fc < 0
@@ -240,64 +199,91 @@ foreach k 1 2 3
     echo "error: no differential phase in the int$k network"
     quit 1
   end
-  let pm = 180+ph
+  let pm = 180+ph-360*floor((ph+180)/360)
   echo "int$k differential crossing $&fc Hz, margin $&pm deg"
-  if pm < pm_deg
-    let pm_deg = pm
+  if pm < $pm_worst
+    set pm_worst = "$&pm"
   end
 end
 
-* find OTA gain and bandwidth
-* The bandwidth is taken as the gain-frequency product at 1 MHz, on the single-pole slope,
-* because the nulling zero flattens the gain before its unity crossing.
-let gain_db = ac1.aoldb[0]
-let aoldb = ac1.aoldb
+* find OTA gain and bandwidth in int2
+* Int1's OTA inputs are inside its cell, so the gain is read on the same OTA in int2,
+* whose load is int3's input network. The bandwidth is taken as the gain-frequency
+* product at 1 MHz, on the single-pole slope, because the nulling zero flattens the
+* gain before its unity crossing.
+setplot $vplot2
+let aoldb = db((v(o2p)-v(o2n))/(v(xint2.vgp)-v(xint2.vgn)))
+let gain = aoldb[0]
 let a1m = -1000
 meas ac a1m find aoldb at=1e6
 if a1m < -999
   echo "error: no OTA gain at 1 MHz"
   quit 1
 end
-let gbw_mhz = 10^(a1m/20)
+let gbw = 10^(a1m/20)
+set gain_db = "$&gain"
+set gbw_mhz = "$&gbw"
 
-* drive vcm
-foreach k 1 2 3
-  alter ii{$k}p ac = 0
-  alter ii{$k}n ac = 0
-  alter vcm{$k} ac = 1
-end
+* estimate the int1 common-mode margin at its ports
+* The CMFB loop of int1's OTA closes inside the cell, where the extracted layout has no
+* stable net names, so it is not broken. The vcm pin is int1's vio port, and the output
+* common mode follows vcm as T/(1+T) when the sense divider is taken as exact, which
+* gives T. The same estimate is printed for int2 and int3 beside their broken loops.
+alter vio1 ac = 1
 ac dec 20 10 1g
-let g1 = v(xota1.vcs)/v(xota1.cmc)
-let g2 = v(xota2.vcs)/v(xota2.cmc)
-let g3 = v(xota3.vcs)/v(xota3.cmc)
-let h1 = v(xota1.vcs)/v(vcm1)
-let h2 = v(xota2.vcs)/v(vcm2)
-let h3 = v(xota3.vcs)/v(vcm3)
+alter vio1 ac = 0
+let h = (v(o1p)+v(o1n))/2/v(vio1)
+let tp = h/(1-h)
+let tdb = db(tp)
+let tph = cph(tp)*180/pi
+let fc = -1
+meas ac fc when tdb=0 fall=1
+if fc < 0
+  echo "error: no common-mode unity crossing in the int1 network"
+  quit 1
+end
+let ph = -1000
+meas ac ph find tph at=fc
+if ph < -999
+  echo "error: no common-mode phase in the int1 network"
+  quit 1
+end
+let pm = 180+ph-360*floor((ph+180)/360)
+echo "int1 common-mode crossing $&fc Hz, margin $&pm deg (port estimate)"
+set cm_worst = "$&pm"
 
-* drive output common mode
-foreach k 1 2 3
-  alter vcm{$k} ac = 0
+* break the int2 and int3 common-mode loops at cmc
+* With vcm driven, vcs depends on cmc alone, which gives the forward half from cmc to
+* vcs. With the outputs driven, cmc depends on vcs alone, which gives the CMFB amplifier
+* from vcs to cmc. Their product is the loop gain up to the feedthrough from vcm to vcs
+* across the CMFB pair's tail and the coupling from the first stage into cmc through the
+* load gates, both a few fF against hundreds.
+foreach k 2 3
+  alter vio{$k} ac = 1
+  ac dec 20 10 1g
+  alter vio{$k} ac = 0
+  let g = v(xint{$k}.xota.vcs)/v(xint{$k}.xota.cmc)
+  let h = (v(o{$k}p)+v(o{$k}n))/2/v(vio{$k})
+  let tp = h/(1-h)
+  let tpdb = db(tp)
+  let tpph = cph(tp)*180/pi
+  let fp = -1
+  meas ac fp when tpdb=0 fall=1
+  let php = -1000
+  meas ac php find tpph at=fp
+  if fp < 0 or php < -999
+    echo "error: no common-mode port estimate in the int$k network"
+    quit 1
+  end
+  set gplot = $curplot
   alter ic{$k}p ac = 1
   alter ic{$k}n ac = 1
-end
-ac dec 20 10 1g
-
-* combine the two halves
-* The CMFB loop passes through the single node cmc. With vcm driven, vcs depends on
-* cmc alone, which gives the forward half from cmc to vcs. With the outputs driven,
-* cmc depends on vcs alone, which gives the CMFB amplifier from vcs to cmc. Both are
-* taken in the closed loop with their real loads. Their product is the loop gain up to
-* the feedthrough from vcm to vcs across the CMFB pair's tail and the coupling from the
-* first stage into cmc through the load gates, both a few fF against hundreds.
-let tc1 = -ac3.g1*v(xota1.cmc)/v(xota1.vcs)
-let tc2 = -ac3.g2*v(xota2.cmc)/v(xota2.vcs)
-let tc3 = -ac3.g3*v(xota3.cmc)/v(xota3.vcs)
-
-* find common-mode margins
-let cm_pm_deg = 360
-foreach k 1 2 3
-  let tdb = db(tc{$k})
-  let tph = cph(tc{$k})*180/pi
+  ac dec 20 10 1g
+  alter ic{$k}p ac = 0
+  alter ic{$k}n ac = 0
+  let tc = -{$gplot}.g*v(xint{$k}.xota.cmc)/v(xint{$k}.xota.vcs)
+  let tdb = db(tc)
+  let tph = cph(tc)*180/pi
   let fc = -1
   meas ac fc when tdb=0 fall=1
   if fc < 0
@@ -310,26 +296,24 @@ foreach k 1 2 3
     echo "error: no common-mode phase in the int$k network"
     quit 1
   end
-  let pm = 180+ph
-  let hk = ac3.h{$k}
-  let hdb = db(hk/(1-hk))
-  let hph = cph(hk/(1-hk))*180/pi
-  let fh = -1
-  meas ac fh when hdb=0 fall=1
-  let phh = -1000
-  meas ac phh find hph at=fh
-  let pmh = 180+phh
-  echo "int$k common-mode crossing $&fc Hz, margin $&pm deg (closed-loop estimate $&pmh deg)"
-  if pm < cm_pm_deg
-    let cm_pm_deg = pm
+  let pm = 180+ph-360*floor((ph+180)/360)
+  let pmp = 180+{$gplot}.php-360*floor(({$gplot}.php+180)/360)
+  echo "int$k common-mode crossing $&fc Hz, margin $&pm deg (port estimate $&pmp deg)"
+  if pm < $cm_worst
+    set cm_worst = "$&pm"
   end
 end
 
 * print figures
-let pm_deg = ac2.pm_deg
-let gain_db = ac2.gain_db
-let gbw_mhz = ac2.gbw_mhz
-let idd_ua = tran1.idd_ua
+* pm_deg covers all three networks. cm_pm_deg covers int1 by its port estimate, which
+* reads about 13 deg below a broken loop because the sense divider's capacitive ratio is
+* taken as one, and int2 and int3 by their broken loops. gain_db and gbw_mhz are int2's
+* OTA, and idd_ua is int1's.
+let pm_deg = $pm_worst
+let cm_pm_deg = $cm_worst
+let gain_db = $gain_db
+let gbw_mhz = $gbw_mhz
+let idd_ua = -1e6*$idd_ua
 print pm_deg cm_pm_deg gain_db gbw_mhz idd_ua
 .endc
 .end

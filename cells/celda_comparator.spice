@@ -1,24 +1,25 @@
 * CELDA loop comparator
 .subckt celda_comparator inp inn outp outn avdd agnd ibias
 * bias reference and tail
-XMB ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u            ; long L keeps the 3:1 tail ratio over supply
-XMT tail ibias avdd avdd sg13_hv_pmos w=4u l=2u
+XMB ibias ibias avdd avdd sg13_hv_pmos w=4u l=2u            ; long L keeps the 4:1 tail ratio over supply
+XMT1 tail ibias avdd avdd sg13_hv_pmos w=4u l=2u            ; 40 uA sets the load overdrive that scales the hysteresis
 XMT2 tail ibias avdd avdd sg13_hv_pmos w=4u l=2u
 XMT3 tail ibias avdd avdd sg13_hv_pmos w=4u l=2u
+XMT4 tail ibias avdd avdd sg13_hv_pmos w=4u l=2u
 
 * input pair
-XM1 da inp tail avdd sg13_hv_pmos w=18u l=0.5u ng=3         ; wide for gm at 15 uA per side
+XM1 da inp tail avdd sg13_hv_pmos w=18u l=0.5u ng=3         ; wide for gm at 20 uA per side
 XM2 db inn tail avdd sg13_hv_pmos w=18u l=0.5u ng=3
 
 * diode and cross-coupled loads
-XMDA da da agnd agnd sg13_hv_nmos w=3u l=0.6u
-XMDB db db agnd agnd sg13_hv_nmos w=3u l=0.6u
-XMXA da db agnd agnd sg13_hv_nmos w=3.6u l=0.6u             ; 1.2 times the diode for a few mV of hysteresis
-XMXB db da agnd agnd sg13_hv_nmos w=3.6u l=0.6u
+XMDA da da agnd agnd sg13_hv_nmos w=3u l=1u                 ; 1 um holds the cross ratio against the drain swing
+XMDB db db agnd agnd sg13_hv_nmos w=3u l=1u
+XMXA da db agnd agnd sg13_hv_nmos w=5.7u l=1u               ; 1.9 times the diode for 97 mV of hysteresis at ff_cold
+XMXB db da agnd agnd sg13_hv_nmos w=5.7u l=1u
 
 * current-mirror output stage
-XM6 dc da agnd agnd sg13_hv_nmos w=3u l=0.6u
-XM7 dd db agnd agnd sg13_hv_nmos w=3u l=0.6u
+XM6 dc da agnd agnd sg13_hv_nmos w=3u l=1u                  ; copies the diode current one to one
+XM7 dd db agnd agnd sg13_hv_nmos w=3u l=1u
 XM8 dc dc avdd avdd sg13_hv_pmos w=6u l=0.5u
 XM9 dd dc avdd avdd sg13_hv_pmos w=6u l=0.5u
 

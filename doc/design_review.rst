@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read against the plan later. Each finding below is a case that failed on paper, with the fix taken and the bench, row or test that covers it. Where nothing covers a finding yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read against the plan later. The change after the first transistor cut (G = 3.0, comparator hysteresis for the ripple crest, shorter records, the whole-loop mismatch run and the drawn int1) was reviewed again in the same way, which gave R12 to R16. Each finding below is a case that failed on paper, with the fix taken and the bench, row or test that covers it. Where nothing covers a finding yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The DAC is built from equal units, so every step carries one unit's mismatch. Step and both spans are held to their limits over the same 30 samples.
      - own rows ``trim_step_mismatch``, ``trim_span_neg_mismatch`` and ``trim_span_pos_mismatch``
+   * - R12
+     - The idle current was averaged over 50 µs inside a 40 µs record, and a loop that starts away from its working point rings in common mode at 40 kHz with a Q near 10, which moves a 20 µs average by several mA.
+     - high
+     - Every whole-loop testbench starts at its working point, with the filter capacitors at PVDD/2, the inductors at the receiver's DC current and the loop filter's nodes at VIO. The idle record is 25 µs of settling and 50 µs of averaging.
+     - ``idle`` bench, row ``idle_current``; the comparison of short and long records has not been run yet (``signoff/pending``)
+   * - R13
+     - Over half a 5 kHz period a DC offset at the bridge leaves a 5 kHz component in the battery current and biases a projection without a DC term by up to 0.11 dB.
+     - high
+     - The tone run holds the trim at code 16 and fits the tone's amplitude with its own DC term (``measure::fit``, tested with an offset over half a period).
+     - ``tone`` bench, rows ``efficiency``, ``function_tt`` and ``function``; tests of ``measure::fit``; the full-period comparison is not run yet (``signoff/pending``)
+   * - R14
+     - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
+     - high
+     - Records of 125 µs (tone, psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
+     - CPU minutes of the CI run in the README; the whole-loop cost per µs is above its budget (``signoff/pending``)
+   * - R15
+     - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
+     - medium
+     - Int1's OTA needs at least 72 dB of differential supply rejection at 10 kHz, held by an own row under mismatch samples.
+     - ``psrr`` bench at every corner (row ``psrr_10k``) and the OTA's supply rejection row; the psrr run under mismatch at ss_hot has not been run (``signoff/pending``)
+   * - R16
+     - At ff_cold the stream's 200 Ω source lowers the effective G·VIO to 3.585 V, so the ripple crest drives int1 back toward the threshold, and a VIO below 1.19 V is not covered.
+     - medium
+     - Comparator hysteresis sized for VIO down to 1.14 V, ``loop_pm`` at ff_cold measured with the zeros at 55 kHz, and a low-VIO psrr run at ff_cold outside CI.
+     - own rows ``tone_edges`` and ``psrr_edges`` at ff_cold, row ``loop_pm`` at ff_cold, and the crossing runs (Crossing runs, under doc)

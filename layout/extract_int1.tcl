@@ -20,7 +20,8 @@ if {[catch {
 
     # extract capacitance only, one device per transistor
     # Parallel fingers are merged into one device with M, which every whole-loop run
-    # would otherwise evaluate finger by finger.
+    # would otherwise evaluate finger by finger. Couplings under 1 fF are left out, which
+    # drops two thirds of the capacitors and less than 3% of the capacitance.
     extract do local
     extract no resistance
     extract do aliases
@@ -28,7 +29,7 @@ if {[catch {
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
-    ext2spice cthresh 0
+    ext2spice cthresh 1
     ext2spice merge aggressive
     ext2spice -o celda_int1_flat.spice
 

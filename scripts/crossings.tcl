@@ -295,12 +295,13 @@ proc case_results {case} {
             set view schematic
             foreach path $cells {
                 if {[regexp -line {^\*.*extracted} [read_text $path]]} {
-                    set view extracted
+                    set view "int1 extracted"
                 }
             }
         }
 
         # parse name=value pairs, anything else is a failure message
+        # A name printed more than once comes as its least and greatest value (low..high).
         set values {}
         set problem ""
         if {$run eq ""} {
@@ -308,14 +309,28 @@ proc case_results {case} {
         } elseif {$printed eq ""} {
             set problem "no result printed"
         } else {
-            foreach token [regexp -all -inline {\S+} $printed] {
-                if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $token -> name value] ||
-                    ![string is double -strict $value]} {
+            foreach token [regexp -all -inline {[^\s,]+} $printed] {
+                set numbers {}
+                if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $token -> name value]} {
+                    set numbers [split [string map {.. |} $value] |]
+                }
+                if {[llength $numbers] == 0 || [llength $numbers] > 2 ||
+                    [lsearch -not -regexp $numbers {^[-+0-9.eE]+$}] >= 0} {
                     set values {}
                     set problem $printed
                     break
                 }
-                dict set values $name $value
+                foreach number $numbers {
+                    if {![string is double -strict $number]} {
+                        set values {}
+                        set problem $printed
+                        break
+                    }
+                }
+                if {$problem ne ""} {
+                    break
+                }
+                dict set values $name $numbers
             }
         }
         foreach figure [dict get $settings figures] {
@@ -332,8 +347,11 @@ proc case_results {case} {
 }
 
 # judge one figure against the rows and targets
-proc verdict {key value} {
+# A figure is one value, or the least and greatest of several.
+proc verdict {key values} {
     global rows targets
+    set least [tcl::mathfunc::min {*}$values]
+    set greatest [tcl::mathfunc::max {*}$values]
     set misses {}
     foreach row $rows {
         if {[dict get $row figure] ne $key} {
@@ -341,14 +359,14 @@ proc verdict {key value} {
         }
         set low [dict get $row min]
         set high [dict get $row max]
-        if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+        if {($low ne "" && $least < $low) || ($high ne "" && $greatest > $high)} {
             lappend misses "FAILS [dict get $row name]"
         }
     }
     if {[dict exists $targets $key]} {
         set target [dict get $targets $key]
-        if {([dict exists $target min] && $value < [dict get $target min]) ||
-            ([dict exists $target max] && $value > [dict get $target max])} {
+        if {([dict exists $target min] && $least < [dict get $target min]) ||
+            ([dict exists $target max] && $greatest > [dict get $target max])} {
             lappend misses "misses the block target"
         }
     }
@@ -431,6 +449,8 @@ proc write_table {} {
                 set view [dict get $item view]
                 if {[dict exists $item problem]} {
                     set problem [dict get $item problem]
+                    regsub {^ngspice: (doAnalyses: TRAN: +)?} $problem "" problem
+                    regsub {(, tran simulation\(s\) aborted)?( and [0-9]+ more)?; see \S+$} $problem "" problem
                     if {$problem eq "not run"} {
                         append rst "     - not run\n"
                     } else {
@@ -442,7 +462,7 @@ proc write_table {} {
                 }
                 set value [dict get $item value]
                 set judged [verdict $key $value]
-                set shown [format %.4g $value]
+                set shown [join [lmap number $value {format %.4g $number}] " to "]
                 set cell "$shown $view, run $run"
                 if {$judged ne ""} {
                     append cell ", $judged"
@@ -451,7 +471,7 @@ proc write_table {} {
                     }
                 }
                 append rst "     - $cell\n"
-                append csv [join [list $case $bench $column $figure $value $view $run \"$judged\"] ,]\n
+                append csv [join [list $case $bench $column $figure [join $value ..] $view $run \"$judged\"] ,]\n
             }
         }
     }

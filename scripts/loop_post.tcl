@@ -8,6 +8,13 @@ set tones {60e3 100e3 140e3 220e3}
 set start 25e-6
 set stop 75e-6
 
+# take another window when given, for the comparison with long records
+if {[llength $argv] == 2} {
+    lassign $argv start stop
+} elseif {[llength $argv] != 0} {
+    error "usage: loop_post.tcl ?start stop?"
+}
+
 # read the record
 set data [measure::record loop.txt]
 set time [dict get $data time]

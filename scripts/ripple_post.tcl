@@ -8,6 +8,18 @@ set ripple_hz 10e3
 set start 25e-6
 set stop 125e-6
 
+# read the mode and, for the comparison with long records, another window
+set mode ripple
+if {[lindex $argv 0] eq "quiet"} {
+    set mode quiet
+    set argv [lrange $argv 1 end]
+}
+if {[llength $argv] == 2} {
+    lassign $argv start stop
+} elseif {[llength $argv] != 0} {
+    error "usage: ripple_post.tcl ?quiet? ?start stop?"
+}
+
 # read the record
 set data [measure::record ripple.txt]
 set time [dict get $data time]
@@ -23,7 +35,7 @@ set edges [measure::crossings $time [dict get $data v(outa)] $threshold $start $
 puts [format "edges_per_period = %.3f" [expr {$edges / (($stop - $start) * $carrier)}]]
 
 # print rejection, or the quiet load component
-if {[lindex $argv 0] eq "quiet"} {
+if {$mode eq "quiet"} {
     puts [format "load_10k_uv = %.3f" [expr {$load_amplitude * 1e6}]]
 } else {
     if {$load_amplitude <= 0} {

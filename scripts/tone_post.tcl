@@ -9,6 +9,13 @@ set receiver 16.0
 set start 25e-6
 set stop 125e-6
 
+# take another window when given, for the comparison with long records
+if {[llength $argv] == 2} {
+    lassign $argv start stop
+} elseif {[llength $argv] != 0} {
+    error "usage: tone_post.tcl ?start stop?"
+}
+
 # read the record
 set data [measure::record tone.txt]
 set time [dict get $data time]
@@ -42,14 +49,18 @@ puts [format "edges_per_period = %.3f" [expr {$edges / (($stop - $start) * $carr
 
 # find the largest bridge stress
 set supply [dict get $data v(supply)]
+set ground [lrepeat [llength $supply] 0.0]
 set vgs_max 0.0
 set vds_max 0.0
+set overshoot 0.0
 foreach leg {a b} {
     set out [dict get $data v(out$leg)]
     set pmos_gate [dict get $data v(xcore.gp$leg)]
     set nmos_gate [dict get $data v(xcore.gn$leg)]
     set vgs_max [measure::largest $vgs_max [measure::difference $supply $pmos_gate] $nmos_gate]
     set vds_max [measure::largest $vds_max [measure::difference $supply $out] $out]
+    set overshoot [measure::largest $overshoot [measure::difference $out $supply] [measure::difference $ground $out]]
 }
 puts [format "bridge_vgs_max_v = %.3f" $vgs_max]
 puts [format "bridge_vds_max_v = %.3f" $vds_max]
+puts [format "bridge_overshoot_v = %.3f" $overshoot]

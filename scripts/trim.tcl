@@ -23,6 +23,10 @@ puts $deck "Loop-filter DC bench for trim
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 
+* Start the operating point with gmin stepping and shunt every node by 1 Tohm, because
+* the plain Newton start fails on the drawn int1's extraction and each sweep then takes minutes.
+.option rshunt=1e12 noopiter
+
 * supplies and reference
 Vdd avdd 0 {vdd}
 Vio vio 0 {vio}
