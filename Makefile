@@ -3,13 +3,13 @@
 CONFIG := signoff/celda.toml
 STIMULUS := build/stimulus/tone.inc
 
-.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle clean
+.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare clean
 
 all: build test
 
 build: $(STIMULUS) build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice
 
-$(STIMULUS): scripts/stream.tcl
+$(STIMULUS): scripts/stream.tcl Makefile
 	mkdir -p $(dir $@)
 	tclsh scripts/stream.tcl tone 5e3 0.652 50 > $@
 
@@ -41,6 +41,10 @@ tt:
 
 tt-tone tt-psrr tt-idle:
 	signoff sim $(CONFIG) $(@:tt-%=%) --corner tt
+
+# compare the short whole-loop records with long ones at tt and ss_hot
+compare: build
+	tclsh scripts/compare.tcl
 
 clean:
 	rm -rf build

@@ -27,8 +27,7 @@ Rt4 trim_high t4 1k
 
 * output filter and receiver
 * Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor. The capacitors start at the
-* differential load voltage load_dc, which every deck sets. The inductors start empty, because
-* an initial current into a bridge output that sits at 0 V stops the first time point.
+* differential load voltage load_dc, which every deck sets.
 La outa la 45u
 Rla la loadp 0.566
 Ca loadp 0 351.7n
@@ -37,6 +36,7 @@ Rlb lb loadn 0.566
 Cb loadn 0 351.7n
 Rreceiver loadp loadn 16
 
-* start the battery and filter at their working points
+* hold the battery, filter and bridge outputs at their working points for the operating point
 * The filter's common mode rings at 40 kHz with a Q near 10 and the receiver does not damp it.
 .ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2+load_dc/2} v(loadn)={vdd/2-load_dc/2}
++ v(outa)={vdd/2+load_dc/2} v(outb)={vdd/2-load_dc/2}

@@ -18,7 +18,16 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
 
 .save v(outa) i(Vbattery) i(Vsense_p) i(Vsense_a)
 .control
-tran 2n 75u 0 2n uic
+tran 2n 75u 0 2n
+
+* check that the bridge switches
+* A failed operating point turns into a transient one that can leave the bridge stuck.
+let edge_time = -1
+meas tran edge_time when v(outa)=1.5 rise=10 from=25u
+if edge_time < 0
+  echo "error: the bridge does not switch"
+  quit 1
+end
 
 * average the currents
 * A failed meas keeps its old value, so each starts where its check fails.

@@ -41,8 +41,8 @@ Vinject_n2 i1n i2n sin(0 -10m 100k)
 Vinject_n3 i2n i3n sin(0 -10m 140k)
 Vinject_n4 i3n x1n sin(0 -10m 220k)
 
-* start the loop filter at its working point
-.ic v(y1p)={vio} v(y1n)={vio} v(y2p)={vio} v(y2n)={vio} v(y3p)={vio} v(y3n)={vio}
+* hold the loop filter at its working point for the operating point
+.ic v(y1p)={vio} v(y1n)={vio} v(y2p)={vio} v(y2n)={vio} v(y3p)={vio+0.1} v(y3n)={vio-0.1}
 + v(xint2.zp)={vio} v(xint2.zn)={vio} v(xint3.zp)={vio} v(xint3.zn)={vio}
 + v(xint2.vgp)={vio} v(xint2.vgn)={vio} v(xint3.vgp)={vio} v(xint3.vgn)={vio}
 
@@ -51,7 +51,7 @@ Vinject_n4 i3n x1n sin(0 -10m 220k)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 75u 0 2n uic
+tran 2n 75u 0 2n
 wrdata loop.txt v(y1p) v(y1n) v(x1p) v(x1n)
 .endc
 .end

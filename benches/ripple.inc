@@ -18,6 +18,6 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 125u 0 2n uic
+tran 2n 125u 0 2n
 wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply)
 .endc

@@ -1,7 +1,9 @@
 * Loop filter at its working point
 
-* set the integrators' outputs and virtual grounds
-* Int1 is drawn and its inner nets are unnamed in the extraction, so its OTA settles them itself.
-.ic v(xcore.y1p)={vio} v(xcore.y1n)={vio} v(xcore.y2p)={vio} v(xcore.y2n)={vio} v(xcore.y3p)={vio} v(xcore.y3n)={vio}
+* hold the integrators' outputs and virtual grounds for the operating point
+* Int3's outputs are held 0.2 V apart, so the comparator's latch starts decided and the
+* operating point does not sit on its balance point. Int1 is drawn and its inner nets are
+* unnamed in the extraction, so its OTA settles them itself.
+.ic v(xcore.y1p)={vio} v(xcore.y1n)={vio} v(xcore.y2p)={vio} v(xcore.y2n)={vio} v(xcore.y3p)={vio+0.1} v(xcore.y3n)={vio-0.1}
 + v(xcore.xint2.zp)={vio} v(xcore.xint2.zn)={vio} v(xcore.xint3.zp)={vio} v(xcore.xint3.zn)={vio}
 + v(xcore.xint2.vgp)={vio} v(xcore.xint2.vgn)={vio} v(xcore.xint3.vgp)={vio} v(xcore.xint3.vgn)={vio}

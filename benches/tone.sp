@@ -16,7 +16,7 @@ Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 125u 0 2n uic
+tran 2n 125u 0 2n
 wrdata tone.txt v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(supply) i(Vbattery)
 + v(xcore.gpa) v(xcore.gna) v(xcore.gpb) v(xcore.gnb)
 .endc

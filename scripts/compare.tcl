@@ -12,7 +12,7 @@ file mkdir $out_dir
 set cases {
     tone {
         deck benches/tone.sp
-        edits {{tran 2n 125u 0 2n uic} {tran 2n 225u 0 2n uic} build/stimulus/tone.inc build/compare/tone_long.inc}
+        edits {{tran 2n 125u 0 2n} {tran 2n 225u 0 2n} build/stimulus/tone.inc build/compare/tone_long.inc}
         post {tclsh scripts/tone_post.tcl 25e-6 225e-6}
     }
     psrr {
@@ -22,17 +22,23 @@ set cases {
     }
     idle {
         deck benches/idle.sp
-        edits {{tran 2n 75u 0 2n uic} {tran 2n 150u 0 2n uic} {from=25u to=75u} {from=50u to=150u}}
+        edits {{tran 2n 75u 0 2n} {tran 2n 150u 0 2n} {from=25u to=75u} {from=50u to=150u}}
         post {}
     }
     loop {
         deck benches/loop.sp
-        edits {{tran 2n 75u 0 2n uic} {tran 2n 150u 0 2n uic}}
+        edits {{tran 2n 75u 0 2n} {tran 2n 150u 0 2n}}
         post {tclsh scripts/loop_post.tcl 25e-6 125e-6}
     }
 }
+# usage: compare.tcl ?-runs bench:corner,...? ?corner ...?
 set corners {tt ss_hot}
 set parallel 4
+set chosen {}
+if {[lindex $argv 0] eq "-runs"} {
+    set chosen [split [lindex $argv 1] ,]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] > 0} {
     set corners $argv
 }
@@ -54,10 +60,10 @@ proc write_text {path text} {
 puts "compare: writing long stimuli"
 exec tclsh scripts/stream.tcl tone 5e3 0.652 90 > $out_dir/tone_long.inc
 set ripple [read_text benches/ripple.inc]
-if {[string first {tran 2n 125u 0 2n uic} $ripple] < 0} {
+if {[string first {tran 2n 125u 0 2n} $ripple] < 0} {
     error "compare: benches/ripple.inc has no 125 us tran line"
 }
-write_text $out_dir/ripple_long.inc [string map {{tran 2n 125u 0 2n uic} {tran 2n 225u 0 2n uic}} $ripple]
+write_text $out_dir/ripple_long.inc [string map {{tran 2n 125u 0 2n} {tran 2n 225u 0 2n}} $ripple]
 
 # write the long decks and a configuration that adds them to the project's
 set config "include = \"signoff/celda.toml\"\n"
@@ -83,7 +89,9 @@ set runs {}
 foreach suffix {_long ""} {
     foreach corner $corners {
         foreach name [dict keys $cases] {
-            lappend runs [list $name$suffix $corner]
+            if {[llength $chosen] == 0 || "$name$suffix:$corner" in $chosen} {
+                lappend runs [list $name$suffix $corner]
+            }
         }
     }
 }
@@ -105,26 +113,23 @@ foreach run $runs {
         after 5000
     }
     puts "compare: $bench at $corner"
-    lappend jobs [exec signoff sim $out_dir/compare.toml $bench --corner $corner --samples 0 >& $out_dir/$bench.$corner.log &]
+    lappend jobs [exec signoff sim $out_dir/compare.toml $bench --corner $corner --samples 0 --out $out_dir/$bench.$corner >& $out_dir/$bench.$corner.log &]
 }
 while {[llength [set jobs [running $jobs]]] > 0} {
     after 5000
 }
 
-# print the figures of each pair
+# print the figures of each run
 set failed 0
-foreach corner $corners {
-    dict for {name case} $cases {
-        foreach bench [list $name ${name}_long] {
-            set log $out_dir/$bench.$corner.log
-            set text [read_text $log]
-            if {![regexp -line "^$bench $corner: (.*)\$" $text -> figures]} {
-                puts "compare: $bench at $corner gave no figures, see $log"
-                set failed 1
-                continue
-            }
-            puts [format "%-10s %-7s %s" $bench $corner $figures]
-        }
+foreach run $runs {
+    lassign $run bench corner
+    set log $out_dir/$bench.$corner.log
+    set text [read_text $log]
+    if {![regexp -line "^$bench $corner: (.*)\$" $text -> figures]} {
+        puts "compare: $bench at $corner gave no figures, see $log"
+        set failed 1
+        continue
     }
+    puts [format "%-10s %-7s %s" $bench $corner $figures]
 }
 exit $failed

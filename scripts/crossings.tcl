@@ -20,6 +20,7 @@ set crossings {
 }
 
 # cases and the figures that the table lists
+# A case marked beside runs next to the queue of block testbenches.
 set cases {
     ota {
         bench ota figures {pm_deg cm_pm_deg gain_db gbw_mhz idd_ua}
@@ -40,7 +41,7 @@ set cases {
         bench trim figures {span_neg_mv span_pos_mv step_max_mv step_min_mv offset_post_mv}
     }
     psrr_low_vio {
-        bench psrr figures {psrr_db edges_per_period} project 1
+        bench psrr figures {psrr_db edges_per_period} project 1 beside 1
         corners {ff_cold} at vio=1.14 column ff_cold_vio_1v14
     }
 }
@@ -210,7 +211,7 @@ proc start_case {case} {
 
 # pass the output on and finish at its end
 proc relay {case channel log} {
-    global out_dir started pending queue
+    global cases out_dir started pending queue
     while {[gets $channel line] >= 0} {
         puts "  $case: $line"
         puts $log $line
@@ -238,7 +239,7 @@ proc relay {case channel log} {
 
     # Block benches run one at a time beside the ripple run, so at most two simulations run at once.
     incr pending -1
-    if {$case ne "psrr_low_vio" && [llength $queue] > 0} {
+    if {![dict exists $cases $case beside] && [llength $queue] > 0} {
         set queue [lassign $queue next]
         start_case $next
     }
@@ -294,7 +295,7 @@ proc case_results {case} {
         if {[llength $cells] > 0} {
             set view schematic
             foreach path $cells {
-                if {[regexp -line {^\*.*extracted} [read_text $path]]} {
+                if {[regexp -line {^\* celda_int1,.*extract} [read_text $path]]} {
                     set view "int1 extracted"
                 }
             }
@@ -377,6 +378,7 @@ proc verdict {key values} {
 proc limit_text {key} {
     global rows targets
     set parts {}
+    set ranges {}
     foreach row $rows {
         if {[dict get $row figure] ne $key} {
             continue
@@ -390,10 +392,10 @@ proc limit_text {key} {
         } else {
             set range "at most $high"
         }
-        set entry "$range ([dict get $row name])"
-        if {$entry ni $parts} {
-            lappend parts $entry
-        }
+        dict lappend ranges $range [dict get $row name]
+    }
+    foreach {range names} $ranges {
+        lappend parts "$range ([join $names ", "])"
     }
     if {[dict exists $targets $key]} {
         set target [dict get $targets $key]
@@ -514,7 +516,7 @@ if {[llength $chosen] > 0} {
     set pending [llength $chosen]
     set queue {}
     foreach case $chosen {
-        if {$case eq "psrr_low_vio"} {
+        if {[dict exists $cases $case beside]} {
             start_case $case
         } else {
             lappend queue $case

@@ -19,7 +19,14 @@ What was changed
 
 The bridge is now two instances per switch, which removed the stop of the bridge alone and cut 24 PSP instances from every iteration of the loop. The whole loop still stops at 5, 10 and 20 ns with it, so the 2 ns step stays. Each whole-loop testbench now starts near its working point (filter capacitors, inductor currents and the loop filter's nodes), which shortens the records.
 
+Why a single failure is fatal
+-----------------------------
+
+The kit's MOS model is PSP 103 compiled to OSDI, and its Verilog-A source (libs.tech/verilog-a/psp103 in the PDK) uses no ``$limit``, so ngspice applies no junction or gate voltage limiting to it. A Newton step that overshoots at an edge is evaluated as it is, and an overshoot of tens of volts overflows the junction exponentials into NaN. The OSDI load in ngspice evaluates every device at the previous iterate (``prev_solve`` is ``CKTrhsOld``) and does nothing in the predictor mode that the built-in models use after a rejected step, so the NaN of the failed attempt is the starting point of every retry. This reading of the ngspice OSDI source and the kit's Verilog-A is an explanation that fits every observation above, and it was not confirmed in a debugger.
+
+A soft supply makes an overshoot likely, because the supply node moves every PMOS source at once, and the runs are sensitive to anything that changes the step sequence: the record length, the stimulus, the comparator's sizes or a netlist order. Each run is repeatable on one machine, so a deck that runs through once runs through again.
+
 What is still open
 ------------------
 
-The device or matrix entry that first turns NaN has not been found. The next step is a reduced loop (comparator, drivers and bridge on the board, with the integrators replaced by the int3 output waveform recorded from a full run) that can be bisected in seconds.
+The stop is not removed. It needs either voltage limiting in the MOS model or a restart of the Newton iteration from the last accepted solution after a rejected step, and neither is in the project's hands. Whole-loop runs that stop are listed in ``signoff/pending`` with the time at which they stopped.
