@@ -1,5 +1,9 @@
 * Board around the core
 
+* Start the operating point with gmin stepping and shunt every node by 1 Tohm, because the
+* drawn int1's extraction has floating nets (dummy ends) that make the plain Newton start singular.
+.option rshunt=1e12 noopiter
+
 * battery behind 0.1 ohm, ripple optional
 Vbattery battery 0 dc {vdd} sin({vdd} {ripple} {ripple_hz})
 Rbattery battery supply 0.1
