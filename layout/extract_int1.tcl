@@ -47,8 +47,54 @@ if {[catch {
         error "no subcircuit line in the extraction"
     }
     regsub {\.ends[^\n]*} $text ".ends celda_int1" text
+
+    # put the elements in a fixed order
+    # Magic lists devices and couplings in an order, and with terminal orientations, that
+    # change from run to run. ngspice numbers the nodes by their first appearance, and the
+    # whole-loop runs are sensitive to that order, so every run must see the same netlist.
+    set head {}
+    set body {}
+    set tail {}
+    foreach line [split $text \n] {
+        if {[regexp {^[CX]\d+ } $line]} {
+            set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+            if {[string index $line 0] eq "C"} {
+                lassign $fields plus minus value
+                if {[string compare $plus $minus] > 0} {
+                    lassign [list $minus $plus] plus minus
+                }
+                lappend body [list C "$plus $minus $value"]
+            } else {
+                set model [lsearch -regexp $fields {^(sg13_hv_[np]mos|rppd|cap_cmim)$}]
+                if {$model < 0} {
+                    error "unknown device in '$line'"
+                }
+                set nodes [lrange $fields 0 [expr {$model - 1}]]
+                set rest [lrange $fields $model end]
+                if {[string match sg13_hv_* [lindex $rest 0]] && [string compare [lindex $nodes 0] [lindex $nodes 2]] > 0} {
+                    # swap drain and source with their areas and perimeters
+                    set nodes [lreplace $nodes 0 2 [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0]]
+                    set rest [string map {ad= as= as= ad= pd= ps= ps= pd=} $rest]
+                } elseif {[lindex $rest 0] eq "rppd" && [string compare [lindex $nodes 0] [lindex $nodes 1]] > 0} {
+                    set nodes [lreplace $nodes 0 1 [lindex $nodes 1] [lindex $nodes 0]]
+                }
+                lappend body [list X "$nodes $rest"]
+            }
+        } elseif {[llength $body] == 0} {
+            lappend head $line
+        } else {
+            lappend tail $line
+        }
+    }
+    set index 0
+    set lines $head
+    foreach element [lsort -index 1 [lsort -index 0 $body]] {
+        lassign $element kind fields
+        lappend lines "$kind$index $fields"
+        incr index
+    }
     set handle [open celda_int1.spice w]
-    puts -nonewline $handle $text
+    puts $handle [join [concat $lines $tail] \n]
     close $handle
     puts "celda_int1: wrote build/extracted/celda_int1.spice"
 } problem]} {
