@@ -31,17 +31,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
      - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
-     - ``psrr`` bench at ss_hot and ss_cold in every CI run (row ``psrr_10k``): 57.8 and 58.1 dB on the schematic
+     - ``psrr`` bench at ss_hot and ss_cold in every CI run (row ``psrr_10k``): 43.96 and 58.07 dB with int1 extracted; the ss_hot figure is open, because the quiet run shows that the shortened record has not settled (``signoff/pending``)
    * - R5
      - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
      - medium
      - Comparator hysteresis plus slope times delay exceeds the drift over the longest state.
-     - ``edges_per_period`` of the ``tone`` and ``psrr`` benches, own rows ``tone_edges`` and ``psrr_edges`` (2.0 at every corner). The tone run shows 4.33 edges per period at ff_cold, so the case holds for the first cut and is open on ``signoff/pending``.
+     - ``edges_per_period`` of the ``tone`` and ``psrr`` benches, own rows ``tone_edges`` and ``psrr_edges`` (2.0 at every corner). The first cut gave 4.33 at ff_cold. With 97 mV of hysteresis the ff_cold runs stop in ngspice before a figure, so the case is still open on ``signoff/pending``.
    * - R6
      - On-resistance at ss_hot is about 1.7 times typical, and HV gates are rated to 3.3 V only at L ≥ 0.6 µm (NMOS) and 0.5 µm (PMOS) while the battery reaches 3.7 V at the ripple crest.
      - medium
      - Bridge sized for 1.4 Ω at ss_hot. Rated lengths for every device whose gate sees the rail. Operation from 3.3 to 3.7 V is a stated reliability exception.
-     - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. No row holds them yet, because the dead-time overshoot past the rails is still open (``signoff/pending``).
+     - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. Own row ``bridge_overshoot`` holds the excursion past the rails at 1.5 V, missed with 1.66 and 1.79 V at ss_hot and ss_cold (``signoff/pending``).
    * - R7
      - On a fast ramp the bias is up before AVDD reaches 3.0 V, so a figure measured from 3.0 V is negative and fails a lone maximum.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - No row measured the class-D loop's own margin, about 34° at ff_cold.
      - medium
      - Locked row ``loop_pm`` of at least 30°.
-     - ``loop`` bench, row ``loop_pm`` at every corner: 42.5° at tt, 49.4° at ss_hot and 48.7° at ss_cold on the schematic; no crossing is found below 310 kHz at ff_cold, which is open on ``signoff/pending``
+     - ``loop`` bench, row ``loop_pm`` at every corner: 50.8° at ss_hot and 48.4° at ss_cold with int1 extracted; the tt run stops and the ff_cold operating point fails in ngspice, which is open on ``signoff/pending``
    * - S1
      - A bias generator that never starts ends at leakage, reaches 90% of that value when AVDD does, and passes the start-up row with 0 µs.
      - high
@@ -101,12 +101,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
      - Records of 125 µs (tone, psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI run in the README; the whole-loop cost per µs is above its budget (``signoff/pending``)
+     - CPU minutes of the CI run in the README (315, against 100); the whole-loop cost per µs is above its budget (``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
      - Int1's OTA needs at least 72 dB of differential supply rejection at 10 kHz, held by an own row under mismatch samples.
-     - ``psrr`` bench at every corner (row ``psrr_10k``) and the OTA's supply rejection row; the psrr run under mismatch at ss_hot has not been run (``signoff/pending``)
+     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted); the psrr run under mismatch at ss_hot has not been run (``signoff/pending``)
    * - R16
      - At ff_cold the stream's 200 Ω source lowers the effective G·VIO to 3.585 V, so the ripple crest drives int1 back toward the threshold, and a VIO below 1.19 V is not covered.
      - medium

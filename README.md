@@ -9,48 +9,51 @@ CELDA is a closed-loop class-D earpiece driver for hearing-aid and earbud chips 
  trim DAC ─────┘   bias (beta multiplier) feeds every block                                             ┘
 ```
 
-Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The design is at its first transistor cut. The whole loop tracks the stream with two bridge edges per stream period at tt, ss_hot and ss_cold, and nothing is drawn yet. At ff_cold (3.6 V) the comparator fires again within a stream state, which is open.
+Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The loop gain G is 3.0, the comparator has 97 to 129 mV of hysteresis for the ripple crest at ff_cold, and the first integrator is drawn in Magic and simulated from its extraction. The whole-loop runs at ss_hot and ss_cold track the stream, while several runs at tt and ff_cold are stopped by ngspice before they give a figure (Results).
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads). Nothing is drawn or extracted yet, and the model does not exist yet. The whole-loop figures (tone, psrr, quiet, loop, idle) come from the `signoff run` of CI on commit 55f9789, and the block figures from `signoff sim signoff/celda.toml BENCH --corner C` on the same netlists. A row marked open is on `signoff/pending`.
+The figures below come from the `signoff run` of the CI run on commit cf3d497 (a clean clone, empty HOME, 8 cores). Int1 is simulated from its extracted layout (capacitance only, parallel fingers merged) in every bench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`. "stops" means that ngspice ended the run with "timestep too small" (Whole-loop time step, under `doc/notes`), so the run gave no figure.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| psrr_10k | ≥ 55 dB | 61.6 | 57.8 | 58.1 | not measured, the run passed its 45-minute limit (open) | psrr |
-| efficiency | ≥ 80% | 87.8 | 86.2 | 87.7 | 88.3 | tone |
-| dead_time_min | ≥ 1 ns | 2.19 | 3.26 | 2.52 | 1.59 | deadtime |
-| dead_time_max | ≤ 5 ns | 2.44 | 3.76 | 2.93 | 1.66 | deadtime |
-| offset_trimmed | ±2 mV, 30 samples | −0.71 to 0.70 |  |  |  | trim |
-| idle_current | ≤ 2 mA | 0.77 |  |  |  | idle |
-| thdn_1k | ≤ 0.1% | open: model not built |  |  |  | model |
-| pout_1pct | ≥ 160 mW |  | open: model not built |  |  | model |
-| psrr_1k (stretch) | ≥ 75 dB | not built |  |  |  | model |
-| noise_a (stretch) | ≤ 25 µV | 37.0 (missed) |  |  |  | noise |
-| offset_pretrim (stretch) | ±24 mV, 30 samples | −10.5 to 11.2 |  |  |  | trim |
-| function_tt | 7.2 to 9.2 dB | 8.19 |  |  |  | tone |
-| function | 7.2 to 9.2 dB | 8.19 | 8.19 | 8.19 | 8.19 | tone |
-| ota_pm | ≥ 45° | 54.8 | 57.8 | 57.2 | 51.1 | ota |
-| ota_cm_pm | ≥ 45° | 90.8 | 92.1 | 98.4 | 88.0 | ota |
-| bias_startup | ≤ 20 µs | 1.12 | 1.63 | 1.34 | 0.79 | startup |
-| loop_pm | ≥ 30° | 42.5 | 49.4 | 48.7 | no crossing below 310 kHz (open) | loop |
-| trim_span_neg | ≤ −24 mV | −24.48 | −24.42 | −24.45 | −24.54 | trim |
-| trim_span_pos | ≥ 24 mV | 24.34 | 24.30 | 24.36 | 24.39 | trim |
-| trim_step | ≤ 1.6 mV | 1.583 | 1.579 | 1.581 | 1.587 | trim |
-| trim_monotonic | ≥ 0.05 mV, 30 samples | 1.563 to 1.569 |  |  |  | trim |
-| model_match | ±3 dB | open: model not built |  |  |  | model |
-| logic rows (5) | see limits | open: sequencer not built |  |  |  | logic, flow |
-| tone_edges (own) | 2.0 | 2.00 | 2.00 | 2.00 | 4.33 (open) | tone |
-| psrr_edges (own) | 2.0 | 2.00 | 2.00 | 2.00 | not measured (open) | psrr |
-| quiet_load_10k (own) | ≤ 20 µV | 7.0 |  |  |  | quiet |
-| segment_phase (own) | ≤ 3° | 0.14 | 0.16 | 0.15 | 0.13 | segments |
-| trim_step_mismatch (own) | ≤ 1.6 mV, 30 samples | 1.581 to 1.586 |  |  |  | trim |
-| trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | −24.52 to −24.45 |  |  |  | trim |
-| trim_span_pos_mismatch (own) | ≥ 24 mV, 30 samples | 24.31 to 24.38 |  |  |  | trim |
+| Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| psrr_10k | ≥ 55 dB | int1 extracted | stops (open) | 43.96 (open) | 58.07 | stops (open) | psrr |
+| efficiency | ≥ 80% | int1 extracted | stops (open) | 86.9 | 88.5 | stops (open) | tone |
+| dead_time_min | ≥ 1 ns | schematic | 2.24 | 3.19 | 2.48 | 1.59 | deadtime |
+| dead_time_max | ≤ 5 ns | schematic | 2.47 | 3.76 | 2.97 | 1.70 | deadtime |
+| offset_trimmed | ±2 mV, 30 samples | int1 extracted | −0.78 to 0.78 | | | | trim |
+| idle_current | ≤ 2 mA | int1 extracted | 0.786 | | | | idle |
+| thdn_1k, pout_1pct, model_match | see limits | | open: model not built | | | | model |
+| psrr_1k (stretch) | ≥ 75 dB | | not built | | | | model |
+| noise_a (stretch) | ≤ 25 µV | int1 extracted | 39.3 (missed) | | | | noise |
+| offset_pretrim (stretch) | ±24 mV, 30 samples | int1 extracted | −21.7 to 15.4 | | | | trim |
+| function_tt, function | 7.2 to 9.2 dB | int1 extracted | stops (open) | 8.95 | 8.99 | stops (open) | tone |
+| ota_pm | ≥ 45° | int1 extracted | 55.1 | 58.2 | 59.0 | 51.3 | ota |
+| ota_cm_pm | ≥ 45° | int1 extracted | 67.1 | 70.4 | 74.5 | 62.3 | ota |
+| bias_startup | ≤ 20 µs | schematic | 1.12 | 1.63 | 1.34 | 0.79 | startup |
+| loop_pm | ≥ 30° | int1 extracted | stops (open) | 50.8 | 48.4 | operating point fails (open) | loop |
+| trim_span_neg | ≤ −24 mV | int1 extracted | −24.50 | −24.45 | −24.48 | −24.55 | trim |
+| trim_span_pos | ≥ 24 mV | int1 extracted | 24.36 | 24.33 | 24.38 | 24.40 | trim |
+| trim_step | ≤ 1.6 mV | int1 extracted | 1.584 | 1.581 | 1.582 | 1.587 | trim |
+| trim_monotonic | ≥ 0.05 mV, 30 samples | int1 extracted | 1.564 to 1.571 | | | | trim |
+| logic rows (5) | see limits | | open: sequencer not built | | | | logic, flow |
+| tone_edges (own) | 2.0 | int1 extracted | stops (open) | 2.025 (open) | 2.025 (open) | stops (open) | tone |
+| psrr_edges (own) | 2.0 | int1 extracted | stops (open) | 2.000 | 2.000 | stops (open) | psrr |
+| mismatch_edges (own) | 2.0, 5 samples | int1 extracted | 2.000 on 4 samples, sample 5 stops (open) | | | | mismatch |
+| mismatch_offset (own) | ±24 mV, 5 samples | int1 extracted | −8.3 to 1.2 on 4 samples, sample 5 stops (open) | | | | mismatch |
+| ota_psrr (own) | ≥ 72 dB, 30 samples | int1 extracted | 94.1 to 124.3 | | | | ota_supply |
+| bridge_overshoot (own) | ≤ 1.5 V | int1 extracted | stops (open) | 1.66 (open) | 1.79 (open) | stops (open) | tone |
+| quiet_load_10k (own) | ≤ 20 µV | int1 extracted | 878 (open) | | | | quiet |
+| segment_phase (own) | ≤ 3° | schematic | 0.14 | 0.16 | 0.15 | 0.13 | segments |
+| trim_step_mismatch (own) | ≤ 1.6 mV, 30 samples | int1 extracted | 1.581 to 1.588 | | | | trim |
+| trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | int1 extracted | −24.56 to −24.46 | | | | trim |
+| trim_span_pos_mismatch (own) | ≥ 24 mV, 30 samples | int1 extracted | 24.33 to 24.41 | | | | trim |
 
-Samples rows ran 30 fixed-seed mismatch samples at typical, and their column gives the range over the samples.
+Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their column gives the range over the samples. The two planted circuit faults were caught (no start-up device fails bias_startup with 1060 µs, dead-time sensing before the final stage fails dead_time_min with −0.24 ns).
 
-The CPU time of one whole-loop run is about 21 minutes for the 150 µs psrr record at typical and about 40 minutes for the 225 µs tone record, each on one core while seven other runs shared the machine. A whole CI run on 8 cores took 86 minutes (494 CPU minutes), far above the 30-minute aim, because the tone run takes 40 minutes at typical and 70 minutes at ff_cold, where the comparator fires more than twice per stream period. On a 2-core machine CI would not finish within 120 minutes, so the records must shrink before the next corners are closed.
+The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner. The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 958 × 309 µm (doc/celda_int1_layout.png).
+
+The same CI run took 54 minutes on 8 cores and 315 CPU minutes (user plus sys), against the plan's 100 CPU minutes for this step. Almost all of it is the 19 whole-loop records, which cost 8 to 14 CPU-s per µs of loop while eight runs share the machine, far above the 1.5 CPU-s per µs of the plan. A 2-core machine would need well over 120 minutes for this CI, so the cost of the whole-loop runs is an open item of `signoff/pending`, as is the ngspice stop that ends a third of them.
 
 ## Blocks
 
