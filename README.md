@@ -53,7 +53,7 @@ Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their col
 
 The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner. The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 958 × 309 µm (doc/celda_int1_layout.png).
 
-The same CI run took 54 minutes on 8 cores and 315 CPU minutes (user plus sys), against the plan's 100 CPU minutes for this step. Almost all of it is the 19 whole-loop records, which cost 8 to 14 CPU-s per µs of loop while eight runs share the machine, far above the 1.5 CPU-s per µs of the plan. A 2-core machine would need well over 120 minutes for this CI, so the cost of the whole-loop runs is an open item of `signoff/pending`, as is the ngspice stop that ends a third of them.
+The same CI run took 54 minutes on 8 cores and 315 CPU minutes (user plus sys), against the plan's 100 CPU minutes for this step. The last CI run, on commit 97205b3 with `signoff/pending` written from the first, ended SIGNOFF OPEN for celda and SIGNOFF PASS for celda_int1 (exit 0) with the same figures, in 50 minutes and 299 CPU minutes. Almost all of it is the 19 whole-loop records, which cost 8 to 14 CPU-s per µs of loop while eight runs share the machine, far above the 1.5 CPU-s per µs of the plan. A 2-core machine would need well over 120 minutes for this CI, so the cost of the whole-loop runs is an open item of `signoff/pending`, as is the ngspice stop that ends a third of them.
 
 ## Blocks
 
