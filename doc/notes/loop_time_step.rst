@@ -22,21 +22,24 @@ The bridge is now two instances per switch, which removed the stop of the bridge
 Why a single failure is fatal
 -----------------------------
 
-The kit's MOS model is PSP 103 compiled to OSDI, and its Verilog-A source (libs.tech/verilog-a/psp103 in the PDK) uses no ``$limit``, so ngspice applies no junction or gate voltage limiting to it. An earlier reading here said that an overshoot of tens of volts overflows the junction exponentials into NaN. That is wrong: run by hand at typical, one bridge PMOS instance (6080 um, 304 fingers) and one NMOS instance stay finite with a drain, source, bulk or gate forced anywhere from -1000 V to +1000 V, because the kit's JUNCAP2 linearises the diodes above IMAX; they give NaN only at about 10 kV. So a fatal iterate is thousands of volts off, which points at a near-singular Newton step rather than a modest overshoot. The OSDI load in ngspice evaluates every device at the previous iterate (``prev_solve`` is ``CKTrhsOld``) and does nothing in the predictor mode that the built-in models use after a rejected step, so the NaN of the failed attempt is the starting point of every retry. This reading of the ngspice OSDI source and the kit's Verilog-A is an explanation that fits every observation above, and it was not confirmed in a debugger.
+The kit's MOS model is PSP 103 compiled to OSDI, and its Verilog-A source (libs.tech/verilog-a/psp103 in the PDK) uses no ``$limit``, so ngspice applies no junction or gate voltage limiting to it. An earlier reading here said that an overshoot of tens of volts overflows the junction exponentials into NaN. That is wrong. Run by hand at typical with one terminal forced at a time and the others at their rails, one bridge PMOS instance (6080 um, 304 fingers) stays finite with its drain, gate, source or bulk anywhere from -1 kV to +1 kV, and one bridge NMOS instance (3200 um, 160 fingers) from -10 kV to +10 kV, because the kit's JUNCAP2 linearises the diodes above IMAX. Only the PMOS with its drain or source at +10 kV gives no solution. So a fatal iterate would have to be kilovolts off, which points at a near-singular Newton step rather than a modest overshoot. The OSDI load in ngspice evaluates every device at the previous iterate (``prev_solve`` is ``CKTrhsOld``) and does nothing in the predictor mode that the built-in models use after a rejected step, so the NaN of the failed attempt is the starting point of every retry. This reading of the ngspice OSDI source and the kit's Verilog-A is an explanation that fits every observation above, and it was not confirmed in a debugger.
 
 A soft supply makes an overshoot likely, because the supply node moves every PMOS source at once, and the runs are sensitive to anything that changes the step sequence: the record length, the stimulus, the comparator's sizes or a netlist order. Each run is repeatable on one machine, so a deck that runs through once runs through again.
 
 Smaller reproductions
 ---------------------
 
-Run by hand at typical with the cells of the CI netlist, each case 24 runs with the input period stepped from 0.60 to 2.27 us (30 us, 20 ns maximum step, ideal 3.3 V supply, no board):
+Run by hand at typical with the cells of the CI netlist, at a 20 ns maximum step:
 
-- The comparator alone under a slow triangle: no stop in 4 runs. Comparator and both gate drivers behind the board: stops in 2 of 2 runs, and in 1 of 2 with an ideal supply.
-- One gate driver with its 28 pF and 18 pF loads, driven by an ideal 1 ns edge: 6 of 24 runs stop. With the dead-time feedback cut (the command NORs' sense inputs tied low): 1 of 24.
+- The comparator alone on an ideal supply, under a triangle of 0.8, 1.3, 1.7 and 2.1 us period (40 us): no stop in 4 runs. The comparator with both gate drivers and their loads, 0.8 and 1.3 us periods: stops in 2 of 2 runs behind the board and in 1 of 2 on an ideal supply, and in none of the four at a 2 ns step.
+
+The cases below are each 24 runs of 30 us on an ideal 3.3 V supply with no board, the input period stepped from 0.60 to 2.27 us:
+
+- One gate driver with its 28 pF and 18 pF loads, driven by an ideal 1 ns edge: 6 of 24 runs stop. With the dead-time feedback cut (the command NORs' sense inputs tied low): 1 of 24. With the two sense capacitors removed: 4 of 24.
 - Only the last PMOS-gate stage (600 um, 30 fingers over 300 um, 15 fingers) driving 28 pF from the ideal edge: 8 of 24. The same stage with one finger on both devices: 0 of 24; with one finger on either device alone: 0 of 24; as three instances of 10 and 5 fingers: 0 of 24; with 16 NMOS fingers: 5 of 24; the PMOS or the NMOS alone against a 100 ohm resistor: 0 of 24; at a 2 ns maximum step: 0 of 24.
-- On that stage the options method=trap (4 of 24), xmu = 0.4, bypass = 0, itl4 = 50, maxord = 3, trtol = 1 (8, 8, 8, 8, 11 of 24), vntol = 1e-5 with abstol = 1e-11 (6) and maxord = 1 (6) do not remove the stop; reltol = 1e-3 gave 0 of 24 here, although it stopped the whole loop's ripple records.
+- On that stage, eight of nine option sets leave the stop: method=trap (4 of 24), method=trap with xmu = 0.4, bypass = 0, itl4 = 50, maxord = 3 (8 of 24 each), trtol = 1 (11), vntol = 1e-5 with abstol = 1e-11 (6) and maxord = 1 (6). reltol = 1e-3 gave 0 of 24 here, although it stopped the whole loop's ripple records.
 
-Every stop of these cases falls on an input edge (a breakpoint of the source), and in the whole loop the tone run at typical stops at 20.58 us while the comparator regenerates (its latch node db rising from 0.13 V to 0.62 V with the bridge static), that is, where a driver input edge begins. The node that ngspice names is the first unknown in its order ("supply" with the board, "ibias" or "vdd#branch" without it), so the name carries no information about the cause, and the board's supply network is not the cause: one inverter on an ideal supply stops.
+Every stop time that was checked (the whole driver, the driver without feedback and five runs of the last stage) falls on an input edge, a breakpoint of the source, and in the whole loop the tone run at typical stops at 20.58 us while the comparator regenerates (its latch node db rising from 0.13 V to 0.62 V with the bridge static), that is, where a driver input edge begins. The node that ngspice names is the first unknown in its order ("supply" with the board, "ibias" or "vdd#branch" without it), so the name carries no information about the cause, and the board's supply network is not the cause: one inverter on an ideal supply stops.
 
 The stop rate changes in steps with the finger count and the instance split of one stage, which looks like chaos in the step sequence more than a structural fault that a size change would remove. No circuit change was made from these cases.
 
