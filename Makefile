@@ -3,7 +3,7 @@
 CONFIG := signoff/celda.toml
 STIMULUS := build/stimulus/tone.inc
 
-.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare clean
+.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch clean
 
 all: build test
 
@@ -45,6 +45,14 @@ tt-tone tt-psrr tt-idle:
 # compare the short whole-loop records with long ones at tt and ss_hot
 compare: build
 	tclsh scripts/compare.tcl
+
+# the psrr run at ss_hot under five fixed-seed mismatch samples, outside CI
+psrr-mismatch: build
+	mkdir -p build/psrr_mismatch
+	printf '%s\n' 'include = "signoff/celda.toml"' '[[spec]]' 'name = "psrr_mismatch"' \
+		'figure = "psrr.psrr_db"' 'min = 55' 'unit = "dB"' 'samples = 5' \
+		'about = "PSRR at 10 kHz under mismatch, run outside CI"' > build/psrr_mismatch/config.toml
+	signoff sim build/psrr_mismatch/config.toml psrr --corner ss_hot --samples 5 --out build/psrr_mismatch/runs
 
 clean:
 	rm -rf build

@@ -14,11 +14,11 @@ Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)
 Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
 
 
-.save v(outa) v(outb)
+.save v(outa) v(outb) v(inp) v(inn)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2n 65u 0 2n
-wrdata mismatch.txt v(outa) v(outb)
+wrdata mismatch.txt v(outa) v(outb) v(inp) v(inn)
 .endc
 .end

@@ -14,10 +14,10 @@ Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 
-.save v(outa) v(outb) v(loadp) v(loadn) v(supply)
+.save v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 125u 0 2n
-wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply)
+tran 2n 150u 0 2n
+wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn)
 .endc

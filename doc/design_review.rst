@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
      - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
-     - ``psrr`` bench at ss_hot and ss_cold in every CI run (row ``psrr_10k``): 43.96 and 58.07 dB with int1 extracted; the ss_hot figure is open, because the quiet run shows that the shortened record has not settled (``signoff/pending``)
+     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``): 56.70 dB at ss_hot with int1 extracted, run by hand on the CI netlist; the runs at tt and ff_cold stop in ngspice (``signoff/pending``)
    * - R5
      - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
      - medium
@@ -96,17 +96,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Over half a 5 kHz period a DC offset at the bridge leaves a 5 kHz component in the battery current and biases a projection without a DC term by up to 0.11 dB.
      - high
      - The tone run holds the trim at code 16 and fits the tone's amplitude with its own DC term (``measure::fit``, tested with an offset over half a period).
-     - ``tone`` bench, rows ``efficiency``, ``function_tt`` and ``function``; tests of ``measure::fit``; the full-period comparison is not run yet (``signoff/pending``)
+     - ``tone`` bench, rows ``efficiency``, ``function_tt`` and ``function``; tests of ``measure::fit``; the full-period comparison at ss_hot (Short and long whole-loop records, under ``doc``): gain within 0.003 dB, efficiency 0.78 points high over half a period; at tt the tone run stops in ngspice (``signoff/pending``)
    * - R14
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
-     - Records of 125 µs (tone, psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
+     - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
      - CPU minutes of the CI run in the README (315, against 100); the whole-loop cost per µs is above its budget (``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
      - Int1's OTA needs at least 72 dB of differential supply rejection at 10 kHz, held by an own row under mismatch samples.
-     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted); the psrr run under mismatch at ss_hot has not been run (``signoff/pending``)
+     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted). The psrr run at ss_hot under five mismatch samples (``make psrr-mismatch``, outside CI) gave 54.07 to 57.68 dB, two samples below 55 dB: the bridge common mode reaches int1 through mismatched R_fb strings (Ripple rejection under mismatch, under ``doc/notes``). The fix, larger resistor strings, is not made (``signoff/pending``)
    * - R16
      - At ff_cold the stream's 200 Ω source lowers the effective G·VIO to 3.585 V, so the ripple crest drives int1 back toward the threshold, and a VIO below 1.19 V is not covered.
      - medium

@@ -7,7 +7,7 @@ set out_dir build/compare
 file mkdir $out_dir
 
 # each case: the short deck, the edit that lengthens it, and the long post
-# Tone and ripple windows hold one tone period and two ripple periods. The long idle
+# Tone windows hold one tone period and ripple windows two ripple periods after 50 us. The long idle
 # record averages 100 us from 50 us on, and the long loop window holds 100 us.
 set cases {
     tone {
@@ -18,7 +18,7 @@ set cases {
     psrr {
         deck benches/psrr.sp
         edits {benches/ripple.inc build/compare/ripple_long.inc}
-        post {tclsh scripts/ripple_post.tcl 25e-6 225e-6}
+        post {tclsh scripts/ripple_post.tcl 50e-6 250e-6}
     }
     idle {
         deck benches/idle.sp
@@ -60,10 +60,10 @@ proc write_text {path text} {
 puts "compare: writing long stimuli"
 exec tclsh scripts/stream.tcl tone 5e3 0.652 90 > $out_dir/tone_long.inc
 set ripple [read_text benches/ripple.inc]
-if {[string first {tran 2n 125u 0 2n} $ripple] < 0} {
-    error "compare: benches/ripple.inc has no 125 us tran line"
+if {[string first {tran 2n 150u 0 2n} $ripple] < 0} {
+    error "compare: benches/ripple.inc has no 150 us tran line"
 }
-write_text $out_dir/ripple_long.inc [string map {{tran 2n 125u 0 2n} {tran 2n 225u 0 2n}} $ripple]
+write_text $out_dir/ripple_long.inc [string map {{tran 2n 150u 0 2n} {tran 2n 250u 0 2n}} $ripple]
 
 # write the long decks and a configuration that adds them to the project's
 set config "include = \"signoff/celda.toml\"\n"

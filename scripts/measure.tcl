@@ -298,6 +298,54 @@ proc measure::crossings {times values threshold tstart tstop} {
     return $count
 }
 
+# edges of a follower per period of its reference
+#
+# Counts the follower's crossings between the reference's first and last crossing
+# inside the window, and returns twice their number over the number of reference
+# intervals. A follower that answers every reference edge once, after it and before
+# the next, gives exactly 2, wherever the window's ends fall: a plain count in a fixed
+# window can gain or lose one crossing at either end when the follower's delay or the
+# reference's duty differs between the two ends.
+proc measure::edges_per_period {times reference reference_threshold follower follower_threshold tstart tstop} {
+    check_window measure::edges_per_period $times $reference $tstart $tstop
+    check_window measure::edges_per_period $times $follower $tstart $tstop
+    foreach threshold [list $reference_threshold $follower_threshold] {
+        if {![string is double -strict $threshold]} {
+            error "measure::edges_per_period: threshold '$threshold' is not a number"
+        }
+    }
+    lassign [clip $times $reference $tstart $tstop] window_times reference_values
+    lassign [clip $times $follower $tstart $tstop] - follower_values
+
+    # times of the reference's crossings
+    set marks {}
+    set state {}
+    foreach t $window_times x $reference_values {
+        set above [expr {$x >= $reference_threshold}]
+        if {$state ne "" && $above != $state} {
+            lappend marks $t
+        }
+        set state $above
+    }
+    if {[llength $marks] < 3} {
+        error "measure::edges_per_period: the reference crosses [llength $marks] times in the window, fewer than 3"
+    }
+    set first [lindex $marks 0]
+    set last [lindex $marks end]
+
+    # the follower's crossings after the first reference crossing, up to the last
+    set count 0
+    set state {}
+    foreach t $window_times x $follower_values {
+        set above [expr {$x >= $follower_threshold}]
+        if {$state ne "" && $above != $state && $t > $first && $t <= $last} {
+            incr count
+        }
+        set state $above
+    }
+    return [expr {2.0 * $count / ([llength $marks] - 1)}]
+}
+
 # IEC 61672 A-weighting as a linear gain
 proc measure::aweight {freq} {
     if {![string is double -strict $freq] || $freq < 0} {

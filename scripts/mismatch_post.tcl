@@ -3,7 +3,6 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set carrier 400e3
 set start 25e-6
 set stop 65e-6
 
@@ -11,11 +10,12 @@ set stop 65e-6
 set data [measure::record mismatch.txt]
 set time [dict get $data time]
 set bridge [measure::difference [dict get $data v(outa)] [dict get $data v(outb)]]
+set stream [measure::difference [dict get $data v(inp)] [dict get $data v(inn)]]
 
-# count bridge edges
+# count bridge edges against the stream's
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
-set edges [measure::crossings $time [dict get $data v(outa)] $threshold $start $stop]
-puts [format "edges_per_period = %.3f" [expr {$edges / (($stop - $start) * $carrier)}]]
+set edges_per_period [measure::edges_per_period $time $stream 0.0 [dict get $data v(outa)] $threshold $start $stop]
+puts [format "edges_per_period = %.3f" $edges_per_period]
 
 # take the DC at the bridge over whole carrier periods
 puts [format "offset_mv = %.3f" [expr {1e3 * [measure::mean $time $bridge $start $stop]}]]

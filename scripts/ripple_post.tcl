@@ -3,10 +3,12 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set carrier 400e3
+# The window is one ripple period after 50 us: the load still moves by millivolts
+# up to about 45 us after the start from the held operating point (Settling of the
+# shortened ripple records).
 set ripple_hz 10e3
-set start 25e-6
-set stop 125e-6
+set start 50e-6
+set stop 150e-6
 
 # read the mode and, for the comparison with long records, another window
 set mode ripple
@@ -24,15 +26,16 @@ if {[llength $argv] == 2} {
 set data [measure::record ripple.txt]
 set time [dict get $data time]
 set load [measure::difference [dict get $data v(loadp)] [dict get $data v(loadn)]]
+set stream [measure::difference [dict get $data v(inp)] [dict get $data v(inn)]]
 
 # take the 10 kHz components
 lassign [measure::fourier $time $load $ripple_hz $start $stop] load_amplitude
 lassign [measure::fourier $time [dict get $data v(supply)] $ripple_hz $start $stop] pin_amplitude
 
-# count bridge edges
+# count bridge edges against the stream's
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
-set edges [measure::crossings $time [dict get $data v(outa)] $threshold $start $stop]
-puts [format "edges_per_period = %.3f" [expr {$edges / (($stop - $start) * $carrier)}]]
+set edges_per_period [measure::edges_per_period $time $stream 0.0 [dict get $data v(outa)] $threshold $start $stop]
+puts [format "edges_per_period = %.3f" $edges_per_period]
 
 # print rejection, or the quiet load component
 if {$mode eq "quiet"} {

@@ -3,7 +3,6 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set carrier 400e3
 set tone 5e3
 set receiver 16.0
 set start 25e-6
@@ -38,14 +37,14 @@ if {$battery_power <= 0} {
     error "tone: the battery delivers no power"
 }
 
-# count bridge edges
+# count bridge edges against the stream's
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
-set edges [measure::crossings $time [dict get $data v(outa)] $threshold $start $stop]
+set edges_per_period [measure::edges_per_period $time $stream 0.0 [dict get $data v(outa)] $threshold $start $stop]
 
 puts [format "gain_db = %.4f" [expr {20 * log10($load_amplitude / $stream_amplitude)}]]
 puts [format "pout_mw = %.3f" [expr {$load_amplitude ** 2 / 2 / $receiver * 1e3}]]
 puts [format "efficiency_pct = %.3f" [expr {100 * $load_power / $battery_power}]]
-puts [format "edges_per_period = %.3f" [expr {$edges / (($stop - $start) * $carrier)}]]
+puts [format "edges_per_period = %.3f" $edges_per_period]
 
 # find the largest bridge stress
 set supply [dict get $data v(supply)]

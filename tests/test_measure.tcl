@@ -93,6 +93,48 @@ check::result "four crossings of 0.5" [expr {[measure::crossings $times $values 
 check::result "no crossing above the peak" [expr {[measure::crossings $times $values 1.5 0.0 2e-3] == 0}]
 check::result "two crossings in one period" [expr {[measure::crossings $times $values 0.0 0.0 1e-3] == 2}]
 
+puts "  edges per period"
+# a 0/1 square wave sampled every 10 ns that toggles at the given times, in us
+proc square {edges tstop} {
+    set times {}
+    set values {}
+    set level 0.0
+    set pending [lsort -real $edges]
+    for {set k 0} {$k <= round($tstop / 0.01)} {incr k} {
+        set t [expr {$k * 0.01}]
+        while {[llength $pending] > 0 && [lindex $pending 0] <= $t} {
+            set level [expr {1.0 - $level}]
+            set pending [lrange $pending 1 end]
+        }
+        lappend times [expr {$t * 1e-6}]
+        lappend values $level
+    }
+    return [list $times $values]
+}
+set reference_edges {1.0 2.0 3.0 4.0 5.0 6.0 7.0 8.0 9.0 10.0}
+set delayed {}
+foreach e $reference_edges {
+    lappend delayed [expr {$e + 0.3}]
+}
+lassign [square $reference_edges 11.0] times reference
+lassign [square $delayed 11.0] - follower
+check::near "a delayed follower gives 2 edges per period" \
+    [measure::edges_per_period $times $reference 0.5 $follower 0.5 0.85e-6 10.15e-6] 2.0 1e-9
+check::result "a plain count in the same window is one short" \
+    [expr {[measure::crossings $times $follower 0.5 0.85e-6 10.15e-6] == 9}]
+lassign [square [concat $delayed {5.55 5.65}] 11.0] - glitched
+check::near "an extra pulse raises the count" \
+    [measure::edges_per_period $times $reference 0.5 $glitched 0.5 0.85e-6 10.15e-6] [expr {2.0 * 11 / 9}] 1e-9
+lassign [square [lsearch -all -inline -not -regexp $delayed {^(4|5)\.3$}] 11.0] - missing
+check::near "a missed pulse lowers the count" \
+    [measure::edges_per_period $times $reference 0.5 $missing 0.5 0.85e-6 10.15e-6] [expr {2.0 * 7 / 9}] 1e-9
+check::fails "a reference with two crossings fails" \
+    {measure::edges_per_period $times $reference 0.5 $follower 0.5 0.85e-6 2.5e-6}
+check::fails "a garbled threshold fails" \
+    {measure::edges_per_period $times $reference 0.5 $follower x 0.85e-6 10.15e-6}
+check::fails "a short follower fails" \
+    {measure::edges_per_period $times $reference 0.5 [lrange $follower 1 end] 0.5 0.85e-6 10.15e-6}
+
 puts "  A-weighting"
 foreach {freq want_db} {100.0 -19.1 1000.0 0.0 10000.0 -2.5} {
     set got_db [expr {20.0 * log10([measure::aweight $freq])}]

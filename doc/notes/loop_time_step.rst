@@ -43,6 +43,15 @@ Every stop time that was checked (the whole driver, the driver without feedback 
 
 The stop rate changes in steps with the finger count and the instance split of one stage, which looks like chaos in the step sequence more than a structural fault that a size change would remove. No circuit change was made from these cases.
 
+Where the time goes
+-------------------
+
+Run by hand on the netlist that CI runs (tone deck at tt, extracted int1, 2 ns maximum step, reltol 1e-4), on one core with two other runs on the machine, 10 us of loop took 46.7 CPU-s, 4.7 CPU-s per us: 8546 accepted and 1445 rejected time points, 28487 Newton iterations, 3190 equations. ngspice's own counters give 73% to loading the matrix, 16% to factoring it and 5% to solving it. A profile of 4 us of the same run (perf, 999 Hz) gives 41% in the PSP 103 model's evaluation and most of the 13% in the maths library (its pow, log and exp), 4% in the R3 resistor model, and 39% in ngspice itself (factoring, solving, capacitors and the OSDI glue). The loop holds 258 PSP instances per iteration (gate drivers 76, extracted int1 94, OTAs of int2 and int3 30, comparator 23, bias 19, bridge 8, clamps 8) and 179 R3 instances.
+
+Of the accepted steps, 4819 sat at the 2 ns ceiling and 3669 were shorter than 1 ns (1012 under 10 ps), spent on the edges. With reltol 1e-3 the same 10 us took 32.2 CPU-s (1.45 times faster): 6338 steps, of which 4901 at the ceiling and 1436 shorter. So about three quarters of the steps at reltol 1e-3 are set by the 2 ns ceiling, and the plan's 1.5 CPU-s per us would need both the looser tolerance and a ceiling near 10 ns, which the stop rules out. With cshunt = 1 fF or 10 fF on every node and a 20 ns ceiling the tone deck still stopped, at 0.83 and 2.15 us (2.14 us without it).
+
+At the 2 ns ceiling, itl4 = 40 in place of the default 10 left the stops of the CI decks where they were: tone at tt at 20.58 us, tone at ff_cold at 19.78 us and psrr at ff_cold at 11.78 us, the same times as with 10. So the failing attempt does not run out of iterations; it reaches a point from which no retry recovers.
+
 What is still open
 ------------------
 
