@@ -3,7 +3,7 @@
 CONFIG := signoff/celda.toml
 STIMULUS := build/stimulus/tone.inc
 
-.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch clean
+.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch plot clean
 
 all: build test
 
@@ -25,7 +25,7 @@ build/gds/celda_int1.gds: layout/celda_int1.tcl layout/rows.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/celda_int1.tcl
 
 # extract it with parallel fingers merged, for the whole-loop benches
-build/extracted/celda_int1.spice: build/gds/celda_int1.gds layout/extract_int1.tcl
+build/extracted/celda_int1.spice: build/gds/celda_int1.gds layout/extract_int1.tcl layout/read_int1.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract_int1.tcl
 
 test:
@@ -45,6 +45,10 @@ tt-tone tt-psrr tt-idle:
 # compare the short whole-loop records with long ones at tt and ss_hot
 compare: build
 	tclsh scripts/compare.tcl
+
+# the picture of the drawn int1 in doc/, outside CI (needs xvfb-run and ImageMagick)
+plot: build/gds/celda_int1.gds layout/plot_int1.tcl layout/read_int1.tcl
+	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/plot_int1.tcl
 
 # the psrr run at ss_hot under five fixed-seed mismatch samples, outside CI
 psrr-mismatch: build

@@ -31,15 +31,17 @@ XCob outb 0 cparasitic c=200f
 * injection, four tones of 10 mV around the crossover
 * The tones are odd multiples of 20 kHz, so the 50 us window holds whole periods, their sums and
 * differences miss the set, and no tone meets 400 kHz minus another or three times another.
+* The crossover lies near 210 kHz at ss_hot and just above 220 kHz at tt, so the top tone is
+* 340 kHz.
 * The OTA output drives int2's 116 k input, so a series source here sees a low impedance behind it.
-Vinject_p1 y1p i1p sin(0 10m 60k)
-Vinject_p2 i1p i2p sin(0 10m 100k)
-Vinject_p3 i2p i3p sin(0 10m 140k)
-Vinject_p4 i3p x1p sin(0 10m 220k)
-Vinject_n1 y1n i1n sin(0 -10m 60k)
-Vinject_n2 i1n i2n sin(0 -10m 100k)
-Vinject_n3 i2n i3n sin(0 -10m 140k)
-Vinject_n4 i3n x1n sin(0 -10m 220k)
+Vinject_p1 y1p i1p sin(0 10m 100k)
+Vinject_p2 i1p i2p sin(0 10m 140k)
+Vinject_p3 i2p i3p sin(0 10m 220k)
+Vinject_p4 i3p x1p sin(0 10m 340k)
+Vinject_n1 y1n i1n sin(0 -10m 100k)
+Vinject_n2 i1n i2n sin(0 -10m 140k)
+Vinject_n3 i2n i3n sin(0 -10m 220k)
+Vinject_n4 i3n x1n sin(0 -10m 340k)
 
 * hold the loop filter at its working point for the operating point
 .ic v(y1p)={vio} v(y1n)={vio} v(y2p)={vio} v(y2n)={vio} v(y3p)={vio+0.1} v(y3n)={vio-0.1}

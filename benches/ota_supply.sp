@@ -12,7 +12,9 @@ Vib4 ib4 avdd 0
 * stream and bridge
 * The stream is at its 50% average behind the 200 ohm driver. The servo stands for the
 * class-D loop and holds the bridge outputs near vdd/2. The 1 MH chokes open the servo in
-* AC and the 1 F capacitors make the bridge outputs AC grounds, as the H-bridge does.
+* AC, and the 1 F capacitors make the bridge outputs AC grounds, as the H-bridge does for
+* a differential signal. They return to Vbridge_cm, which carries the bridge's common mode:
+* half the battery ripple, since both legs swing between PVDD and PGND.
 Vsp streamp 0 dc {vio/2} ac 0
 Vsn streamn 0 dc {vio/2} ac 0
 Rsp streamp s1p 200
@@ -22,8 +24,9 @@ Ea srva mid o1p o1n -5
 Eb srvb mid o1p o1n 5
 La srva outa 1e6
 Lb srvb outb 1e6
-Ca outa 0 1
-Cb outb 0 1
+Ca outa bridge_cm 1
+Cb outb bridge_cm 1
+Vbridge_cm bridge_cm 0 dc 0 ac 0
 
 * int1 at trim code 15
 Vt0 t0 0 {vio}
@@ -100,15 +103,29 @@ alter vdd ac = 1
 ac lin 1 10k 10k
 alter vdd ac = 0
 let ripple = mag(v(o1p)-v(o1n))
-let signal = {$splot}.signal
+set rplot = $curplot
 echo "differential output per volt of AVDD at 10 kHz $&ripple V/V"
-if signal < 10 or ripple <= 0
+
+* ripple the battery: AVDD, and the bridge common mode at half of it
+* The bridge common mode reaches the virtual grounds through R_fb, and a mismatch between
+* the two R_fb strings turns it into a differential current that the loop takes for stream.
+alter vdd ac = 1
+alter vbridge_cm ac = 0.5
+ac lin 1 10k 10k
+alter vdd ac = 0
+alter vbridge_cm ac = 0
+let battery = mag(v(o1p)-v(o1n))
+echo "differential output per volt of battery at 10 kHz $&battery V/V"
+let signal = {$splot}.signal
+let ripple = {$rplot}.ripple
+if signal < 10 or ripple <= 0 or battery <= 0
   echo "error: no signal or no ripple path to compare"
   quit 1
 end
 
 * print figures
 let psrr_int1_db = db(signal/ripple)
-print psrr_int1_db
+let battery_rej_int1_db = db(signal/battery)
+print psrr_int1_db battery_rej_int1_db
 .endc
 .end

@@ -1,7 +1,7 @@
 Short and long whole-loop records
 =================================
 
-The whole-loop records of CI are short (tone 125 us with half a tone period measured, psrr and quiet 150 us with one ripple period, loop and idle 75 us). ``make compare`` (``scripts/compare.tcl``) runs each of them once more with a long record at tt and ss_hot, at the same 2 ns maximum step and reltol 1e-4, on the netlist that CI runs (extracted int1). The figures below come from one such run on the working tree of 2026-12-22 (the netlist of commit c1d8593 with the ripple window and the edge count described in the notes Settling of the shortened ripple records and Bridge edges counted in a fixed window).
+The whole-loop records of CI are short (tone 125 us with half a tone period measured, psrr and quiet 150 us with one ripple period, loop and idle 75 us). ``make compare`` (``scripts/compare.tcl``) runs each of them once more with a long record at tt and ss_hot, at the same 2 ns maximum step and reltol 1e-4, on the netlist that CI runs (extracted int1). The figures below come from one such run on the working tree of 2026-12-22: the netlist of commit c1d8593, with int1's R_in and R_fb still built from 1 um units and the loop's injection tones at 60, 100, 140 and 220 kHz, and with the ripple window and the edge count described in the notes Settling of the shortened ripple records and Bridge edges counted in a fixed window. The later changes (2 um resistor units in int1, injection tones at 100 to 340 kHz) were not compared again.
 
 Long records: tone 225 us (one tone period, 25 to 225 us), psrr 225 us (windows of one ripple period as listed), idle 150 us (mean over 50 to 150 us), loop 150 us (window 25 to 125 us).
 

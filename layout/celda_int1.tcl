@@ -127,11 +127,11 @@ if {[catch {
     rows::row 2.0 $pmos 9 9
 
     # resistors, each side the mirror of the other
-    set ina [chain inp vgn 2 1 88.9 in]
-    set fba [chain outb vgn 6 1 88.9 fa]
-    set inb [chain inn vgp 2 1 88.9 ip]
-    set fbb [chain outa vgp 6 1 88.9 fb]
-    set dummy [rows::res 1 88.9 agnd agnd]
+    set ina [chain inp vgn 2 2 177.02 in]
+    set fba [chain outb vgn 6 2 177.02 fa]
+    set inb [chain inn vgp 2 2 177.02 ip]
+    set fbb [chain outa vgp 6 2 177.02 fb]
+    set dummy [rows::res 2 177.02 agnd agnd]
     set network [list $dummy]
     foreach pick {0 1 i0 2 3 i1 4 5} {
         lappend network [expr {[string match i* $pick] ? [lindex $ina [string range $pick 1 end]] : [lindex $fba $pick]}]

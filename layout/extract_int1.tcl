@@ -2,17 +2,10 @@
 
 crashbackups stop
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout read_int1.tcl]
 if {[catch {
-    # work beside the netlist, where the .ext files land
-    file mkdir $root/build/extracted
-    cd $root/build/extracted
-
-    # read the drawn cell flat
-    drc off
-    gds read $root/build/gds/celda_int1.gds
-    load celda_int1
-    select top cell
-    expand
+    # read the drawn cell flat, beside the netlist, where the .ext files land
+    read_int1 $root extracted
     flatten -dotoplabels celda_int1_flat
     load celda_int1_flat
     select top cell

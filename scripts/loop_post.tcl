@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] loopgain.tcl]
 
-set tones {60e3 100e3 140e3 220e3}
+set tones {100e3 140e3 220e3 340e3}
 set start 25e-6
 set stop 75e-6
 

@@ -1,7 +1,7 @@
 Ripple rejection under mismatch
 ===============================
 
-``make psrr-mismatch`` runs the psrr bench at ss_hot (3.0 V, 85 °C, wcs passives) on the CI netlist (extracted int1) without mismatch and under five fixed-seed mismatch samples, outside CI. Run on 2026-12-22 on the working tree of that day (ripple window 50 to 150 us): 56.70 dB without mismatch, and 54.07 to 57.68 dB over the five samples (sigma 1.48 dB), two of them below the 55 dB of psrr_10k. Every sample kept 2.000 bridge edges per stream period.
+``make psrr-mismatch`` runs the psrr bench at ss_hot (3.0 V, 85 °C, wcs passives) on the CI netlist (extracted int1) without mismatch and under five fixed-seed mismatch samples, outside CI. Run on 2026-12-22 on the working tree of that day (ripple window 50 to 150 us, R_in and R_fb still from 1 um units): 56.70 dB without mismatch, and 54.07 to 57.68 dB over the five samples (sigma 1.48 dB), two of them below the 55 dB of psrr_10k. Every sample kept 2.000 bridge edges per stream period.
 
 Cause
 -----
@@ -10,7 +10,11 @@ The ripple that mismatch lets through enters at int1, where the loop does not su
 
 A scratch copy of the ota_supply bench that also ripples the bridge common mode (its 1 F bridge capacitors returned to an AC source at half the battery ripple) ran at ss_hot under 30 fixed-seed samples: int1's rejection of AVDD ripple, stream gain over ripple gain, stays at 91.7 dB or more, while that of the bridge common mode spreads from 65.1 to 117.7 dB. 65.1 dB referred to the stream is 56 dB at the load, the same size as the loop's own rejection at ss_hot, so the two together reach the 54 dB seen in the whole loop. The common-mode path is the one that mismatch opens; the OTA's supply rejection (own row ota_psrr) is not.
 
-Fix, not yet made
------------------
+Fix
+---
 
-Larger R_in and R_fb: the mismatch of an rppd string falls with the square root of its area, so strings twice as wide and twice as long at the same value would halve ε and gain about 6 dB under mismatch. It changes the drawn int1 (four times the resistor area), its extraction, and the ratio of the trim DAC's injection resistors to R_fb, on which the trim step depends, so it needs the layout, LVS and every trim row run again. It stays open on ``signoff/pending`` (psrr_mismatch_ss_hot), together with an own row for int1's rejection of the bridge common mode under mismatch, which the ota_supply bench should carry once the resistors change.
+R_in and R_fb are now built from 2 um wide units, 177.02 um long for the same 22.9 k (checked by hand at tt against the 1 um unit: 22.91 k both), so each string has four times the area; the cell grows from 958 x 309 um to 958 x 384 um. Run by hand on the new extraction: celda_int1's own configuration passes DRC, LVS, ota_pm and its layout fault; every trim row is met (step 1.581 to 1.587 mV over the corners, 1.582 to 1.587 mV over 30 samples); the scratch bench's rejection of the bridge common mode at ss_hot rises from 65.1 to 71.6 dB at the worst of 30 samples.
+
+The ota_supply bench now ripples the bridge common mode with AVDD and prints int1's rejection of the battery ripple through both paths, held by the own row int1_battery_rejection (at least 70 dB over 30 samples, which keeps this path 6 dB under the 55 dB of psrr_10k at the load): 71.52 dB at the worst of 30 samples at tt.
+
+``make psrr-mismatch`` run again after the change (2026-12-22, the same five seeds): 56.62 dB without mismatch and 55.17 to 57.73 dB over the samples (sigma 1.09 dB), every sample at 55 dB or more and 2.000 edges per period. The worst sample has only 0.17 dB to spare, so ss_hot under mismatch stays the corner with the least PSRR margin.
