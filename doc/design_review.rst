@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
      - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
-     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``): 56.70 dB at ss_hot with int1 extracted, run by hand on the CI netlist; the runs at tt and ff_cold stop in ngspice (``signoff/pending``)
+     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``): 56.62 dB at ss_hot and 42.39 dB at ss_cold in the CI run on commit f8a4d90 with int1 extracted; the ss_cold miss is the loop's (Ripple rejection at ss_cold, under ``doc/notes``), and the runs at tt and ff_cold stop in ngspice (``signoff/pending``)
    * - R5
      - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
      - medium
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The idle current was averaged over 50 µs inside a 40 µs record, and a loop that starts away from its working point rings in common mode at 40 kHz with a Q near 10, which moves a 20 µs average by several mA.
      - high
      - Every whole-loop testbench starts at its working point, with the filter capacitors at PVDD/2, the inductors at the receiver's DC current and the loop filter's nodes at VIO. The idle record is 25 µs of settling and 50 µs of averaging.
-     - ``idle`` bench, row ``idle_current``; the comparison of short and long records has not been run yet (``signoff/pending``)
+     - ``idle`` bench, row ``idle_current``; the comparison of short and long records (Short and long whole-loop records, under ``doc``) gives the idle current within 0.08% of a 100 µs average and the filter's 40 kHz common mode at 1.8 mV from 25 µs on at tt; at tt the tone, psrr and loop decks stop in ngspice and were not compared (``signoff/pending``)
    * - R13
      - Over half a 5 kHz period a DC offset at the bridge leaves a 5 kHz component in the battery current and biases a projection without a DC term by up to 0.11 dB.
      - high
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
      - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI run in the README (315, against 100); the whole-loop cost per µs is above its budget (``signoff/pending``)
+     - CPU minutes of the CI run in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes, against 100 CPU minutes); the whole-loop cost per µs is above its budget (``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium

@@ -55,7 +55,7 @@ At the 2 ns ceiling, itl4 = 40 in place of the default 10 left the stops of the 
 How a netlist change moves the stops
 -----------------------------------
 
-Widening int1's R_in and R_fb units from 1 to 2 um (Ripple rejection under mismatch) changed nothing else, yet it moved every stop of the CI decks, run by hand at the same settings: the tone run at tt now stops at 78.08 us (20.58 before), at ff_cold at 14.73 us (19.78), the psrr run at tt at 105.22 us (49.40) and at ff_cold at 4.30 us (11.78), mismatch sample 5 at 26.52 us (1.50), and the quiet run at tt, which ran through before, at 25.22 us. The loop deck at ff_cold (with its earlier injection tones, 60 to 220 kHz), whose operating point failed before, now starts and stops at 13.93 us. Which runs stop is therefore a property of the exact netlist and step sequence, not of a corner or a block, and each change of the netlist has to be followed by the runs themselves.
+Widening int1's R_in and R_fb units from 1 to 2 um (Ripple rejection under mismatch) changed nothing else, yet it moved every stop of the CI decks, run by hand at the same settings: the tone run at tt now stops at 78.08 us (20.58 before), at ff_cold at 14.73 us (19.78), the psrr run at tt at 105.22 us (49.40) and at ff_cold at 4.30 us (11.78), mismatch sample 5 at 26.52 us (1.50), and the quiet run at tt, which ran through before, at 25.22 us. The loop deck at ff_cold (with its earlier injection tones, 60 to 220 kHz), whose transient fallback after the failed operating point also stopped before, now starts from that fallback, as the loop deck does at every corner, and stops at 13.93 us; with the tones at 100 to 340 kHz it stops at 23.95 us (CI run on commit f8a4d90). Which runs stop is therefore a property of the exact netlist and step sequence, not of a corner or a block, and each change of the netlist has to be followed by the runs themselves.
 
 What is still open
 ------------------

@@ -13,47 +13,48 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the `signoff run` of the CI run on commit cf3d497 (a clean clone, empty HOME, 8 cores). Int1 is simulated from its extracted layout (capacitance only, parallel fingers merged) in every bench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`. "stops" means that ngspice ended the run with "timestep too small" (Whole-loop time step, under `doc/notes`), so the run gave no figure.
+The figures below come from the `signoff run` of the CI run on commit f8a4d90 (a clean clone, empty HOME, the run held to 2 cores with `taskset -c 0,1`). Int1 is simulated from its extracted layout (capacitance only, parallel fingers merged) in every bench that holds it, and every other block from its schematic with estimated wire loads; the Netlist column says which. The model does not exist yet. A row marked open is on `signoff/pending`. "stops" means that ngspice ended the run with "timestep too small" (Whole-loop time step, under `doc/notes`), so the run gave no figure; which runs stop changes with any change of the netlist.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| psrr_10k | ≥ 55 dB | int1 extracted | stops (open) | 43.96 (open) | 58.07 | stops (open) | psrr |
+| psrr_10k | ≥ 55 dB | int1 extracted | stops (open) | 56.62 | 42.39 (open) | stops (open) | psrr |
 | efficiency | ≥ 80% | int1 extracted | stops (open) | 86.9 | 88.5 | stops (open) | tone |
 | dead_time_min | ≥ 1 ns | schematic | 2.24 | 3.19 | 2.48 | 1.59 | deadtime |
 | dead_time_max | ≤ 5 ns | schematic | 2.47 | 3.76 | 2.97 | 1.70 | deadtime |
-| offset_trimmed | ±2 mV, 30 samples | int1 extracted | −0.78 to 0.78 | | | | trim |
+| offset_trimmed | ±2 mV, 30 samples | int1 extracted | −0.68 to 0.70 | | | | trim |
 | idle_current | ≤ 2 mA | int1 extracted | 0.786 | | | | idle |
 | thdn_1k, pout_1pct, model_match | see limits | | open: model not built | | | | model |
 | psrr_1k (stretch) | ≥ 75 dB | | not built | | | | model |
 | noise_a (stretch) | ≤ 25 µV | int1 extracted | 39.3 (missed) | | | | noise |
-| offset_pretrim (stretch) | ±24 mV, 30 samples | int1 extracted | −21.7 to 15.4 | | | | trim |
-| function_tt, function | 7.2 to 9.2 dB | int1 extracted | stops (open) | 8.95 | 8.99 | stops (open) | tone |
+| offset_pretrim (stretch) | ±24 mV, 30 samples | int1 extracted | −15.6 to 12.3 | | | | trim |
+| function_tt, function | 7.2 to 9.2 dB | int1 extracted | stops (open) | 8.95 | 9.00 | stops (open) | tone |
 | ota_pm | ≥ 45° | int1 extracted | 55.1 | 58.2 | 59.0 | 51.3 | ota |
-| ota_cm_pm | ≥ 45° | int1 extracted | 67.1 | 70.4 | 74.5 | 62.3 | ota |
+| ota_cm_pm | ≥ 45° | int1 extracted | 64.8 | 68.2 | 72.2 | 60.0 | ota |
 | bias_startup | ≤ 20 µs | schematic | 1.12 | 1.63 | 1.34 | 0.79 | startup |
-| loop_pm | ≥ 30° | int1 extracted | stops (open) | 50.8 | 48.4 | operating point fails (open) | loop |
-| trim_span_neg | ≤ −24 mV | int1 extracted | −24.50 | −24.45 | −24.48 | −24.55 | trim |
-| trim_span_pos | ≥ 24 mV | int1 extracted | 24.36 | 24.33 | 24.38 | 24.40 | trim |
+| loop_pm | ≥ 30° | int1 extracted | 44.1 | 49.9 | 48.4 | stops (open) | loop |
+| trim_span_neg | ≤ −24 mV | int1 extracted | −24.50 | −24.46 | −24.48 | −24.54 | trim |
+| trim_span_pos | ≥ 24 mV | int1 extracted | 24.36 | 24.34 | 24.38 | 24.39 | trim |
 | trim_step | ≤ 1.6 mV | int1 extracted | 1.584 | 1.581 | 1.582 | 1.587 | trim |
-| trim_monotonic | ≥ 0.05 mV, 30 samples | int1 extracted | 1.564 to 1.571 | | | | trim |
+| trim_monotonic | ≥ 0.05 mV, 30 samples | int1 extracted | 1.564 to 1.568 | | | | trim |
 | logic rows (5) | see limits | | open: sequencer not built | | | | logic, flow |
-| tone_edges (own) | 2.0 | int1 extracted | stops (open) | 2.025 (open) | 2.025 (open) | stops (open) | tone |
+| tone_edges (own) | 2.0 | int1 extracted | stops (open) | 2.000 | 2.000 | stops (open) | tone |
 | psrr_edges (own) | 2.0 | int1 extracted | stops (open) | 2.000 | 2.000 | stops (open) | psrr |
 | mismatch_edges (own) | 2.0, 5 samples | int1 extracted | 2.000 on 4 samples, sample 5 stops (open) | | | | mismatch |
-| mismatch_offset (own) | ±24 mV, 5 samples | int1 extracted | −8.3 to 1.2 on 4 samples, sample 5 stops (open) | | | | mismatch |
-| ota_psrr (own) | ≥ 72 dB, 30 samples | int1 extracted | 94.1 to 124.3 | | | | ota_supply |
+| mismatch_offset (own) | ±24 mV, 5 samples | int1 extracted | −8.3 to 8.1 on 4 samples, sample 5 stops (open) | | | | mismatch |
+| ota_psrr (own) | ≥ 72 dB, 30 samples | int1 extracted | 96.4 to 123.9 | | | | ota_supply |
+| int1_battery_rejection (own) | ≥ 70 dB, 30 samples | int1 extracted | 71.5 to 108.6 | | | | ota_supply |
 | bridge_overshoot (own) | ≤ 1.5 V | int1 extracted | stops (open) | 1.66 (open) | 1.79 (open) | stops (open) | tone |
-| quiet_load_10k (own) | ≤ 20 µV | int1 extracted | 878 (open) | | | | quiet |
+| quiet_load_10k (own) | ≤ 20 µV | int1 extracted | stops (open) | | | | quiet |
 | segment_phase (own) | ≤ 3° | schematic | 0.14 | 0.16 | 0.15 | 0.13 | segments |
-| trim_step_mismatch (own) | ≤ 1.6 mV, 30 samples | int1 extracted | 1.581 to 1.588 | | | | trim |
-| trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | int1 extracted | −24.56 to −24.46 | | | | trim |
-| trim_span_pos_mismatch (own) | ≥ 24 mV, 30 samples | int1 extracted | 24.33 to 24.41 | | | | trim |
+| trim_step_mismatch (own) | ≤ 1.6 mV, 30 samples | int1 extracted | 1.582 to 1.587 | | | | trim |
+| trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | int1 extracted | −24.52 to −24.48 | | | | trim |
+| trim_span_pos_mismatch (own) | ≥ 24 mV, 30 samples | int1 extracted | 24.34 to 24.39 | | | | trim |
 
-Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their column gives the range over the samples. The two planted circuit faults were caught (no start-up device fails bias_startup with 1060 µs, dead-time sensing before the final stage fails dead_time_min with −0.24 ns).
+Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their column gives the range over the samples. The two planted circuit faults were caught (no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min). loop_pm at ss_hot reads 49.85° and the efficiency over the half tone period of the record reads up to 0.8 points high against a whole period (Short and long whole-loop records, under `doc/`). PSRR at ss_cold misses by 12.6 dB: the loop, not the measurement, passes the ripple there (Ripple rejection at ss_cold, under `doc/notes`). Outside CI, `make psrr-mismatch` gave 55.17 to 57.73 dB at ss_hot over five mismatch samples (Ripple rejection under mismatch, under `doc/notes`).
 
-The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner. The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 958 × 309 µm (doc/celda_int1_layout.png).
+The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner. The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 958 × 384 µm (doc/celda_int1_layout.png).
 
-The same CI run took 54 minutes on 8 cores and 315 CPU minutes (user plus sys), against the plan's 100 CPU minutes for this step. The last CI run, on commit 97205b3 with `signoff/pending` written from the first, ended SIGNOFF OPEN for celda and SIGNOFF PASS for celda_int1 (exit 0) with the same figures, in 50 minutes and 299 CPU minutes. Almost all of it is the 19 whole-loop records, which cost 8 to 14 CPU-s per µs of loop while eight runs share the machine, far above the 1.5 CPU-s per µs of the plan. A 2-core machine would need well over 120 minutes for this CI, so the cost of the whole-loop runs is an open item of `signoff/pending`, as is the ngspice stop that ends a third of them.
+That CI run, held to 2 cores, took 68 minutes (4100 s) and 135 CPU minutes (8075 s user and 27 s sys), so it fits the 120-minute limit on a 2-core machine, but not the plan's 100 CPU minutes for this step. A whole-loop run costs about 4.7 CPU-s per µs of loop on one core (run by hand; Whole-loop time step, under `doc/notes`), against the plan's 1.5; that and the ngspice stops are open items of `signoff/pending`.
 
 ## Blocks
 
