@@ -11,10 +11,12 @@ What was seen
 - Near the crossover the loop at ss_cold looks like ss_hot: 48.36 and 49.85 degrees, |T| = 1.86 and 1.56 at 100 kHz (CI run on commit f8a4d90).
 - The psrr deck at ss_cold run again by hand with the loop filter's outputs saved: over 50 to 150 us int1's outputs swing from 0.44 to 2.35 V single-ended (−1.51 to +2.07 V differential) on the 3.0 V supply, while int2's stay between 0.67 and 1.61 V and int3's between 0.96 and 1.35 V. The 10 kHz components are 2.6 mV at int1's output, 6.1 mV at int2's and 11.4 mV at int3's.
 
+- The same deck at ss_hot, run by hand the same way: int1's outputs swing from 0.43 to 2.25 V single-ended, and the 10 kHz components are 2.7, 6.1 and 11.4 mV at the three integrators' outputs, within 3% of ss_cold, while the bridge's differential 10 kHz component is 0.15 mV against 0.82 mV at ss_cold.
+
 Reading, not yet confirmed
 --------------------------
 
-The ripple at the load needs a loop gain of only about 31 dB at 10 kHz, against about 45 dB at ss_hot from the same arithmetic and the plan's 48 dB. Int1's outputs come within 0.44 V of AGND at 65% duty, where the OTA's NMOS output devices, with their cold threshold, leave saturation for part of each carrier period; int1 then stops integrating in those parts, and the loop gain at low frequency falls. Int1's swing was not compared with ss_hot in a run, and the OTA's gain at that output voltage was not measured, so this is the reading to test first.
+The ripple at the load needs a loop gain of only about 31 dB at 10 kHz, against about 45 dB at ss_hot from the same arithmetic and the plan's 48 dB. If int1 integrated the bridge's 0.82 mV at 10 kHz through R_fb and its 5 pF, its output would carry about 19 mV at 10 kHz; it carries 2.6 mV, as at ss_hot. So int1 does not integrate the bridge's error at ss_cold. Int1's outputs come within 0.44 V of AGND at 65% duty at both corners; the reading is that the OTA's NMOS output devices, with their cold threshold, leave saturation there for part of each carrier period at ss_cold only, so int1 stops integrating in those parts and the loop gain at low frequency falls. The OTA's gain at that output voltage was not measured at either corner, so this is the reading to test first.
 
 Fix, not yet made
 -----------------
