@@ -6,6 +6,7 @@ The psrr run at ss_cold (3.0 V, −20 °C, wcs passives) gives 42.39 dB in the C
 What was seen
 -------------
 
+- The miss is older than the 2 um resistor units: the same ss_cold deck with the earlier int1 extraction (1 um units), run by hand, gives 42.69 dB over 50 to 150 us, and 58.07 dB over 25 to 125 us, the figure of the CI run on commit cf3d497.
 - The 10 kHz component at the load is 760 uV. The quiet run at ss_cold (the same deck with the ripple off, run by hand on the same netlist) gives 9.1 uV, so this is the loop's answer to the ripple and not settling.
 - int1's own rejection of the battery ripple (ota_supply bench, AVDD and the bridge common mode) is 76 dB at ss_cold, run by hand with two samples, so the ripple does not enter there.
 - Near the crossover the loop at ss_cold looks like ss_hot: 48.36 and 49.85 degrees, |T| = 1.86 and 1.56 at 100 kHz (CI run on commit f8a4d90).
