@@ -281,21 +281,26 @@ proc measure::rms {times values tstart tstop} {
 
 # count threshold crossings in both directions
 proc measure::crossings {times values threshold tstart tstop} {
-    check_window measure::crossings $times $values $tstart $tstop
+    return [llength [crossing_times measure::crossings $times $values $threshold $tstart $tstop]]
+}
+
+# times of the samples at which a waveform has crossed a threshold inside a window
+proc measure::crossing_times {caller times values threshold tstart tstop} {
+    check_window $caller $times $values $tstart $tstop
     if {![string is double -strict $threshold]} {
-        error "measure::crossings: threshold '$threshold' is not a number"
+        error "$caller: threshold '$threshold' is not a number"
     }
     lassign [clip $times $values $tstart $tstop] window_times window_values
-    set count 0
+    set marks {}
     set state {}
-    foreach x $window_values {
+    foreach t $window_times x $window_values {
         set above [expr {$x >= $threshold}]
         if {$state ne "" && $above != $state} {
-            incr count
+            lappend marks $t
         }
         set state $above
     }
-    return $count
+    return $marks
 }
 
 # edges of a follower per period of its reference
@@ -307,26 +312,8 @@ proc measure::crossings {times values threshold tstart tstop} {
 # window can gain or lose one crossing at either end when the follower's delay or the
 # reference's duty differs between the two ends.
 proc measure::edges_per_period {times reference reference_threshold follower follower_threshold tstart tstop} {
-    check_window measure::edges_per_period $times $reference $tstart $tstop
-    check_window measure::edges_per_period $times $follower $tstart $tstop
-    foreach threshold [list $reference_threshold $follower_threshold] {
-        if {![string is double -strict $threshold]} {
-            error "measure::edges_per_period: threshold '$threshold' is not a number"
-        }
-    }
-    lassign [clip $times $reference $tstart $tstop] window_times reference_values
-    lassign [clip $times $follower $tstart $tstop] - follower_values
-
-    # times of the reference's crossings
-    set marks {}
-    set state {}
-    foreach t $window_times x $reference_values {
-        set above [expr {$x >= $reference_threshold}]
-        if {$state ne "" && $above != $state} {
-            lappend marks $t
-        }
-        set state $above
-    }
+    set marks [crossing_times measure::edges_per_period $times $reference $reference_threshold $tstart $tstop]
+    set answers [crossing_times measure::edges_per_period $times $follower $follower_threshold $tstart $tstop]
     if {[llength $marks] < 3} {
         error "measure::edges_per_period: the reference crosses [llength $marks] times in the window, fewer than 3"
     }
@@ -335,13 +322,10 @@ proc measure::edges_per_period {times reference reference_threshold follower fol
 
     # the follower's crossings after the first reference crossing, up to the last
     set count 0
-    set state {}
-    foreach t $window_times x $follower_values {
-        set above [expr {$x >= $follower_threshold}]
-        if {$state ne "" && $above != $state && $t > $first && $t <= $last} {
+    foreach t $answers {
+        if {$t > $first && $t <= $last} {
             incr count
         }
-        set state $above
     }
     return [expr {2.0 * $count / ([llength $marks] - 1)}]
 }
