@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
      - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI run in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes, against 100 CPU minutes); the whole-loop cost per µs is above its budget (``signoff/pending``)
+     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; against 100 CPU minutes); the whole-loop cost per µs is above its budget (``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium

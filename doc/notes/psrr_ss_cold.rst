@@ -19,7 +19,7 @@ A reading that a run did not support
 
 The ripple at the load needs a loop gain of only about 31 dB at 10 kHz, against about 45 dB at ss_hot from the same arithmetic and the plan's 48 dB. If int1 integrated the bridge's 0.82 mV at 10 kHz through R_fb and its 5 pF, its output would carry about 19 mV at 10 kHz; it carries 2.6 mV, as at ss_hot.
 
-The first reading was that int1's OTA leaves saturation at the bottom of its swing at ss_cold, with the NMOS output devices' cold threshold. A scratch deck, not kept in the repository, swept the OTA alone (celda_ota with the bias, int2's 116 k input resistors to VIO as load) through its differential output range at tt, ss_hot and ss_cold, run by hand. Its DC differential gain with one output at 0.44 V is 4290 at ss_cold, 3670 at ss_hot and 4120 at tt; with one output at 2.25 V and the other at 0.15 V it is 1743, 806 and 1185. So the OTA has no less gain at ss_cold than at ss_hot over the swing that int1 shows, and this reading does not hold as it stands. The OTA's dynamic behaviour over the carrier triangle (slewing at the swing's ends) and the path after int3 (comparator, drivers, bridge, and the bridge's 10 kHz content that int1 does not answer) were not examined. The cause is not found.
+The first reading was that int1's OTA leaves saturation at the bottom of its swing at ss_cold, with the NMOS output devices' cold threshold. A scratch deck, not kept in the repository, swept the OTA alone on its schematic (celda_ota with the bias, int2's 116 k input resistors to VIO as load) through its differential output range at tt, ss_hot and ss_cold, run by hand. Its DC differential gain with one output at 0.44 V is 4290 at ss_cold, 3670 at ss_hot and 4120 at tt; with one output at 2.25 V and the other at 0.15 V it is 1743, 806 and 1185. So the OTA has no less gain at ss_cold than at ss_hot over the swing that int1 shows, and this reading does not hold as it stands. The OTA's dynamic behaviour over the carrier triangle (slewing at the swing's ends) and the path after int3 (comparator, drivers, bridge, and the bridge's 10 kHz content that int1 does not answer) were not examined. The cause is not found.
 
 Fix, not yet made
 -----------------

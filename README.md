@@ -54,7 +54,7 @@ Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their col
 
 The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner. The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 958 × 384 µm (doc/celda_int1_layout.png).
 
-That CI run, held to 2 cores, took 68 minutes (4100 s) and 135 CPU minutes (8075 s user and 27 s sys), so it fits the 120-minute limit on a 2-core machine, but not the plan's 100 CPU minutes for this step. A whole-loop run costs about 4.7 CPU-s per µs of loop on one core (run by hand; Whole-loop time step, under `doc/notes`), against the plan's 1.5; that and the ngspice stops are open items of `signoff/pending`.
+That CI run, held to 2 cores, took 68 minutes (4100 s) and 135 CPU minutes (8075 s user and 27 s sys), so it fits the 120-minute limit on a 2-core machine, but not the plan's 100 CPU minutes for this step. The last CI run, on commit 0ca61cf (a clean clone, empty HOME, 8 cores; that commit only moves the crossing search of `scripts/measure.tcl` into one procedure), gave the same figures and verdicts in 18 minutes (1076 s) and 127 CPU minutes (7565 s user and 27 s sys), also above the 100 CPU minutes. A whole-loop run costs about 4.7 CPU-s per µs of loop on one core (run by hand; Whole-loop time step, under `doc/notes`), against the plan's 1.5; that and the ngspice stops are open items of `signoff/pending`.
 
 ## Blocks
 
