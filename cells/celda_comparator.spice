@@ -40,6 +40,14 @@ XC2 da agnd cparasitic c=3f
 XC3 db agnd cparasitic c=3f
 XC4 dc agnd cparasitic c=3f
 XC5 dd agnd cparasitic c=3f
+
+* regeneration capacitors
+* Each latch and mirror node carries 20 fF of cmim, so the latch regenerates over several
+* time steps. With 3 fF alone it flipped inside one step and the Newton iterate ran away.
+XCRA da agnd cap_cmim w=3.6u l=3.6u                         ; 20 fF
+XCRB db agnd cap_cmim w=3.6u l=3.6u
+XCRC dc agnd cap_cmim w=3.6u l=3.6u
+XCRD dd agnd cap_cmim w=3.6u l=3.6u
 XC6 outp agnd cparasitic c=10f
 XC7 outn agnd cparasitic c=10f
 .ends

@@ -25,8 +25,8 @@ XRFB5 fb4 fb5 agnd rppd w=2u l=177.02u
 XRFB6 fb5 vgp agnd rppd w=2u l=177.02u
 
 * integrating capacitors
-XCP vgn platep cap_cmim w=57.7u l=57.7u         ; 5 pF, top plate joined to outp by the level above
-XCN vgp platen cap_cmim w=57.7u l=57.7u
+XCP vgn platep cap_cmim w=99.95u l=99.95u       ; 15 pF keeps the OTA out of slewing, top plate joined to outp by the level above
+XCN vgp platen cap_cmim w=99.95u l=99.95u
 
 * offset trim
 Xtrim vgp vgn vio avdd agnd t0 t1 t2 t3 t4 celda_trim_dac

@@ -2,14 +2,11 @@
 .subckt celda_int2 inp inn outp outn platep platen vio avdd agnd ibias
 
 * input resistors
-XRA1 inp a1 agnd rppd w=1u l=112.0u                  ; 4 x 29.00 k = 116 k
-XRA2 a1 a2 agnd rppd w=1u l=112.0u
-XRA3 a2 a3 agnd rppd w=1u l=112.0u
-XRA4 a3 vgn agnd rppd w=1u l=112.0u
-XRB1 inn b1 agnd rppd w=1u l=112.0u
-XRB2 b1 b2 agnd rppd w=1u l=112.0u
-XRB3 b2 b3 agnd rppd w=1u l=112.0u
-XRB4 b3 vgp agnd rppd w=1u l=112.0u
+* Int1 integrates into 15 pF, so its outputs swing a third as far and int2 takes them through a third of the resistance.
+XRA1 inp a1 agnd rppd w=1u l=74.54u                 ; 2 x 19.335 k = 38.67 k
+XRA2 a1 vgn agnd rppd w=1u l=74.54u
+XRB1 inn b1 agnd rppd w=1u l=74.54u
+XRB2 b1 vgp agnd rppd w=1u l=74.54u
 
 * integrating networks
 XCP vgn zp cap_cmim w=182.5u l=182.5u              ; 50 pF

@@ -12,16 +12,16 @@ XM3 x1n cmc agnd agnd sg13_hv_nmos w=12u l=2u ng=2          ; 1.5 times the CMFB
 XM4 x1p cmc agnd agnd sg13_hv_nmos w=12u l=2u ng=2
 
 * output stage
-XM5 outp x1n agnd agnd sg13_hv_nmos w=30u l=1u ng=6         ; 40 uA, gm sets the second pole
+XM5 outp x1n agnd agnd sg13_hv_nmos w=30u l=1u ng=6         ; 80 uA, kept narrow so its gate does not pull the nulling pole down
 XM6 outn x1p agnd agnd sg13_hv_nmos w=30u l=1u ng=6
-XM7 outp ibias avdd avdd sg13_hv_pmos w=80u l=2u ng=8       ; 40 uA, four units
-XM8 outn ibias avdd avdd sg13_hv_pmos w=80u l=2u ng=8
+XM7 outp ibias avdd avdd sg13_hv_pmos w=160u l=2u ng=16     ; eight units, sources 1.5 times int1's edge demand at ss_cold
+XM8 outn ibias avdd avdd sg13_hv_pmos w=160u l=2u ng=16
 
 * Miller compensation
 XCCP x1n ccp cap_cmim w=20u l=20u                           ; 0.6 pF keeps GBW above 30 MHz at ss_hot
-XRZP ccp outp agnd rppd w=1u l=40u                          ; 10 k puts the zero near the int2 and int3 crossover for lead
+XRZP ccp outp agnd rppd w=1u l=30u                          ; 7.5 k puts the zero near the int2 and int3 crossover for lead
 XCCN x1p ccn cap_cmim w=20u l=20u
-XRZN ccn outn agnd rppd w=1u l=40u
+XRZN ccn outn agnd rppd w=1u l=30u
 
 * output common-mode sense
 XRS1 outp s1 agnd rppd w=1u l=190u                          ; 4 x 50 k per side, light load on the output
