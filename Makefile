@@ -2,6 +2,7 @@
 
 CONFIG := signoff/celda.toml
 STIMULUS := build/stimulus/tone.inc
+CROSSINGS_JOBS := 2
 
 .PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch plot clean
 
@@ -61,7 +62,7 @@ psrr-mismatch: build
 clean:
 	rm -rf build
 
-# run the block benches once at the corner crossings, outside CI
+# every row at the corner crossings and the locked corners, outside CI
 .PHONY: crossings
 crossings: build
-	tclsh scripts/crossings.tcl
+	signoff run sweeps/crossings.toml --only spec -j $(CROSSINGS_JOBS) --out build/crossings

@@ -1,26 +1,180 @@
 Corner crossings
 ================
 
-The four locked corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges (3.0 to 3.6 V, −20 to 85 °C, slow and fast transistors, wcs and bcs passives) also allow the crossings below, and each block's shortest testbench is run once at each of them, outside CI. VIO stays at 1.2 V at every crossing, as in the locked corners.
+The four locked corners pair slow transistors with low supply and fast transistors with high supply. The specification's ranges (3.0 to 3.6 V, −20 to 85 °C, slow and fast transistors, wcs and bcs passives) also allow the crossings below. ``make crossings`` has signoff judge the project's rows at each of them, outside CI. VIO stays at 1.2 V at every crossing, as in the locked corners.
 
-- ``ss_cold_3v6``: slow transistors at 3.6 V and −20 °C with wcs passives (res, cap and hbt)
-- ``ff_hot_3v0``: fast transistors at 3.0 V and 85 °C with bcs passives
-- ``tt_wcs``: typical transistors at 3.3 V and 27 °C with wcs passives
-- ``tt_bcs``: typical transistors at 3.3 V and 27 °C with bcs passives
+.. list-table::
+   :header-rows: 1
 
-The whole-loop ripple testbench (``psrr``) runs once more at ff_cold with VIO at 1.14 V, the low end of the VIO range that the datasheet states (``ff_cold_vio_1v14``). A lower VIO lowers the boundary G·VIO above which the bridge out-drives the stream, and ff_cold has the highest supply, so this case shows whether the comparator's hysteresis still holds two bridge edges per stream period at the ripple crest.
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives (res, cap, hbt)
+     - VIO
+   * - ``ss_cold_3v6``
+     - ss
+     - 3.6 V
+     - −20 °C
+     - wcs
+     - 1.2 V
+   * - ``ff_hot_3v0``
+     - ff
+     - 3.0 V
+     - 85 °C
+     - bcs
+     - 1.2 V
+   * - ``tt_wcs``
+     - tt
+     - 3.3 V
+     - 27 °C
+     - wcs
+     - 1.2 V
+   * - ``tt_bcs``
+     - tt
+     - 3.3 V
+     - 27 °C
+     - bcs
+     - 1.2 V
+   * - ``ff_cold_vio_1v14``
+     - ff
+     - 3.6 V
+     - −20 °C
+     - bcs
+     - 1.14 V
+
+``ff_cold_vio_1v14`` is ff_cold with VIO at 1.14 V, the low end of the VIO range. A lower VIO lowers the boundary G·VIO above which the bridge out-drives the stream, and ff_cold has the highest supply, so this corner shows whether the comparator's hysteresis still holds two bridge edges per stream period at the ripple crest. It is an ordinary corner, so it is judged against the same rows as the four crossings (listed below). The rows it is there for are psrr_10k and psrr_edges on the psrr testbench. tone_edges and function on the tone testbench bear on it too, since the closed-loop gain falls with VIO.
 
 Running the crossings
 ---------------------
 
-Run ``make crossings``. It draws and extracts int1 first, as ``make build`` does, and then ``scripts/crossings.tcl`` writes ``build/crossings/celda_crossings.toml`` and runs each testbench through ``signoff sim``. That configuration copies the ``[spice]``, ``[library]``, ``[[cell]]`` and ``[[bench]]`` tables of ``signoff/celda.toml`` at run time, so it simulates exactly what the project simulates, int1's extraction included. It adds its own four corners and no rows. The low-VIO case runs on ``signoff/celda.toml`` itself with ``--corner ff_cold --at vio=1.14``.
+Run ``make crossings``. It builds int1's layout and extraction as ``make build`` does and then runs::
 
-The block testbenches run one after another on one core while the ripple run takes a second one, so the script never has more than two simulations running. You can rerun some cases by name (``tclsh scripts/crossings.tcl comparator ota``) and rebuild the table from the results on disk with ``tclsh scripts/crossings.tcl --table-only``. The table and every printed figure go to ``build/crossings/table.rst`` and ``build/crossings/values.csv``. Each case keeps the output of ``signoff sim`` in ``sim.log``, its command, run name, source state and wall time in ``run.txt``, and the simulation folders in ``out/``. The script exits non-zero when a run fails, a figure is missing or a figure misses a row.
+    signoff run sweeps/crossings.toml --only spec -j 2 --out build/crossings
 
-A figure is judged against every row of the specification and of the project that names it, except stretch rows and rows narrowed to named corners. Rows with samples are applied to the nominal run too. Where no row holds a figure, the table gives the block target of the architecture and marks it as a target.
+``sweeps/crossings.toml`` includes ``signoff/celda.toml``, so it simulates exactly what the project simulates (benches, cells, int1's extraction and rows). It adds the five corners above and one stretch row for each block target (Block targets, below). It lives outside ``signoff/`` because CI runs every configuration there. Set ``CROSSINGS_JOBS`` to use another number of cores (``make crossings CROSSINGS_JOBS=4``).
+
+Included configurations add up and none can override another, so the four locked corners stay in the run and every row is judged at nine corners. ``--only`` selects checks and groups (``spec``, ``faults``, ``lock`` and the others), not corners or rows, and no documented option of ``signoff run`` selects corners. The run therefore repeats the spec simulations of CI at the locked corners. ``--only spec`` leaves out the planted faults, which would rerun their rows at all nine corners, and the lock check.
+
+Each row runs at the corners below. Rows with samples run their mismatch samples at the corner named tt alone, not at ``tt_wcs`` or ``tt_bcs``, and rows narrowed to named corners run only there, so neither kind adds anything at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Rows
+     - Corners
+   * - psrr_10k, psrr_edges, efficiency, function, tone_edges, bridge_overshoot, loop_pm, dead_time_min, dead_time_max, ota_pm, ota_cm_pm, bias_startup, trim_span_neg, trim_span_pos, trim_step, segment_phase, thdn_1k, model_match, the stretch row psrr_1k and the block target rows
+     - all nine
+   * - offset_trimmed, trim_monotonic, trim_step_mismatch, trim_span_neg_mismatch, trim_span_pos_mismatch, ota_psrr, int1_battery_rejection, mismatch_edges, mismatch_offset and the stretch row offset_pretrim (samples)
+     - tt
+   * - idle_current, function_tt, quiet_load_10k, the logic rows and the stretch row noise_a
+     - tt
+   * - pout_1pct
+     - ss_hot
+
+Every whole-loop run (tone, psrr, loop) must reach the end of its record at every corner. A run that ngspice stops gives no figure, and its rows fail at that corner.
+
+Reading the results
+~~~~~~~~~~~~~~~~~~~
+
+The last line is SIGNOFF PARTIAL (exit 0) when every row holds at every corner, because ``--only`` leaves checks out, so the run is never a sign-off. Otherwise it is SIGNOFF FAIL (exit 1). The items of ``signoff/pending`` are keyed by the name celda and do not apply here, since this configuration's name is crossings. A known miss at a locked corner and a row whose testbench is not built yet (model, logic, flow) therefore fail this run as well, and the verdict alone does not tell you about the crossings.
+
+Read each row at each corner in ``build/crossings/spec/values.csv`` (columns row, where, value, unit and netlist). ``build/crossings/spec/table.md`` gives each row's worst figure over all nine corners, ``build/crossings/report.json`` holds the items, and each run keeps its deck and log under ``build/crossings/spec/BENCH/CORNER/``.
+
+To look at one crossing while you work, ``signoff sim`` prints the figures and row verdicts at the corners that you name, for example ``signoff sim sweeps/crossings.toml ota comparator --corner tt_wcs``. That is not a sign-off, and there rows with samples run at the named corner.
+
+Block targets
+~~~~~~~~~~~~~
+
+The architecture sets these block targets, which are not rows of the specification. The testbenches print them, and ``sweeps/crossings.toml`` holds each as a stretch row, which signoff prints as met or missed and which gates nothing. No binding row uses the comparator and bridge testbenches, and ``signoff run`` skips a testbench that no row uses, so these rows are what makes them run. A target row whose run gave no figure appears only as a note and as "not measured (stretch)" in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figure
+     - Target
+     - Row
+   * - ``ota``
+     - ``gain_db``
+     - at least 70 dB
+     - ota_gain_target
+   * - ``ota``
+     - ``gbw_mhz``
+     - at least 30 MHz
+     - ota_gbw_target
+   * - ``ota``
+     - ``idd_ua``
+     - at most 150 µA
+     - ota_current_target
+   * - ``comparator``
+     - ``hysteresis_mv``
+     - at least 94 mV
+     - comparator_hysteresis_target
+   * - ``comparator``
+     - ``delay_ns``
+     - at most 15 ns
+     - comparator_delay_target
+   * - ``comparator``
+     - ``idd_ua``
+     - at most 80 µA
+     - comparator_current_target
+   * - ``bridge``
+     - ``ron_ohm``
+     - at most 1.4 Ω
+     - bridge_resistance_target
+
+Cost
+~~~~
+
+A full run holds 158 simulations: ten testbenches at nine corners (ota, comparator, bridge, deadtime, startup, trim, segments, tone, psrr and loop), idle, quiet and noise at tt, and 65 mismatch samples at tt (30 of trim, 30 of ota_supply, 5 of mismatch). The 34 whole-loop runs dominate. At about 5 CPU-s per µs of record (tone at tt took 626 CPU-s for 125 µs, Whole-loop time step, under ``doc/notes``) they are estimated as follows. This estimate was not checked by a full run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Record
+     - CPU per run
+     - Runs
+     - CPU
+   * - tone
+     - 125 µs
+     - 625 s
+     - 9
+     - 5625 s
+   * - psrr
+     - 150 µs
+     - 750 s
+     - 9
+     - 6750 s
+   * - loop
+     - 75 µs
+     - 375 s
+     - 9
+     - 3375 s
+   * - quiet
+     - 150 µs
+     - 750 s
+     - 1
+     - 750 s
+   * - idle
+     - 75 µs
+     - 375 s
+     - 1
+     - 375 s
+   * - mismatch
+     - 65 µs
+     - 325 s
+     - 5
+     - 1625 s
+
+That is 18500 CPU-s, of which 8750 CPU-s fall at the five added corners and 9750 CPU-s repeat the runs of CI. The block testbenches add about 1500 CPU-s (the seven of them took 173 CPU-s at ``tt_wcs`` on the schematic, trim's 30 samples included). The whole run needs about 20000 CPU-s, 5.6 CPU-hours, or about 2.8 hours on two cores.
 
 Results
 -------
+
+The table and the text below come from the retired script ``scripts/crossings.tcl`` on commit 5f753b3 and are to be replaced by the next ``make crossings`` run.
 
 Run 20261222-0336 is ``make crossings`` on commit 5f753b3, with ``scripts/crossings.tcl`` as the only changed source file. "int1 extracted" means that the testbench held the project's merged extraction of the drawn int1, and "schematic" that it held schematics only.
 
