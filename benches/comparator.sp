@@ -32,8 +32,10 @@ Cgnb gnb 0 18p
 save v(inp) v(inn) v(outp) v(outn) v(avdd) i(Vdd)
 
 * sweep a slow triangle across both trip points
+* The 2 ns ceiling is the whole loop's. With 10 ns the run at typical transistors and bcs
+* passives stopped with "timestep too small" at its second regeneration.
 echo "comparator: slow triangle"
-tran 10n 100u
+tran 10n 100u 0 2n
 if time[length(time) - 1] < 99.9e-6
   echo "comparator: triangle run stopped early"
   quit 1

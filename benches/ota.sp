@@ -11,12 +11,16 @@ Vio1 vio1 0 dc {vio} ac 0
 Vio2 vio2 0 dc {vio} ac 0
 Vio3 vio3 0 dc {vio} ac 0
 
-* bias mirror outputs
-* Every block gets its own mirror, the size of a celda_bias output, so that the bias
+* bias
+* Int1 takes the bias generator's output, so its current budget follows the corner. The
+* other blocks get a mirror each, the size of a celda_bias output, so that the bias
 * couples no network to another.
-Iref1 avdd nref1 10u
-XMR1 nref1 nref1 0 0 sg13_hv_nmos w=4u l=4u ng=4
-XMB1 ib1 nref1 0 0 sg13_hv_nmos w=4u l=4u ng=4
+Ven en 0 {vio}
+Xbias avdd 0 en ib1 spare2 spare3 spare4 spare5 celda_bias
+Vspare2 spare2 0 1.5
+Vspare3 spare3 0 1.5
+Vspare4 spare4 0 1.5
+Vspare5 spare5 0 1.5
 Iref2 avdd nref2 10u
 XMR2 nref2 nref2 0 0 sg13_hv_nmos w=4u l=4u ng=4
 XMB2 ib2 nref2 0 0 sg13_hv_nmos w=4u l=4u ng=4
@@ -113,6 +117,17 @@ Vi3n x3n o3n dc 0 ac 0
 Ii3p 0 x3p dc 0 ac 0
 Ii3n 0 x3n dc 0 ac 0
 
+* sink at int1's outp for its source capability
+Isink1 o1p 0 dc 0
+
+* resistor units at the corner, for int1's current budget
+Vunit_in unit_in 0 1
+XRunit_in unit_in 0 0 rppd w=2u l=177.02u
+Vunit_int2 unit_int2 0 1
+XRunit_int2 unit_int2 0 0 rppd w=1u l=74.54u
+Vunit_sense unit_sense 0 1
+XRunit_sense unit_sense 0 0 rppd w=1u l=190u
+
 * common-mode drives at the OTA outputs
 Ic2p 0 o2p dc 0 ac 0
 Ic2n 0 o2n dc 0 ac 0
@@ -161,6 +176,30 @@ if idd > -10u
   quit 1
 end
 set idd_ua = "$&idd"
+
+* budget int1's output current
+* A stream edge that the bridge has not answered yet pulls the virtual ground through
+* R_in (two units) and R_fb (six units) to ground, and that current comes from the OTA
+* output through C1. Int2's input (two units of its own) and the sense divider (four
+* units) add their share at 0.4 V, the end of the output swing. The source capability is
+* the extra sink current at outp that pulls it 0.1 V below its operating point.
+let vg1 = (v(xint1.vgp)+v(xint1.vgn))/2
+let unit_in = -1/i(vunit_in)
+let unit_int2 = -1/i(vunit_int2)
+let unit_sense = -1/i(vunit_sense)
+let demand = vg1/(2*unit_in)+vg1/(6*unit_in)+0.4/(2*unit_int2)+0.4/(4*unit_sense)
+set demand_ua = "$&demand"
+let out_rest = v(o1p)
+set out_rest = "$&out_rest"
+dc isink1 0 200u 0.5u
+let sag = $out_rest - v(o1p)
+let source = -1
+meas dc source when sag=0.1 cross=1
+if source < 0
+  echo "error: int1's output never sagged by 0.1 V up to 200 uA"
+  quit 1
+end
+set source_ua = "$&source"
 
 * break each differential loop in turn
 * Tian's method needs a voltage and a current injection at the same break with every
@@ -308,12 +347,16 @@ end
 * pm_deg covers all three networks. cm_pm_deg covers int1 by its port estimate, which
 * reads about 13 deg below a broken loop because the sense divider's capacitive ratio is
 * taken as one, and int2 and int3 by their broken loops. gain_db and gbw_mhz are int2's
-* OTA, and idd_ua is int1's.
+* OTA, and idd_ua is int1's. int1_source_ratio is int1's source capability over its
+* demand at a stream edge.
 let pm_deg = $pm_worst
 let cm_pm_deg = $cm_worst
 let gain_db = $gain_db
 let gbw_mhz = $gbw_mhz
 let idd_ua = -1e6*$idd_ua
-print pm_deg cm_pm_deg gain_db gbw_mhz idd_ua
+let int1_source_ua = 1e6*$source_ua
+let int1_demand_ua = 1e6*$demand_ua
+let int1_source_ratio = int1_source_ua/int1_demand_ua
+print pm_deg cm_pm_deg gain_db gbw_mhz idd_ua int1_source_ua int1_demand_ua int1_source_ratio
 .endc
 .end

@@ -15,9 +15,11 @@ Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 
 .save v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn)
+.save v(xcore.y1p) v(xcore.y1n) v(xcore.xint1.vgp) v(xcore.xint1.vgn)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2n 150u 0 2n
 wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn)
++ v(xcore.y1p) v(xcore.y1n) v(xcore.xint1.vgp) v(xcore.xint1.vgn)
 .endc

@@ -279,6 +279,21 @@ proc measure::rms {times values tstart tstop} {
     return [expr {sqrt($total / ($tstop - $tstart))}]
 }
 
+# largest magnitude inside a window, with its sign
+#
+# Returns the value of the sample, or interpolated window end, that lies farthest from zero.
+proc measure::peak {times values tstart tstop} {
+    check_window measure::peak $times $values $tstart $tstop
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+    set result 0.0
+    foreach x $window_values {
+        if {abs($x) > abs($result)} {
+            set result $x
+        }
+    }
+    return $result
+}
+
 # count threshold crossings in both directions
 proc measure::crossings {times values threshold tstart tstop} {
     return [llength [crossing_times measure::crossings $times $values $threshold $tstart $tstop]]

@@ -32,6 +32,16 @@ set stream [measure::difference [dict get $data v(inp)] [dict get $data v(inn)]]
 lassign [measure::fourier $time $load $ripple_hz $start $stop] load_amplitude
 lassign [measure::fourier $time [dict get $data v(supply)] $ripple_hz $start $stop] pin_amplitude
 
+# check that int1 stays linear
+# Int1's errors reach the loop's input unsuppressed, so its output swing and the
+# 10 kHz and mean differences between its virtual grounds are printed at every corner.
+set swing [measure::difference [dict get $data v(xcore.y1p)] [dict get $data v(xcore.y1n)]]
+set virtual [measure::difference [dict get $data v(xcore.xint1.vgp)] [dict get $data v(xcore.xint1.vgn)]]
+lassign [measure::fourier $time $virtual $ripple_hz $start $stop] virtual_amplitude
+puts [format "int1_swing_v = %.4f" [expr {abs([measure::peak $time $swing $start $stop])}]]
+puts [format "int1_vg_10k_uv = %.3f" [expr {$virtual_amplitude * 1e6}]]
+puts [format "int1_vg_mean_mv = %.4f" [expr {[measure::mean $time $virtual $start $stop] * 1e3}]]
+
 # count bridge edges against the stream's
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
 set edges_per_period [measure::edges_per_period $time $stream 0.0 [dict get $data v(outa)] $threshold $start $stop]

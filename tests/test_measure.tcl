@@ -86,6 +86,16 @@ check::near "mean is time-weighted" [measure::mean {0 1 1 3} {0 0 2 2} 0 3] [exp
 check::near "rms of a coarse triangle" [measure::rms {0 1 2 3 4} {0 1 0 1 0} 0 4] [expr {1.0 / sqrt(3.0)}] 1e-9
 check::near "mean of a cut window" [measure::mean {0 2} {0 2} 0.5 1.5] 1.0 1e-9
 
+puts "  peak magnitude"
+check::near "peak of a sine with its sign" [measure::peak {0 1 2 3 4} {0 0.3 -0.8 0.5 0} 0 4] -0.8 1e-12
+check::near "peak positive before negative" [measure::peak {0 1 2 3} {0.9 -0.4 0.2 0} 0 3] 0.9 1e-12
+check::near "peak negative before positive" [measure::peak {0 1 2 3} {-0.4 0.9 0.2 0} 0 3] 0.9 1e-12
+check::near "peak at an interpolated window end" [measure::peak {0 2} {0 2} 0 1.5] 1.5 1e-12
+check::near "peak ignores samples outside the window" [measure::peak {0 1 2 3} {5 0.1 0.2 -7} 1 2] 0.2 1e-12
+check::fails "peak of an empty window fails" {measure::peak {0 1 2} {0 1 2} 1 1}
+check::fails "peak of a garbled sample fails" {measure::peak {0 1 2} {0 x 2} 0 2}
+check::fails "peak of missing values fails" {measure::peak {0 1 2} {} 0 2}
+
 puts "  crossings"
 lassign [sample_tones {1.0 1000.0 0.0} 2.1e-3] times values
 check::result "four crossings of zero" [expr {[measure::crossings $times $values 0.0 0.0 2e-3] == 4}]
