@@ -51,8 +51,8 @@ if {[catch {
     puts "celda_int1: generating devices"
     rows::start celda_int1
 
-    # trim string with a dummy at each end
-    set string [list [rows::res 27.2 20 agnd agnd]]
+    # trim string
+    set string {}
     set nodes {agnd}
     for {set k 1} {$k <= 15} {incr k} {
         lappend nodes tap$k
@@ -71,16 +71,24 @@ if {[catch {
             lappend string [rows::res 27.2 $length $near $far]
         }
     }
-    lappend string [rows::res 27.2 20 agnd agnd]
-    rows::row 1.0 $string
 
-    # first mux level under the string
+    # fold the string into four rows with a dummy at each row end
+    # Every other row runs right to left, so each turn of the string stays at one side.
+    set dummy [rows::res 27.2 20 agnd agnd]
+    for {set fold 0} {$fold < 4} {incr fold} {
+        set units [lrange $string [expr {8 * $fold}] [expr {8 * $fold + 7}]]
+        if {$fold % 2} {
+            set units [lreverse $units]
+        }
+        rows::row 1.0 [list $dummy {*}$units $dummy]
+    }
+
+    # first mux level
     set level0 {}
     for {set j 0} {$j < 16} {incr j} {
         set even [expr {$j == 0 ? "agnd" : "tap[expr {2 * $j}]"}]
         lappend level0 [mux s0_$j t0b $even] [mux s0_$j t0 tap[expr {2 * $j + 1}]]
     }
-    rows::row 1.0 $level0
 
     # upper mux levels and the reference path
     set upper {}
@@ -97,7 +105,12 @@ if {[catch {
         lappend upper [mux $next vio $previous]
         set previous $next
     }
-    rows::row 1.0 $upper
+
+    # spread the switches over three rows
+    set switches [concat $level0 $upper]
+    rows::row 1.0 [lrange $switches 0 21]
+    rows::row 1.0 [lrange $switches 22 43]
+    rows::row 1.0 [lrange $switches 44 end]
 
     # code inverters, CMFB diodes and the OTA's NMOS
     set nmos {}
@@ -119,9 +132,9 @@ if {[catch {
     lappend pmos [rows::mos pmos 10 2 [alternate avdd tcm 4] [lrepeat 4 ibias] avdd]
     lappend pmos [rows::mos pmos 10 2 {avdd ibias avdd} {ibias ibias} avdd]
     lappend pmos [rows::mos pmos 10 1 {tcm cmc tcm} {vcs vcs} tcm]
-    lappend pmos [rows::mos pmos 10 2 [alternate avdd outp 8] [lrepeat 8 ibias] avdd]
+    lappend pmos [rows::mos pmos 10 2 [alternate avdd outp 16] [lrepeat 16 ibias] avdd]
     lappend pmos [centroid pmos 7.5 1 {0 1 1 0 1 0 0 1} {x1n x1p} {vgp vgn} tail tail]
-    lappend pmos [rows::mos pmos 10 2 [alternate avdd outn 8] [lrepeat 8 ibias] avdd]
+    lappend pmos [rows::mos pmos 10 2 [alternate avdd outn 16] [lrepeat 16 ibias] avdd]
     lappend pmos [rows::mos pmos 10 1 {tcm dref tcm} {vio vio} tcm]
     lappend pmos [rows::mos pmos 10 2 [alternate avdd tail 6] [lrepeat 6 ibias] avdd]
     rows::row 2.0 $pmos 9 9
@@ -142,28 +155,40 @@ if {[catch {
     lappend network $dummy
     set tall [chain vio tap31 4 5 86.5 rt]
     set first [expr {[llength $tall] + 41}]
-    lappend tall [rows::res 1 40 ccp outp]
+    lappend tall [rows::res 1 30 ccp outp]
     lappend tall {*}[chain outp vcs 8 1 95 sp]
     lappend tall {*}[chain sel vgn 32 1 103.59 ia]
     lappend tall {*}$network
     lappend tall {*}[lreverse [chain ref vgp 32 1 103.59 ib]]
     lappend tall {*}[lreverse [chain outn vcs 8 1 95 sn]]
-    lappend tall [rows::res 1 40 ccn outn]
+    lappend tall [rows::res 1 30 ccn outn]
     rows::row 1.0 $tall $first [expr {$first + 17}]
 
     # integrating capacitors in common centroid, with the Miller and sense capacitors
+    # Each side's 15 pF is twelve 28.85 um units, because the generator draws no cmim
+    # wider than 30 um. Twelve units match the schematic's area within 0.02%.
     set unit 28.85
     set capa [rows::cap $unit vgn platep]
     set capb [rows::cap $unit vgp platen]
-    rows::row 2.0 [list [rows::cap 12 outp vcs] [rows::cap 20 x1n ccp] $capa $capb $capb $capa [rows::cap 20 x1p ccn] [rows::cap 12 outn vcs]]
-    rows::row 2.0 [list $capb $capa $capa $capb]
+    set outer [list $capa $capb $capb $capa $capa $capb $capb $capa]
+    set inner [list $capb $capa $capa $capb $capb $capa $capa $capb]
+    rows::row 2.0 [list [rows::cap 20 x1n ccp] {*}$outer [rows::cap 20 x1p ccn]]
+    rows::row 2.0 [list [rows::cap 12 outp vcs] {*}$inner [rows::cap 12 outn vcs]]
+    rows::row 2.0 $outer
 
     puts "celda_int1: wiring"
     set height [rows::finish]
 
     # label the ports
     foreach port {inp inn outa outb outp outn platep platen vio avdd agnd ibias t0 t1 t2 t3 t4} {
-        rows::port $port
+        rows::label $port
+    }
+
+    # label the virtual grounds
+    # They stay inner nets, but the label keeps their names in every extraction, so
+    # benches can probe xint1.vgp and xint1.vgn.
+    foreach net {vgp vgn} {
+        rows::label $net
     }
 
     # write the GDS

@@ -220,6 +220,7 @@ proc rows::finish {} {
             incr position
         }
         set x [expr {-($left + $right) / 2.0}]
+        set start $x
         set members {}
         foreach item $items {
             lassign $item def bbox terminals extras stacks
@@ -237,6 +238,7 @@ proc rows::finish {} {
             set x [expr {$x + $x2 - $x1 + $gap}]
         }
         lappend placed [list $members $height]
+        puts "rows: row $index from [format %.1f $start] to [format %.1f [expr {$x - $gap}]] um, [format %.1f $height] um high"
         incr index
     }
     set parts [expr {2 * $index + 2}]
@@ -400,9 +402,11 @@ proc rows::finish {} {
     return $y
 }
 
-# label a port on its lowest track, between two of its vias
+# label a net on its lowest track, between two of its vias
 # A label that lands on a via moves to the via's layer, so it must sit on bare Metal3.
-proc rows::port {net} {
+# Magic's own label command is called as magic::label, because this procedure's name
+# hides it inside the namespace.
+proc rows::label {net} {
     variable tracks
     variable vias
     set best {}
@@ -412,7 +416,7 @@ proc rows::port {net} {
         }
     }
     if {$best eq ""} {
-        error "the port $net has no track"
+        error "the net $net has no track"
     }
     lassign $tracks($best) ty left right
     set places [lsort -real -unique [list {*}$vias($best) [expr {$right + 0.25}]]]
@@ -427,5 +431,5 @@ proc rows::port {net} {
         error "the track of $net has no room for its label"
     }
     box [um $x] [um $ty] [um $x] [um $ty]
-    label $net c metal3
+    magic::label $net c metal3
 }
