@@ -8,11 +8,15 @@ CROSSINGS_JOBS := 2
 
 all: build test
 
-build: $(STIMULUS) build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice
+build: $(STIMULUS) build/stimulus/clipping.inc build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice
 
 $(STIMULUS): scripts/stream.tcl Makefile
 	mkdir -p $(dir $@)
 	tclsh scripts/stream.tcl tone 5e3 0.652 50 > $@
+
+build/stimulus/clipping.inc: scripts/stream.tcl Makefile
+	mkdir -p $(dir $@)
+	tclsh scripts/stream.tcl clipping steps 0.5 12 0.98 8 0.5 16 > $@
 
 # regenerate the trim DAC and check the committed netlist
 build/celda_trim_dac.spice: scripts/trim_dac_netlist.tcl cells/celda_trim_dac.spice
@@ -61,6 +65,11 @@ psrr-mismatch: build
 
 clean:
 	rm -rf build
+
+# the clipping-recovery run at ss_cold, outside CI
+.PHONY: clipping
+clipping: build
+	signoff sim $(CONFIG) clipping --corner ss_cold --out build/clipping
 
 # every row at the corner crossings and the locked corners, outside CI
 .PHONY: crossings

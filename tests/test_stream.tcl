@@ -20,3 +20,21 @@ check::near "stream edge length" [expr {$rise_end - $rise}] 0.5e-9 1e-15
 # check the complement starts high
 set text [stream_source Vn node_n $points 1]
 check::result "stream complement starts at vio" [string match "Vn node_n 0 PWL(0 {vio}*" $text]
+
+# check duty steps
+set points [stream_pulses [stream_steps {0.5 2 0.9 1 0.2 1}] 400e3 0.5e-9]
+check::result "steps give one pulse per period" [expr {[llength $points] == 4}]
+set widths {}
+foreach pulse $points {
+    lassign $pulse rise rise_end fall fall_end
+    lappend widths [expr {($fall - $rise) / 2.5e-6}]
+}
+check::near "second period at the first duty" [lindex $widths 1] 0.5 1e-9
+check::near "step to the higher duty" [lindex $widths 2] 0.9 1e-9
+check::near "step back to the lower duty" [lindex $widths 3] 0.2 1e-9
+lassign [lindex $points 3] rise rise_end fall fall_end
+check::near "stepped pulse centred in its period" [expr {($rise + $fall) / 2}] 8.75e-6 1e-15
+check::fails "odd step list fails" {stream_steps {0.5 2 0.9}}
+check::fails "zero periods fail" {stream_steps {0.5 0}}
+check::fails "duty of one fails" {stream_pulses {0.5 1.0} 400e3 0.5e-9}
+check::fails "garbled duty fails" {stream_pulses {0.5 x} 400e3 0.5e-9}
