@@ -10,6 +10,11 @@ set ripple_hz 10e3
 set start 50e-6
 set stop 150e-6
 
+# take another ripple frequency when the run sets one
+if {[info exists env(SIGNOFF_RIPPLE_HZ)]} {
+    set ripple_hz $env(SIGNOFF_RIPPLE_HZ)
+}
+
 # read the mode and, for the comparison with long records, another window
 set mode ripple
 if {[lindex $argv 0] eq "quiet"} {
@@ -28,18 +33,28 @@ set time [dict get $data time]
 set load [measure::difference [dict get $data v(loadp)] [dict get $data v(loadn)]]
 set stream [measure::difference [dict get $data v(inp)] [dict get $data v(inn)]]
 
-# take the 10 kHz components
-lassign [measure::fourier $time $load $ripple_hz $start $stop] load_amplitude
-lassign [measure::fourier $time [dict get $data v(supply)] $ripple_hz $start $stop] pin_amplitude
+# take the ripple components
+# A ripple slower than the window has no whole period in it, so its components are not
+# measured. The edge count and int1's swing still are.
+set periods [expr {($stop - $start) * $ripple_hz}]
+set whole [expr {abs($periods - round($periods)) < 1e-6 && round($periods) >= 1}]
+if {$whole} {
+    lassign [measure::fourier $time $load $ripple_hz $start $stop] load_amplitude
+    lassign [measure::fourier $time [dict get $data v(supply)] $ripple_hz $start $stop] pin_amplitude
+} else {
+    puts [format "ripple: the window holds %.3f periods of %g Hz, so no ripple component is measured" $periods $ripple_hz]
+}
 
 # check that int1 stays linear
 # Int1's errors reach the loop's input unsuppressed, so its output swing and the
 # 10 kHz and mean differences between its virtual grounds are printed at every corner.
 set swing [measure::difference [dict get $data v(xcore.y1p)] [dict get $data v(xcore.y1n)]]
 set virtual [measure::difference [dict get $data v(xcore.xint1.vgp)] [dict get $data v(xcore.xint1.vgn)]]
-lassign [measure::fourier $time $virtual $ripple_hz $start $stop] virtual_amplitude
 puts [format "int1_swing_v = %.4f" [expr {abs([measure::peak $time $swing $start $stop])}]]
-puts [format "int1_vg_10k_uv = %.3f" [expr {$virtual_amplitude * 1e6}]]
+if {$whole} {
+    lassign [measure::fourier $time $virtual $ripple_hz $start $stop] virtual_amplitude
+    puts [format "int1_vg_10k_uv = %.3f" [expr {$virtual_amplitude * 1e6}]]
+}
 puts [format "int1_vg_mean_mv = %.4f" [expr {[measure::mean $time $virtual $start $stop] * 1e3}]]
 
 # count bridge edges against the stream's
@@ -48,6 +63,9 @@ set edges_per_period [measure::edges_per_period $time $stream 0.0 [dict get $dat
 puts [format "edges_per_period = %.3f" $edges_per_period]
 
 # print rejection, or the quiet load component
+if {!$whole} {
+    exit 0
+}
 if {$mode eq "quiet"} {
     puts [format "load_10k_uv = %.3f" [expr {$load_amplitude * 1e6}]]
 } else {

@@ -21,7 +21,7 @@ The ripple at the load needs a loop gain of only about 31 dB at 10 kHz, against 
 
 The first reading was that int1's OTA leaves saturation at the bottom of its swing at ss_cold, with the NMOS output devices' cold threshold. A scratch deck, not kept in the repository, swept the OTA alone on its schematic (celda_ota with the bias, int2's 116 k input resistors to VIO as load) through its differential output range at tt, ss_hot and ss_cold, run by hand. Its DC differential gain with one output at 0.44 V is 4290 at ss_cold, 3670 at ss_hot and 4120 at tt; with one output at 2.25 V and the other at 0.15 V it is 1743, 806 and 1185. So the OTA has no less gain at ss_cold than at ss_hot over the swing that int1 shows, and this reading does not hold as it stands. The OTA's dynamic behaviour over the carrier triangle (slewing at the swing's ends) and the path after int3 (comparator, drivers, bridge, and the bridge's 10 kHz content that int1 does not answer) were not examined. The cause is not found.
 
-Fix, not yet made
------------------
+Cause and fix
+-------------
 
-None yet, as the cause is not found. psrr_10k stays on ``signoff/pending`` with this figure.
+The cause was found later by saving int1's virtual grounds, which this note had not looked at: with 5 pF, int1's OTA slewed at every stream edge, and the slewing, modulated by the ripple, sat at the loop's input (Slewing first integrator). The OTA's static gain, which the sweep above examined, was not the issue. The loop filter is now scaled for dynamic range (C1 = 15 pF, int2's input at 38.67 kΩ, int1's OTA sourcing eight bias units), and the psrr run at ss_cold gives 57.44 dB on the schematic and the figure in the README's results table on the extracted int1.
