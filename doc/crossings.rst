@@ -64,7 +64,7 @@ Each row runs at the corners below. Rows with samples run their mismatch samples
 
    * - Rows
      - Corners
-   * - psrr_10k, psrr_edges, efficiency, function, tone_edges, bridge_overshoot, loop_pm, dead_time_min, dead_time_max, ota_pm, ota_cm_pm, bias_startup, trim_span_neg, trim_span_pos, trim_step, segment_phase, thdn_1k, model_match, the stretch row psrr_1k and the block target rows
+   * - psrr_10k, psrr_edges, efficiency, function, tone_edges, bridge_overshoot, loop_pm, dead_time_min, dead_time_max, ota_pm, ota_cm_pm, bias_startup, trim_span_neg, trim_span_pos, trim_step, segment_phase, thdn_1k, model_match, the stretch row psrr_1k, the project's own rows without samples and the block target rows
      - all nine
    * - offset_trimmed, trim_monotonic, trim_step_mismatch, trim_span_neg_mismatch, trim_span_pos_mismatch, ota_psrr, int1_battery_rejection, mismatch_edges, mismatch_offset and the stretch row offset_pretrim (samples)
      - tt
@@ -87,7 +87,7 @@ To look at one crossing while you work, ``signoff sim`` prints the figures and r
 Block targets
 ~~~~~~~~~~~~~
 
-The architecture sets these block targets, which are not rows of the specification. The testbenches print them, and ``sweeps/crossings.toml`` holds each as a stretch row, which signoff prints as met or missed and which gates nothing. No binding row uses the comparator and bridge testbenches, and ``signoff run`` skips a testbench that no row uses, so these rows are what makes them run. A target row whose run gave no figure appears only as a note and as "not measured (stretch)" in the table.
+The architecture sets these block targets, which are not rows of the specification. The testbenches print them, and ``sweeps/crossings.toml`` holds each as a stretch row, which signoff prints as met or missed and which gates nothing, except the comparator's hysteresis and delay, which ``signoff/celda.toml`` holds itself (a binding own row and a stretch row). No binding row uses the bridge testbench, and ``signoff run`` skips a testbench that no row uses, so its target row is what makes it run. A target row whose run gave no figure appears only as a note and as "not measured (stretch)" in the table.
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +111,11 @@ The architecture sets these block targets, which are not rows of the specificati
    * - ``comparator``
      - ``hysteresis_mv``
      - at least 94 mV
-     - comparator_hysteresis_target
+     - comparator_hysteresis (own row of the project, binding)
    * - ``comparator``
      - ``delay_ns``
      - at most 15 ns
-     - comparator_delay_target
+     - comparator_delay (stretch row of the project)
    * - ``comparator``
      - ``idd_ua``
      - at most 80 µA

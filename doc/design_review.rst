@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read against the plan later. The change after the first transistor cut (G = 3.0, comparator hysteresis for the ripple crest, shorter records, the whole-loop mismatch run and the drawn int1) was reviewed again in the same way, which gave R12 to R16. Each finding below is a case that failed on paper, with the fix taken and the bench, row or test that covers it. Where nothing covers a finding yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read against the plan later. The change after the first transistor cut (G = 3.0, comparator hysteresis for the ripple crest, shorter records, the whole-loop mismatch run and the drawn int1) was reviewed again in the same way, which gave R12 to R16, and the change after the corners (the loop filter scaled for dynamic range, regeneration capacitance on the comparator's latch, the CPU budget restated) gave R17 to R20. Each finding below is a case that failed on paper, with the fix taken and the bench, row or test that covers it. Where nothing covers a finding yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Comparator hysteresis sized for VIO down to 1.14 V, ``loop_pm`` at ff_cold measured with the zeros at 55 kHz, and a low-VIO psrr run at ff_cold outside CI.
      - own rows ``tone_edges`` and ``psrr_edges`` at ff_cold, row ``loop_pm`` at ff_cold, and the crossing runs (Crossing runs, under doc)
+   * - R17
+     - The CPU table counted the ripple records at 125 µs while they are 150 µs, and the model's own transistor ripple run on top. The whole-loop runs came to about 2,980 µs, 233 CPU minutes at 4.7 CPU-s per µs, which does not fit 120 minutes on a 2-core machine.
+     - high
+     - The model's comparison with the transistors comes from the psrr testbench's own run (locked row ``model_match`` reads ``psrr.psrr_gap_db``), and the CPU total of CI is a condition of this step, with its levers named (step ceiling, tolerance, device count, settling).
+     - CPU minutes and CPU-s per µs of the last CI run in the README; ``loop_cost`` on ``signoff/pending`` while the whole-loop cost is above 1.5 CPU-s per µs; ``model_match`` on ``signoff/pending`` until the model exists
+   * - R18
+     - Int1's linearity was to be read from its virtual grounds, but its extraction named no inner net, and the 10 kHz difference alone underweights slewing that repeats at every edge.
+     - high
+     - The layout labels vgp and vgn, so the extraction names them. The psrr testbench prints int1's differential swing, the 10 kHz difference and the mean difference between its virtual grounds.
+     - own rows ``int1_swing`` (at most 0.8 V), ``int1_vg_10k`` (at most 20 µV) and ``int1_vg_mean`` (within ±1 mV) at every corner on the extracted int1
+   * - R19
+     - Scaling C1 lowers int1's slew rate but not the current its OTA must source at a stream edge, about 33 µA at ss_cold against an output stage of about 32 µA there.
+     - medium
+     - The OTA's output stage sources eight bias units, at least 1.5 times the edge demand at every corner, at the cost of about 80 µA more per OTA (OTA current above target, under ``doc/notes``).
+     - ota testbench, own row ``int1_source`` (source capability over demand, at least 1.5) at every corner with int1 biased from the bias generator; psrr testbench at ss_cold and the crossing runs
+   * - R20
+     - When int1 clips, int2's outputs must source their clamp current and int3's input, about 40 µA at tt and 35 µA at ss_cold, against about 41 and 28 µA available, so int2 could wind up past its clamp.
+     - medium
+     - Int2's output stage is strengthened with the shared OTA (eight bias units). One clipping-recovery run at ss_cold is recorded outside CI.
+     - ``make clipping``, the run recorded in Clipping recovery, under ``doc``

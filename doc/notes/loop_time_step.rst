@@ -22,7 +22,7 @@ The bridge is now two instances per switch, which removed the stop of the bridge
 Why a single failure is fatal
 -----------------------------
 
-The kit's MOS model is PSP 103 compiled to OSDI, and its Verilog-A source (libs.tech/verilog-a/psp103 in the PDK) uses no ``$limit``, so ngspice applies no junction or gate voltage limiting to it. An earlier reading here said that an overshoot of tens of volts overflows the junction exponentials into NaN. That is wrong. Run by hand at typical with one terminal forced at a time and the others at their rails, one bridge PMOS instance (6080 um, 304 fingers) stays finite with its drain, gate, source or bulk anywhere from -1 kV to +1 kV, and one bridge NMOS instance (3200 um, 160 fingers) from -10 kV to +10 kV, because the kit's JUNCAP2 linearises the diodes above IMAX. Only the PMOS with its drain or source at +10 kV gives no solution. So a fatal iterate would have to be kilovolts off, which points at a near-singular Newton step rather than a modest overshoot. The OSDI load in ngspice evaluates every device at the previous iterate (``prev_solve`` is ``CKTrhsOld``) and does nothing in the predictor mode that the built-in models use after a rejected step, so the NaN of the failed attempt is the starting point of every retry. This reading of the ngspice OSDI source and the kit's Verilog-A is an explanation that fits every observation above, and it was not confirmed in a debugger.
+The kit's MOS model is PSP 103 compiled to OSDI, and its Verilog-A source (libs.tech/verilog-a/psp103 in the PDK) uses no ``$limit``, so ngspice applies no junction or gate voltage limiting to it. An earlier reading here said that an overshoot of tens of volts overflows the junction exponentials into NaN. That is wrong. Run by hand at typical with one terminal forced at a time and the others at their rails, one bridge PMOS instance (6080 um, 304 fingers) stays finite with its drain, gate, source or bulk anywhere from -1 kV to +1 kV, and one bridge NMOS instance (3200 um, 160 fingers) from -10 kV to +10 kV, because the kit's JUNCAP2 linearises the diodes above IMAX. Only the PMOS with its drain or source at +10 kV gives no solution. So a fatal iterate would have to be kilovolts off, which points at a near-singular Newton step rather than a modest overshoot. The OSDI load in ngspice evaluates every device at the previous iterate (``prev_solve`` is ``CKTrhsOld``) and does nothing in the predictor mode that the built-in models use after a rejected step, so the NaN of the failed attempt is the starting point of every retry. This reading of the ngspice OSDI source and the kit's Verilog-A fits every observation above. A later trace of the psrr run at ff_cold with an instrumented build of the same ngspice-45 confirmed it and found where the first failure starts: in the comparator's latch (Comparator latch regeneration).
 
 A soft supply makes an overshoot likely, because the supply node moves every PMOS source at once, and the runs are sensitive to anything that changes the step sequence: the record length, the stimulus, the comparator's sizes or a netlist order. Each run is repeatable on one machine, so a deck that runs through once runs through again.
 
@@ -57,7 +57,9 @@ How a netlist change moves the stops
 
 Widening int1's R_in and R_fb units from 1 to 2 um (Ripple rejection under mismatch) changed nothing else, yet it moved every stop of the CI decks, run by hand at the same settings: the tone run at tt now stops at 78.08 us (20.58 before), at ff_cold at 14.73 us (19.78), the psrr run at tt at 105.22 us (49.40) and at ff_cold at 4.30 us (11.78), mismatch sample 5 at 26.52 us (1.50), and the quiet run at tt, which ran through before, at 25.22 us. The loop deck at ff_cold (with its earlier injection tones, 60 to 220 kHz), whose transient fallback after the failed operating point also stopped before, now starts from that fallback, as the loop deck does at every corner, and stops at 13.93 us; with the tones at 100 to 340 kHz it stops at 23.95 us (CI run on commit f8a4d90). Which runs stop is therefore a property of the exact netlist and step sequence, not of a corner or a block, and each change of the netlist has to be followed by the runs themselves.
 
-What is still open
-------------------
+How the stops were removed
+--------------------------
 
-The stop is not removed. It needs either voltage limiting in the MOS model or a restart of the Newton iteration from the last accepted solution after a rejected step, and neither is in the project's hands. Whole-loop runs that stop are listed in ``signoff/pending`` with the time at which they stopped.
+The first failed attempt of a stop begins in the comparator's latch, which regenerated inside one time step with 3 fF on its nodes, and the iterate then runs off through the drivers. The reading above, that the stops follow the step sequence like chaos, described the symptom and not this cause. Each latch and mirror node of the comparator now carries 20 fF of cmim (Comparator latch regeneration), and with it every whole-loop run of CI reaches its end at the 2 ns ceiling, at every corner (README).
+
+Larger ceilings were tried again on the netlist with the regeneration capacitors and the bridge's Schottky clamps (commit 19b2804, int1 extracted, run by hand): the psrr run at ff_cold stopped at 1.82 µs and the tone run at tt at 4.74 µs with a 5 ns ceiling. In the psrr run the bridge was static and the comparator latched when the step failed, and ngspice named the main diode of a Schottky clamp array (xdah1, at 10 mV of reverse bias) as the device that did not converge. Before the clamps, with the regeneration capacitors and C1 at 15 pF, the same psrr run had stopped at 34.3 µs with a 5 ns ceiling, at 10.2 µs with 10 ns and at 17.7 µs with reltol 1e-3 at 2 ns (hand runs on commit 1d76b76 with the changes applied). The cause of these stops was not traced to a node here, so the 2 ns ceiling and reltol 1e-4 stay, and the whole-loop cost stays on ``signoff/pending`` (``loop_cost``).
