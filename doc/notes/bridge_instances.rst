@@ -87,4 +87,4 @@ ss_cold    2.535 ns  3.002 ns
 ff_cold    1.598 ns  1.716 ns
 =========  ========  ========
 
-With the planted fault of sensing before the final stage applied, the same bench gave a minimum of -0.207, -0.183, -0.188 and -0.228 ns at these corners, so the fault is still caught. The bridge bench's on-resistance at ss_hot moved from 1.1436 to 1.1451 ohm through the clamps' leakage.
+With the planted fault of sensing before the final stage applied, the same bench gave a minimum of -0.207, -0.183, -0.188 and -0.228 ns at these corners, so the fault is still caught. The bridge bench's on-resistance at ss_hot moved from 1.1436 to 1.1451 ohm through the clamps' leakage. The idle bench at tt (``signoff sim signoff/celda.toml idle --corner tt --schematic``) gave 1.031 mA without clamps and 1.188 mA with them, against 2 mA, all of the 0.157 mA on PVDD.
