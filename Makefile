@@ -69,8 +69,10 @@ clean:
 # the ripple run at other ripple frequencies and duties, outside CI
 .PHONY: variations
 variations: build
-	signoff sim $(CONFIG) psrr --corner tt --at ripple_hz=1e3,20e3 --out build/variations/ripple
-	signoff sim $(CONFIG) psrr --corner ff_cold --at duty=0.1,0.9 --out build/variations/duty
+	status=0; \
+	signoff sim $(CONFIG) psrr --corner tt --at ripple_hz=1e3,20e3 --out build/variations/ripple || status=1; \
+	signoff sim $(CONFIG) psrr --corner ff_cold --at duty=0.1,0.9 --out build/variations/duty || status=1; \
+	exit $$status
 
 # the clipping-recovery run at ss_cold, outside CI
 .PHONY: clipping
