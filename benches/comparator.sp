@@ -8,7 +8,7 @@ Ven ens 0 {vio}
 Ren ens en 1k
 
 * differential input around the int3 common mode, behind the int3 output resistance
-Vcm cm 0 1.2
+Vcm cm 0 {vio}
 Vpos inp_s cm PWL(0 -0.15 1u -0.15 50u 0.15 100u -0.15)
 Vneg cm inn_s PWL(0 -0.15 1u -0.15 50u 0.15 100u -0.15)
 Rinp inp_s inp 1k

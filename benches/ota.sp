@@ -153,11 +153,11 @@ let vg2 = (v(xint2.vgp)+v(xint2.vgn))/2
 let vg3 = (v(xint3.vgp)+v(xint3.vgn))/2
 let decided = abs(v(drva)-v(drvb))
 echo "output common modes $&cm1 $&cm2 $&cm3 V, bridge $&bridge V, int2 and int3 virtual grounds $&vg2 $&vg3 V"
-if abs(cm1-1.2) > 0.05 or abs(cm2-1.2) > 0.05 or abs(cm3-1.2) > 0.05
+if abs(cm1-v(vio)) > 0.05 or abs(cm2-v(vio)) > 0.05 or abs(cm3-v(vio)) > 0.05
   echo "error: output common mode away from vcm"
   quit 1
 end
-if abs(dm1) > 0.01 or abs(bridge-v(mid)) > 0.1 or vg2 < 1.1 or vg2 > 1.3 or vg3 < 1.1 or vg3 > 1.3
+if abs(dm1) > 0.01 or abs(bridge-v(mid)) > 0.1 or abs(vg2-v(vio)) > 0.1 or abs(vg3-v(vio)) > 0.1
   echo "error: an integrator is away from its loop operating point"
   quit 1
 end

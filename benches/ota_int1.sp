@@ -58,7 +58,7 @@ if abs(bridge-v(avdd)/2) > 0.1
   echo "error: bridge outputs away from half supply"
   quit 1
 end
-if abs(cm-1.2) > 0.05
+if abs(cm-v(vio)) > 0.05
   echo "error: output common mode away from VIO"
   quit 1
 end

@@ -74,7 +74,7 @@ let dm1 = v(o1p)-v(o1n)
 let cm2 = (v(o2p)+v(o2n))/2
 let bridge = (v(outa)+v(outb))/2
 echo "int1 output common mode $&cm1 V, differential $&dm1 V, int2 output common mode $&cm2 V, bridge $&bridge V"
-if abs(cm1-1.2) > 0.05 or abs(cm2-1.2) > 0.05
+if abs(cm1-v(vio)) > 0.05 or abs(cm2-v(vio)) > 0.05
   echo "error: output common mode away from vcm"
   quit 1
 end

@@ -122,7 +122,7 @@ let cmb = (v(bo3p)+v(bo3n))/2
 let dma = v(ao3p)-v(ao3n)
 let dmb = v(bo3p)-v(bo3n)
 echo "int3 output common mode $&cma V and $&cmb V, differential $&dma V and $&dmb V"
-if abs(cma-1.2) > 0.05 or abs(cmb-1.2) > 0.05 or abs(dma) > 0.05 or abs(dmb) > 0.05
+if abs(cma-v(vio)) > 0.05 or abs(cmb-v(vio)) > 0.05 or abs(dma) > 0.05 or abs(dmb) > 0.05
   echo "error: loop filter away from its operating point"
   quit 1
 end
