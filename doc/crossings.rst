@@ -171,191 +171,272 @@ A full run holds 158 simulations: ten testbenches at nine corners (ota, comparat
 
 That is 18500 CPU-s, of which 8750 CPU-s fall at the five added corners and 9750 CPU-s repeat the runs of CI. The block testbenches add about 1500 CPU-s (the seven of them took 173 CPU-s at ``tt_wcs`` on the schematic, trim's 30 samples included). The whole run needs about 20000 CPU-s, 5.6 CPU-hours, or about 2.8 hours on two cores.
 
+
+That estimate used the whole-loop cost of an earlier machine. On the machine of the runs below (eight cores of an AMD EPYC at 2.0 GHz), the first 10 µs of the psrr deck at tt took 100 CPU-s alone and 153 CPU-s with eight other runs beside it, and a 150 µs psrr run took 40 to 45 CPU-minutes among 9 to 16 parallel runs, so a full ``make crossings`` there would take roughly twice the estimate, about 11 CPU-hours.
+
 Results
 -------
 
-The table and the text below come from the retired script ``scripts/crossings.tcl`` on commit 5f753b3 and are to be replaced by the next ``make crossings`` run.
+The run of 2026-12-23 did not use ``make crossings``: a ``make crossings`` started on commit 6ccc0be was stopped after half an hour, because it repeats CI's runs at the four locked corners, and each testbench was run at the five crossing corners alone instead, one ``signoff sim`` each, on the same configuration:
 
-Run 20261222-0336 is ``make crossings`` on commit 5f753b3, with ``scripts/crossings.tcl`` as the only changed source file. "int1 extracted" means that the testbench held the project's merged extraction of the drawn int1, and "schematic" that it held schematics only.
+::
+
+    signoff sim sweeps/crossings.toml BENCH --corner C --samples 0 --out build/xsim/BENCH.C
+
+with ``--corner tt_wcs,tt_bcs,ss_cold_3v6,ff_hot_3v0,ff_cold_vio_1v14`` for the block testbenches. ``signoff sim`` prints each row's verdict at the named corners but is not a sign-off. The netlists are those of commit 6ccc0be: int1 extracted wherever a testbench holds it, everything else from its schematic. The ota, segments and comparator testbenches at ``ff_cold_vio_1v14`` come from the working tree that followed, in which their operating-point checks and the comparator's input common mode follow VIO instead of a fixed 1.2 V (the first ota and segments runs there stopped at those checks, with the common modes at 1.140 V, where VIO put them); at the other corners VIO is 1.2 V and the change alters nothing. Mismatch samples and the rows at tt or ss_hot alone were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 16 14 14 14 14 20
+   :widths: 12 16 16 11 11 11 11 12
 
-   * - Bench
+   * - Testbench
      - Figure
-     - Limit
+     - Limit or target
      - ``ss_cold_3v6``
      - ``ff_hot_3v0``
      - ``tt_wcs``
      - ``tt_bcs``
      - ``ff_cold_vio_1v14``
-   * - ``ota``
-     - ``pm_deg``
-     - at least 45 (ota_pm)
-     - 59.04 int1 extracted, run 20261222-0336
-     - 50.66 int1 extracted, run 20261222-0336
-     - 58.47 int1 extracted, run 20261222-0336
-     - 51.43 int1 extracted, run 20261222-0336
-     - not run
-   * - ``ota``
-     - ``cm_pm_deg``
-     - at least 45 (ota_cm_pm)
-     - 74.69 int1 extracted, run 20261222-0336
-     - 59.25 int1 extracted, run 20261222-0336
-     - 73.04 int1 extracted, run 20261222-0336
-     - 60.92 int1 extracted, run 20261222-0336
-     - not run
-   * - ``ota``
-     - ``gain_db``
-     - at least 70 (target)
-     - 75.88 int1 extracted, run 20261222-0336
-     - 72.25 int1 extracted, run 20261222-0336
-     - 74.83 int1 extracted, run 20261222-0336
-     - 73.71 int1 extracted, run 20261222-0336
-     - not run
-   * - ``ota``
-     - ``gbw_mhz``
-     - at least 30 (target)
-     - 46.59 int1 extracted, run 20261222-0336
-     - 45.65 int1 extracted, run 20261222-0336
-     - 42.42 int1 extracted, run 20261222-0336
-     - 51.24 int1 extracted, run 20261222-0336
-     - not run
-   * - ``ota``
-     - ``idd_ua``
-     - at most 150 (target)
-     - 143.5 int1 extracted, run 20261222-0336
-     - 142.8 int1 extracted, run 20261222-0336
-     - 143.1 int1 extracted, run 20261222-0336
-     - 143.1 int1 extracted, run 20261222-0336
-     - not run
-   * - ``comparator``
-     - ``hysteresis_mv``
-     - at least 94 (target)
-     - 102.6 schematic, run 20261222-0336
-     - 121.9 schematic, run 20261222-0336
-     - 111.8 schematic, run 20261222-0336
-     - 111.7 schematic, run 20261222-0336
-     - not run
-   * - ``comparator``
-     - ``offset_mv``
-     - none
-     - 0.1931 schematic, run 20261222-0336
-     - 0.09705 schematic, run 20261222-0336
-     - 0.1121 schematic, run 20261222-0336
-     - 0.08361 schematic, run 20261222-0336
-     - not run
-   * - ``comparator``
-     - ``delay_ns``
-     - at most 15 (target)
-     - 10.41 schematic, run 20261222-0336
-     - 10.6 schematic, run 20261222-0336
-     - 10.47 schematic, run 20261222-0336
-     - 10.32 schematic, run 20261222-0336
-     - not run
-   * - ``comparator``
-     - ``idd_ua``
-     - at most 80 (target)
-     - 64.12 schematic, run 20261222-0336
-     - 63.72 schematic, run 20261222-0336
-     - 63.95 schematic, run 20261222-0336
-     - 63.94 schematic, run 20261222-0336
-     - not run
-   * - ``deadtime``
-     - ``dead_min_ns``
-     - at least 1 (dead_time_min)
-     - 2.072 schematic, run 20261222-0336
-     - 2.484 schematic, run 20261222-0336
-     - 2.346 schematic, run 20261222-0336
-     - 2.136 schematic, run 20261222-0336
-     - not run
-   * - ``deadtime``
-     - ``dead_max_ns``
-     - at most 5 (dead_time_max)
-     - 2.457 schematic, run 20261222-0336
-     - 2.697 schematic, run 20261222-0336
-     - 2.591 schematic, run 20261222-0336
-     - 2.353 schematic, run 20261222-0336
-     - not run
-   * - ``bridge``
-     - ``ron_ohm``
-     - at most 1.4 (target)
-     - 0.8157 schematic, run 20261222-0336
-     - 0.8574 schematic, run 20261222-0336
-     - 0.784 schematic, run 20261222-0336
-     - 0.784 schematic, run 20261222-0336
-     - not run
-   * - ``startup``
-     - ``start_us``
-     - at most 20 (bias_startup)
-     - 1.1 schematic, run 20261222-0336
-     - 1.178 schematic, run 20261222-0336
-     - 1.274 schematic, run 20261222-0336
-     - 1.016 schematic, run 20261222-0336
-     - not run
-   * - ``trim``
-     - ``span_neg_mv``
-     - at most -24 (trim_span_neg, trim_span_neg_mismatch)
-     - -24.52 int1 extracted, run 20261222-0336
-     - -24.48 int1 extracted, run 20261222-0336
-     - -24.48 int1 extracted, run 20261222-0336
-     - -24.52 int1 extracted, run 20261222-0336
-     - not run
-   * - ``trim``
-     - ``span_pos_mv``
-     - at least 24 (trim_span_pos, trim_span_pos_mismatch)
-     - 24.42 int1 extracted, run 20261222-0336
-     - 24.34 int1 extracted, run 20261222-0336
-     - 24.34 int1 extracted, run 20261222-0336
-     - 24.39 int1 extracted, run 20261222-0336
-     - not run
-   * - ``trim``
-     - ``step_max_mv``
-     - at most 1.6 (trim_step, trim_step_mismatch)
-     - 1.585 int1 extracted, run 20261222-0336
-     - 1.583 int1 extracted, run 20261222-0336
-     - 1.583 int1 extracted, run 20261222-0336
-     - 1.585 int1 extracted, run 20261222-0336
-     - not run
-   * - ``trim``
-     - ``step_min_mv``
-     - at least 0.05 (trim_monotonic)
-     - 1.574 int1 extracted, run 20261222-0336
-     - 1.565 int1 extracted, run 20261222-0336
-     - 1.566 int1 extracted, run 20261222-0336
-     - 1.569 int1 extracted, run 20261222-0336
-     - not run
-   * - ``trim``
-     - ``offset_post_mv``
-     - -2 to 2 (offset_trimmed)
-     - 0.7902 int1 extracted, run 20261222-0336
-     - 0.7898 int1 extracted, run 20261222-0336
-     - 0.7884 int1 extracted, run 20261222-0336
-     - 0.7919 int1 extracted, run 20261222-0336
-     - not run
    * - ``psrr``
      - ``psrr_db``
      - at least 55 (psrr_10k)
-     - not run
-     - not run
-     - not run
-     - not run
-     - FAILED, stops at the first time point with "timestep too small" at node ``supply`` (int1 extracted, run 20261222-0336)
+     - 59.29
+     - 55.66
+     - 58.45
+     - 64.10
+     - 65.55
    * - ``psrr``
      - ``edges_per_period``
-     - 1.99 to 2.01 (psrr_edges)
-     - not run
-     - not run
-     - not run
-     - not run
-     - FAILED, stops at the first time point with "timestep too small" at node ``supply`` (int1 extracted, run 20261222-0336). Probe 20261222-0337 gives 2.000 from 25 to 50 µs (int1 extracted)
+     - 2.0 (psrr_edges)
+     - 2.000
+     - 2.000
+     - 2.000
+     - 2.000
+     - 2.000
+   * - ``psrr``
+     - ``int1_swing_v``
+     - at most 0.8 (int1_swing)
+     - 0.498
+     - **1.078**
+     - 0.634
+     - **0.905**
+     - 0.529
+   * - ``psrr``
+     - ``int1_vg_10k_uv``
+     - at most 20 (int1_vg_10k)
+     - 0.78
+     - 0.99
+     - 0.61
+     - 0.87
+     - 0.54
+   * - ``psrr``
+     - ``int1_vg_mean_mv``
+     - ±1 (int1_vg_mean)
+     - 0.0015
+     - 0.0046
+     - 0.0027
+     - 0.0027
+     - 0.0009
+   * - ``tone``
+     - ``efficiency_pct``
+     - at least 80 (efficiency)
+     - 88.24
+     - 87.22
+     - 88.36
+     - 87.91
+     - 88.75
+   * - ``tone``
+     - ``gain_db``
+     - 7.2 to 9.2 (function)
+     - 8.943
+     - 8.946
+     - 8.943
+     - 8.943
+     - 8.943
+   * - ``tone``
+     - ``edges_per_period``
+     - 2.0 (tone_edges)
+     - 2.000
+     - 2.000
+     - 2.000
+     - 2.000
+     - 2.000
+   * - ``tone``
+     - ``bridge_overshoot_v``
+     - at most 1.5 (bridge_overshoot)
+     - 0.696
+     - 0.649
+     - 0.675
+     - 0.675
+     - 0.662
+   * - ``loop``
+     - ``pm_deg``
+     - at least 30 (loop_pm)
+     - 46.48
+     - 41.72
+     - 48.78
+     - 38.93
+     - 34.82
+   * - ``loop``
+     - ``crossover_khz``
+     - none
+     - 245.2
+     - 216.3
+     - 227.3
+     - 242.9
+     - 282.9
+   * - ``ota``
+     - ``pm_deg``
+     - at least 45 (ota_pm)
+     - 56.46
+     - 49.61
+     - 55.99
+     - 49.75
+     - 49.43
+   * - ``ota``
+     - ``cm_pm_deg``
+     - at least 45 (ota_cm_pm)
+     - 68.62
+     - 61.51
+     - 68.40
+     - 61.80
+     - 61.41
+   * - ``ota``
+     - ``int1_source_ratio``
+     - at least 1.5 (int1_source)
+     - 1.85
+     - 2.80
+     - 2.08
+     - 2.38
+     - 2.02
+   * - ``ota``
+     - ``gain_db``
+     - at least 70 (target)
+     - 78.51
+     - 75.29
+     - 77.58
+     - 76.55
+     - 77.20
+   * - ``ota``
+     - ``gbw_mhz``
+     - at least 30 (target)
+     - 47.03
+     - 46.29
+     - 42.85
+     - 51.89
+     - 59.58
+   * - ``ota``
+     - ``idd_ua``
+     - at most 150 (target)
+     - **175.8**
+     - **302.2**
+     - **190.7**
+     - **266.4**
+     - **231.0**
+   * - ``comparator``
+     - ``hysteresis_mv``
+     - at least 94 (comparator_hysteresis)
+     - 104.06
+     - 122.92
+     - 113.02
+     - 112.91
+     - 98.73
+   * - ``comparator``
+     - ``delay_ns``
+     - at most 15 (stretch)
+     - **15.50**
+     - 14.72
+     - **15.49**
+     - 14.47
+     - 13.27
+   * - ``comparator``
+     - ``idd_ua``
+     - at most 80 (target)
+     - 64.20
+     - 63.77
+     - 64.02
+     - 64.00
+     - 64.57
+   * - ``deadtime``
+     - ``dead_min_ns``
+     - at least 1 (dead_time_min)
+     - 2.117
+     - 2.506
+     - 2.357
+     - 2.147
+     - 1.598
+   * - ``deadtime``
+     - ``dead_max_ns``
+     - at most 5 (dead_time_max)
+     - 2.478
+     - 2.723
+     - 2.614
+     - 2.375
+     - 1.716
+   * - ``bridge``
+     - ``ron_ohm``
+     - at most 1.4 (target)
+     - 0.816
+     - 0.859
+     - 0.785
+     - 0.785
+     - 0.567
+   * - ``startup``
+     - ``start_us``
+     - at most 20 (bias_startup)
+     - 1.100
+     - 1.178
+     - 1.274
+     - 1.016
+     - 0.796
+   * - ``trim``
+     - ``span_neg_mv``
+     - at most −24 (trim_span_neg)
+     - −24.52
+     - −24.48
+     - −24.48
+     - −24.52
+     - **−23.33**
+   * - ``trim``
+     - ``span_pos_mv``
+     - at least 24 (trim_span_pos)
+     - 24.42
+     - 24.34
+     - 24.35
+     - 24.39
+     - **23.19**
+   * - ``trim``
+     - ``step_max_mv``
+     - at most 1.6 (trim_step)
+     - 1.585
+     - 1.583
+     - 1.583
+     - 1.585
+     - 1.508
+   * - ``trim``
+     - ``step_min_mv``
+     - at least 0.05 (trim_monotonic)
+     - 1.574
+     - 1.565
+     - 1.566
+     - 1.569
+     - 1.491
+   * - ``segments``
+     - ``phase_diff_deg``
+     - at most 3 (segment_phase)
+     - 0.154
+     - 0.128
+     - 0.155
+     - 0.127
+     - 0.126
 
-Every block meets its rows and targets at all four crossings, so no crossing needs a row of its own.
+Figures in bold miss their limit or target.
 
-The low-VIO ripple case did not run. The psrr testbench stops at its first time point at ff_cold, and it does so with VIO at 1.2 V as well, so the psrr_10k and psrr_edges rows cannot run at ff_cold either (see the note on the ripple run start at ff_cold). Probe 20261222-0337 is a copy of the deck that run 20261222-0336 wrote, with a 0.1 ns print step so that its first step is shorter. It ran to 57.6 µs at VIO = 1.14 V and then stopped with "timestep too small" at node ``supply``, the stop that the note on the whole-loop time step describes. From 25 to 50 µs, which holds the ripple crest (3.706 V at the supply pin), the bridge made exactly 2.000 edges per stream period. PSRR needs a whole ripple period and was not measured. Once the ripple testbench starts at ff_cold, ``tclsh scripts/crossings.tcl psrr_low_vio`` reruns that case alone and rebuilds the table.
+What the crossings show
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Run times
----------
+Every whole-loop run reached the end of its record at every crossing, with two bridge edges per stream period. The low-VIO case reaches 65.55 dB with 2.000 edges, so the comparator's hysteresis (98.7 mV there) holds the edge count at the ripple crest with VIO at 1.14 V.
 
-Each testbench ran its four crossings one after another on one core of a shared machine. In run 20261222-0336 the wall times were 75 s for ota, 141 s for comparator, 198 s for deadtime, 3 s for bridge, 25 s for startup and 55 s for trim. The low-VIO ripple run stopped after 17 s. Probe 20261222-0337 used 709 CPU seconds before it stopped.
+- Int1's differential swing passes its 0.8 V budget at ``ff_hot_3v0`` (1.078 V) and ``tt_bcs`` (0.905 V), the two crossings that pair bcs passives with a supply below 3.6 V, although its virtual grounds show no slewing there (under 1 µV at 10 kHz). Ripple rejection at ``ff_hot_3v0``, 55.66 dB, has the least margin of any corner run. The cause and the size of C1 that would hold the budget are in Int1's swing at the bcs crossings, under ``doc/notes``, and the item is open on ``signoff/pending`` (``int1_swing_crossings``).
+- The trim DAC is referenced to VIO by design (Offset and trim in the architecture), so its step and spans scale with VIO: at 1.14 V the spans are −23.33 and +23.19 mV, 0.95 times those at 1.2 V. The trim rows hold at VIO = 1.2 V, where the locked corners put it, and the datasheet must state the trim span as a fraction of VIO. This is on ``signoff/pending`` as ``trim_span_low_vio``.
+- The comparator's delay misses its 15 ns budget at ``ss_cold_3v6`` and ``tt_wcs`` as it does at ss_hot and ss_cold (stretch row ``comparator_delay`` on ``signoff/pending``), and the OTA draws more than its 150 µA target at every corner, since its output stage is budgeted in current (OTA current above target, under ``doc/notes``).

@@ -31,17 +31,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
      - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
-     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``): 56.62 dB at ss_hot and 42.39 dB at ss_cold in the CI run on commit f8a4d90 with int1 extracted; the ss_cold miss is the loop's (Ripple rejection at ss_cold, under ``doc/notes``), and the runs at tt and ff_cold stop in ngspice (``signoff/pending``)
+     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``). With int1 extracted, the loop filter scaled (C1 = 15 pF) and the comparator's regeneration capacitance, every run reaches its end, and the CI run named in the README gives 61.34, 57.12, 57.60 and 65.26 dB at tt, ss_hot, ss_cold and ff_cold. The earlier misses at ss_cold and ff_cold came from int1's slewing OTA (Slewing first integrator, under ``doc/notes``). Under five mismatch samples at ss_hot (``make psrr-mismatch``, outside CI) one sample gives 54.79 dB, which is open on ``signoff/pending`` (``psrr_mismatch``).
    * - R5
      - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
      - medium
      - Comparator hysteresis plus slope times delay exceeds the drift over the longest state.
-     - ``edges_per_period`` of the ``tone`` and ``psrr`` benches, own rows ``tone_edges`` and ``psrr_edges`` (2.0 at every corner). The first cut gave 4.33 at ff_cold. With 97 mV of hysteresis the ff_cold runs stop in ngspice before a figure, so the case is still open on ``signoff/pending``.
+     - ``edges_per_period`` of the ``tone`` and ``psrr`` benches, own rows ``tone_edges`` and ``psrr_edges`` (2.0 at every corner). The first cut gave 4.33 at ff_cold. With 99 to 130 mV of hysteresis and 20 fF on each latch and mirror node, the CI run named in the README gives 2.000 at every corner on both benches, and the mismatch bench 2.000 on each of its five samples at tt.
    * - R6
      - On-resistance at ss_hot is about 1.7 times typical, and HV gates are rated to 3.3 V only at L ≥ 0.6 µm (NMOS) and 0.5 µm (PMOS) while the battery reaches 3.7 V at the ripple crest.
      - medium
      - Bridge sized for 1.4 Ω at ss_hot. Rated lengths for every device whose gate sees the rail. Operation from 3.3 to 3.7 V is a stated reliability exception.
-     - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. Own row ``bridge_overshoot`` holds the excursion past the rails at 1.5 V, missed with 1.66 and 1.79 V at ss_hot and ss_cold (``signoff/pending``).
+     - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. Own row ``bridge_overshoot`` holds the excursion past the rails at 1.5 V. It was missed with 1.66 and 1.79 V at ss_hot and ss_cold until Schottky arrays (schottky_nbl1) clamped each output to both rails; the CI run named in the README gives 0.675 to 0.692 V at the four corners (Bridge transient, under ``doc/notes``).
    * - R7
      - On a fast ramp the bias is up before AVDD reaches 3.0 V, so a figure measured from 3.0 V is negative and fails a lone maximum.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - No row measured the class-D loop's own margin, about 34° at ff_cold.
      - medium
      - Locked row ``loop_pm`` of at least 30°.
-     - ``loop`` bench, row ``loop_pm`` at every corner: 50.8° at ss_hot and 48.4° at ss_cold with int1 extracted; the tt run stops and the ff_cold operating point fails in ngspice, which is open on ``signoff/pending``
+     - ``loop`` bench, row ``loop_pm`` at every corner, with int1 extracted; every run reaches its end, and the CI run named in the README gives 44.4, 49.6, 49.1 and 36.2° at tt, ss_hot, ss_cold and ff_cold, the least at ff_cold.
    * - S1
      - A bias generator that never starts ends at leakage, reaches 90% of that value when AVDD does, and passes the start-up row with 0 µs.
      - high
@@ -91,27 +91,27 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The idle current was averaged over 50 µs inside a 40 µs record, and a loop that starts away from its working point rings in common mode at 40 kHz with a Q near 10, which moves a 20 µs average by several mA.
      - high
      - Every whole-loop testbench starts at its working point, with the filter capacitors at PVDD/2, the inductors at the receiver's DC current and the loop filter's nodes at VIO. The idle record is 25 µs of settling and 50 µs of averaging.
-     - ``idle`` bench, row ``idle_current``; the comparison of short and long records (Short and long whole-loop records, under ``doc``) gives the idle current within 0.08% of a 100 µs average and the filter's 40 kHz common mode at 1.8 mV from 25 µs on at tt; at tt the tone, psrr and loop decks stop in ngspice and were not compared (``signoff/pending``)
+     - ``idle`` bench, row ``idle_current``; the comparison of short and long records (Short and long whole-loop records, under ``doc``) gives the idle current within 0.08% of a 100 µs average and the filter's 40 kHz common mode at 1.8 mV from 25 µs on at tt; that comparison was made on commit c1d8593, before the loop filter was scaled; repeated on commit 6ccc0be (C1 = 15 pF, regeneration capacitance, rail clamps), the long idle record at tt gives 1.1877 mA against the short record's 1.188 mA
    * - R13
      - Over half a 5 kHz period a DC offset at the bridge leaves a 5 kHz component in the battery current and biases a projection without a DC term by up to 0.11 dB.
      - high
      - The tone run holds the trim at code 16 and fits the tone's amplitude with its own DC term (``measure::fit``, tested with an offset over half a period).
-     - ``tone`` bench, rows ``efficiency``, ``function_tt`` and ``function``; tests of ``measure::fit``; the full-period comparison at ss_hot (Short and long whole-loop records, under ``doc``): gain within 0.003 dB, efficiency 0.78 points high over half a period; at tt the tone run stops in ngspice (``signoff/pending``)
+     - ``tone`` bench, rows ``efficiency``, ``function_tt`` and ``function``; tests of ``measure::fit``; the full-period comparison at ss_hot (Short and long whole-loop records, under ``doc``): gain within 0.003 dB, efficiency 0.78 points high over half a period, on commit c1d8593; repeated on commit 6ccc0be, the gain agrees within 0.005 dB at tt and ss_hot and the short record reads the efficiency 0.99 and 0.77 points high
    * - R14
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
      - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; against 100 CPU minutes); the whole-loop cost per µs is above its budget (``signoff/pending``)
+     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; CPU_R14 with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
      - Int1's OTA needs at least 72 dB of differential supply rejection at 10 kHz, held by an own row under mismatch samples.
-     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted). The psrr run at ss_hot under five mismatch samples (``make psrr-mismatch``, outside CI) gave 54.07 to 57.68 dB with 1 µm resistor units, two samples below 55 dB: the bridge common mode reaches int1 through mismatched R_fb strings (Ripple rejection under mismatch, under ``doc/notes``). R_in and R_fb are now 2 µm wide units, and own row ``int1_battery_rejection`` (at least 70 dB under 30 samples) holds int1's rejection of the battery ripple through AVDD and the bridge common mode: 71.52 dB worst at tt. The psrr run under the same five samples then gave 55.17 to 57.73 dB.
+     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted). The psrr run at ss_hot under five mismatch samples (``make psrr-mismatch``, outside CI) gave 54.07 to 57.68 dB with 1 µm resistor units, two samples below 55 dB: the bridge common mode reaches int1 through mismatched R_fb strings (Ripple rejection under mismatch, under ``doc/notes``). R_in and R_fb are now 2 µm wide units, and own row ``int1_battery_rejection`` (at least 70 dB under 30 samples) holds int1's rejection of the battery ripple through AVDD and the bridge common mode: 71.52 dB worst at tt. The psrr run under the same five samples then gave 55.17 to 57.73 dB, and with C1 = 15 pF, the regeneration capacitance and the rail clamps 54.79 to 57.64 dB (sample 2 below 55 dB, ``psrr_mismatch`` on ``signoff/pending``).
    * - R16
      - At ff_cold the stream's 200 Ω source lowers the effective G·VIO to 3.585 V, so the ripple crest drives int1 back toward the threshold, and a VIO below 1.19 V is not covered.
      - medium
      - Comparator hysteresis sized for VIO down to 1.14 V, ``loop_pm`` at ff_cold measured with the zeros at 55 kHz, and a low-VIO psrr run at ff_cold outside CI.
-     - own rows ``tone_edges`` and ``psrr_edges`` at ff_cold, row ``loop_pm`` at ff_cold, and the crossing runs (Crossing runs, under doc)
+     - own rows ``tone_edges`` and ``psrr_edges`` at ff_cold, row ``loop_pm`` at ff_cold, and the corner ``ff_cold_vio_1v14`` of ``make crossings`` (Corner crossings, under ``doc``): run on commit 6ccc0be with ``signoff sim`` at that corner alone, the psrr testbench gives 65.55 dB with 2.000 edges per stream period, the tone testbench 2.000 edges with a gain of 8.943 dB, and the loop testbench 34.8° of margin
    * - R17
      - The CPU table counted the ripple records at 125 µs while they are 150 µs, and the model's own transistor ripple run on top. The whole-loop runs came to about 2,980 µs, 233 CPU minutes at 4.7 CPU-s per µs, which does not fit 120 minutes on a 2-core machine.
      - high
@@ -131,4 +131,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - When int1 clips, int2's outputs must source their clamp current and int3's input, about 40 µA at tt and 35 µA at ss_cold, against about 41 and 28 µA available, so int2 could wind up past its clamp.
      - medium
      - Int2's output stage is strengthened with the shared OTA (eight bias units). One clipping-recovery run at ss_cold is recorded outside CI.
-     - ``make clipping``, the run recorded in Clipping recovery, under ``doc``
+     - ``make clipping``, the run recorded in Whole-loop runs outside CI, under ``doc``: on commit 6ccc0be the loop held two bridge edges per stream period again 10 µs after the stream left 98% duty at ss_cold, with int2 at 2.40 V at most

@@ -1,73 +1,105 @@
 Short and long whole-loop records
 =================================
 
-The whole-loop records of CI are short (tone 125 us with half a tone period measured, psrr and quiet 150 us with one ripple period, loop and idle 75 us). ``make compare`` (``scripts/compare.tcl``) runs each of them once more with a long record at tt and ss_hot, at the same 2 ns maximum step and reltol 1e-4, on the netlist that CI runs (extracted int1). The figures below come from one such run on the working tree of 2026-12-22: the netlist of commit c1d8593, with int1's R_in and R_fb still built from 1 um units and the loop's injection tones at 60, 100, 140 and 220 kHz, and with the ripple window and the edge count described in the notes Settling of the shortened ripple records and Bridge edges counted in a fixed window. The later changes (2 um resistor units in int1, injection tones at 100 to 340 kHz) were not compared again.
+The whole-loop records of CI are short (tone 125 µs with half a tone period measured, psrr and quiet 150 µs with one ripple period, loop and idle 75 µs). ``make compare`` (``scripts/compare.tcl``) runs each of them once more with a long record at tt and ss_hot, at the same 2 ns maximum step and reltol 1e-4, on the netlist that CI runs (int1 extracted, every other block from its schematic).
 
-Long records: tone 225 us (one tone period, 25 to 225 us), psrr 225 us (windows of one ripple period as listed), idle 150 us (mean over 50 to 150 us), loop 150 us (window 25 to 125 us).
+Long records: tone 225 µs (one tone period, 25 to 225 µs), psrr 250 µs (two ripple periods, 50 to 250 µs), idle 150 µs (mean over 50 to 150 µs), loop 150 µs (window 25 to 125 µs).
 
-Figures
--------
+Runs of 2026-12-23
+------------------
+
+The long records below were run on 2026-12-23 by ``make compare`` on commit 6ccc0be (C1 = 15 pF, the comparator's regeneration capacitance, the bridge's Schottky clamps): the tt runs by ``make compare``, which was then stopped before its short runs, and the ss_hot runs by ``tclsh scripts/compare.tcl -runs tone_long:ss_hot,psrr_long:ss_hot,idle_long:ss_hot,loop_long:ss_hot``. The short records are the CI run's, which the README names, on the same netlists. Every long run reached the end of its record.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Corner
-     - Short record
+     - Short record (CI)
      - Long record
-     - Difference
+     - Short minus long
      - Accepted
    * - tone efficiency_pct
+     - tt
+     - 88.16 (25 to 125 µs)
+     - 87.173 (25 to 225 µs)
+     - +0.99 points
+     - 1.0 point
+   * - tone efficiency_pct
      - ss_hot
-     - 86.924 (25 to 125 us)
-     - 86.149 (25 to 225 us)
-     - +0.78 points
+     - 86.21 (25 to 125 µs)
+     - 85.445 (25 to 225 µs)
+     - +0.77 points
      - 1.0 point
    * - tone gain_db
+     - tt
+     - 8.943
+     - 8.9484
+     - −0.005 dB
+     - 0.02 dB
+   * - tone gain_db
      - ss_hot
-     - 8.9461
-     - 8.9493
-     - −0.003 dB
+     - 8.944
+     - 8.9486
+     - −0.005 dB
      - 0.02 dB
    * - tone edges_per_period
-     - ss_hot
+     - tt, ss_hot
      - 2.000
      - 2.000
      - none
      - the same count
    * - psrr psrr_db
-     - ss_hot
-     - 56.696 (50 to 150 us)
-     - 56.97, 56.94, 56.87 (75 to 175, 100 to 200, 125 to 225 us)
-     - −0.27 dB at most
+     - tt
+     - 61.34 (50 to 150 µs)
+     - 61.753 (50 to 250 µs)
+     - −0.41 dB
      - 0.5 dB
+   * - psrr psrr_db
+     - ss_hot
+     - 57.12 (50 to 150 µs)
+     - 57.388 (50 to 250 µs)
+     - −0.27 dB
+     - 0.5 dB
+   * - psrr int1_swing_v
+     - tt
+     - 0.741
+     - 0.741
+     - 
+     - 
    * - idle idd_ma
      - tt
-     - 0.78566
-     - 0.78632
-     - −0.08%
+     - 1.188
+     - 1.1877
+     - +0.03%
      - 1%
    * - idle idd_ma
      - ss_hot
-     - 0.78301
-     - 0.78317
-     - −0.02%
-     - 1%
+     - (not a CI row)
+     - 1.3165
+     - 
+     - 
+   * - loop pm_deg
+     - tt
+     - 44.41
+     - 44.44 (crossover 233.7 kHz)
+     - −0.03 deg
+     - 1 deg
    * - loop pm_deg
      - ss_hot
-     - 50.76 (crossover 210.5 kHz)
-     - 50.78 (crossover 210.4 kHz)
-     - −0.02 deg
+     - 49.62
+     - 50.13 (crossover 203.9 kHz)
+     - −0.51 deg
      - 1 deg
 
-Efficiency over half a tone period depends on which half is taken: on the long ss_hot record it reads 86.92, 86.59, 86.99 and 85.39% for the half periods that start at 25, 50, 75 and 125 us, against 86.15% over the whole period. The short record therefore reads up to 0.8 points high. This is accepted (1.0 point) because the row's limit is 80% and the short figure lies more than 6 points above it; the full-period figure is the one to quote as a design value.
+Every difference lies inside its accepted bound, so the short records of CI stand for the long ones at tt and ss_hot on the final netlists. The efficiency at tt uses 0.99 of its 1.0 point, the largest share of any bound. ss_cold and ff_cold were not run long.
 
-The long psrr record was written from the ripple deck before it saved the stream, so its post (which now counts bridge edges against the stream) failed in this run. Its PSRR was taken by hand from the same record with ``measure::fourier`` over the windows above; over 25 to 125 us, the old window, it gives 43.96 dB.
+Efficiency over half a tone period depends on which half is taken (the earlier comparison below found 85.39 to 86.99% for four half periods on one ss_hot record), so the short record reads high by up to about 1 point; the full-period figure is the one to quote as a design value. The row's limit is 80%, more than 5 points below every short figure.
 
-What did not compare
---------------------
+Comparison of 2026-12-22
+------------------------
 
-At tt the tone, psrr and loop decks stop with "timestep too small" (Whole-loop time step, under ``doc/notes``) at 20.58, 49.40 and 70.26 us, at the same time in the short and the long record, so only idle compares there. ss_cold and ff_cold were not run long.
+An earlier comparison was made on commit c1d8593, with 5 pF in int1, int1's R_in and R_fb still from 1 µm units, the loop's injection tones at 60 to 220 kHz, and long psrr windows of one ripple period. At ss_hot it gave: tone efficiency 86.924 short against 86.149 long (+0.78 points), gain 8.9461 against 8.9493 dB, 2.000 edges on both, PSRR 56.696 dB short against 56.87 to 56.97 dB over three windows of the long record (−0.27 dB at most), idle 0.78301 against 0.78317 mA, loop margin 50.76 against 50.78°. At tt only idle compared (0.78566 against 0.78632 mA), because the tone, psrr and loop decks stopped with "timestep too small" there at that time.
 
 Common-mode ringing at the start of the window
 ----------------------------------------------
