@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - On-resistance at ss_hot is about 1.7 times typical, and HV gates are rated to 3.3 V only at L ≥ 0.6 µm (NMOS) and 0.5 µm (PMOS) while the battery reaches 3.7 V at the ripple crest.
      - medium
      - Bridge sized for 1.4 Ω at ss_hot. Rated lengths for every device whose gate sees the rail. Operation from 3.3 to 3.7 V is a stated reliability exception.
-     - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. Own row ``bridge_overshoot`` holds the excursion past the rails at 1.5 V. It was missed with 1.66 and 1.79 V at ss_hot and ss_cold until Schottky arrays (schottky_nbl1) clamped each output to both rails; the CI run named in the README gives 0.675 to 0.692 V at the four corners (Bridge transient, under ``doc/notes``).
+     - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. Own row ``bridge_overshoot`` holds the excursion past the rails at 1.5 V. It was missed with 1.66 and 1.79 V at ss_hot and ss_cold until Schottky arrays (schottky_nbl1) clamped each output to both rails; the CI run named in the README gives 0.675 to 0.692 V at the four corners (Bridge transient stopped at the first dead time, under ``doc/notes``).
    * - R7
      - On a fast ramp the bias is up before AVDD reaches 3.0 V, so a figure measured from 3.0 V is negative and fails a lone maximum.
      - medium
@@ -91,17 +91,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The idle current was averaged over 50 µs inside a 40 µs record, and a loop that starts away from its working point rings in common mode at 40 kHz with a Q near 10, which moves a 20 µs average by several mA.
      - high
      - Every whole-loop testbench starts at its working point, with the filter capacitors at PVDD/2, the inductors at the receiver's DC current and the loop filter's nodes at VIO. The idle record is 25 µs of settling and 50 µs of averaging.
-     - ``idle`` bench, row ``idle_current``; the comparison of short and long records (Short and long whole-loop records, under ``doc``) gives the idle current within 0.08% of a 100 µs average and the filter's 40 kHz common mode at 1.8 mV from 25 µs on at tt; that comparison was made on commit c1d8593, before the loop filter was scaled; repeated on commit 6ccc0be (C1 = 15 pF, regeneration capacitance, rail clamps), the long idle record at tt gives 1.1877 mA against the short record's 1.188 mA
+     - ``idle`` bench, row ``idle_current``; the comparison of short and long records (Short and long whole-loop records, under ``doc``) gives the idle current within 0.08% of a 100 µs average and the filter's 40 kHz common mode at 1.8 mV from 25 µs on at tt; that comparison was made on commit c1d8593, before the loop filter was scaled; repeated on commit 6ccc0be (C1 = 15 pF, regeneration capacitance, rail clamps), the long idle record at tt gives 1.1877 mA against the short record's 1.1876 mA
    * - R13
      - Over half a 5 kHz period a DC offset at the bridge leaves a 5 kHz component in the battery current and biases a projection without a DC term by up to 0.11 dB.
      - high
      - The tone run holds the trim at code 16 and fits the tone's amplitude with its own DC term (``measure::fit``, tested with an offset over half a period).
-     - ``tone`` bench, rows ``efficiency``, ``function_tt`` and ``function``; tests of ``measure::fit``; the full-period comparison at ss_hot (Short and long whole-loop records, under ``doc``): gain within 0.003 dB, efficiency 0.78 points high over half a period, on commit c1d8593; repeated on commit 6ccc0be, the gain agrees within 0.005 dB at tt and ss_hot and the short record reads the efficiency 0.99 and 0.77 points high
+     - ``tone`` bench, rows ``efficiency``, ``function_tt`` and ``function``; tests of ``measure::fit``; the full-period comparison at ss_hot (Short and long whole-loop records, under ``doc``): gain within 0.003 dB, efficiency 0.78 points high over half a period, on commit c1d8593; repeated on commit 6ccc0be, the gain agrees within 0.005 dB at tt and ss_hot and the short record reads the efficiency 0.99 and 0.76 points high
    * - R14
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
      - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; CPU_R14 with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
+     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; 481 CPU minutes and 79.7 minutes of wall time on commit 1e11635 on 8 cores with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU table counted the ripple records at 125 µs while they are 150 µs, and the model's own transistor ripple run on top. The whole-loop runs came to about 2,980 µs, 233 CPU minutes at 4.7 CPU-s per µs, which does not fit 120 minutes on a 2-core machine.
      - high
      - The model's comparison with the transistors comes from the psrr testbench's own run (locked row ``model_match`` reads ``psrr.psrr_gap_db``), and the CPU total of CI is a condition of this step, with its levers named (step ceiling, tolerance, device count, settling).
-     - CPU minutes and CPU-s per µs of the last CI run in the README; ``loop_cost`` on ``signoff/pending`` while the whole-loop cost is above 1.5 CPU-s per µs; ``model_match`` on ``signoff/pending`` until the model exists
+     - CPU minutes and CPU-s per µs of the last CI run in the README; ``loop_cost`` on ``signoff/pending`` while the whole-loop cost is above 1.5 CPU-s per µs; the CI run on commit 1e11635 took 481 CPU minutes and 79.7 minutes on 8 cores, so the CPU budget is not met (``ci_budget`` on ``signoff/pending``); ``model_match`` on ``signoff/pending`` until the model exists
    * - R18
      - Int1's linearity was to be read from its virtual grounds, but its extraction named no inner net, and the 10 kHz difference alone underweights slewing that repeats at every edge.
      - high

@@ -29,7 +29,7 @@ The long records below were run on 2026-12-23 by ``make compare`` on commit 6ccc
      - ss_hot
      - 86.21 (25 to 125 µs)
      - 85.445 (25 to 225 µs)
-     - +0.77 points
+     - +0.76 points
      - 1.0 point
    * - tone gain_db
      - tt
@@ -41,7 +41,7 @@ The long records below were run on 2026-12-23 by ``make compare`` on commit 6ccc
      - ss_hot
      - 8.944
      - 8.9486
-     - −0.005 dB
+     - −0.004 dB
      - 0.02 dB
    * - tone edges_per_period
      - tt, ss_hot
@@ -69,9 +69,9 @@ The long records below were run on 2026-12-23 by ``make compare`` on commit 6ccc
      - 
    * - idle idd_ma
      - tt
-     - 1.188
+     - 1.1876
      - 1.1877
-     - +0.03%
+     - −0.01%
      - 1%
    * - idle idd_ma
      - ss_hot

@@ -13,7 +13,7 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the `signoff run` of the CI run on commit CICOMMIT (a clean clone, empty HOME, 8 cores). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`.
+The figures below come from the `signoff run` of the CI run on commit 1e11635 (a clean clone, empty HOME, 8 cores). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
@@ -58,9 +58,11 @@ The figures below come from the `signoff run` of the CI run on commit CICOMMIT (
 
 Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their column gives the range over the samples. The two planted circuit faults were caught (no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min). The comparator's delay misses its 15 ns budget at the slow corners because of the regeneration capacitors, which the loop margin absorbs (Comparator latch regeneration, under `doc/notes`). Outside CI, `make psrr-mismatch` gave 54.79 to 57.64 dB at ss_hot over five mismatch samples, one sample below 55 dB, which is open on `signoff/pending` (`psrr_mismatch`).
 
+Outside CI, on commit 6ccc0be (the netlists of the CI run): at the five crossing corners of `sweeps/crossings.toml` every whole-loop run reached its end with two bridge edges per stream period, and the low-VIO case (ff_cold with VIO at 1.14 V) gives 65.55 dB of ripple rejection and 34.8° of loop margin. Int1's swing passes its 0.8 V budget at ff_hot_3v0 (1.078 V) and tt_bcs (0.905 V), with no slewing at its virtual grounds, and ripple rejection at ff_hot_3v0 is 55.66 dB, the least margin of any corner; both are open on `signoff/pending` (`int1_swing_crossings`), with the trim span at low VIO (`trim_span_low_vio`) (Corner crossings, under `doc/`). The long records agree with CI's short ones at tt and ss_hot within their bounds (Short and long whole-loop records). The loop kept two edges per stream period with the ripple at 1 and 20 kHz and the duty at 10 and 90%, and followed the stream again 10 µs after an overload at ss_cold (Whole-loop runs outside CI).
+
 The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner (82.7° at tt, 75.5° worst at ss_cold). The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 301 × 527 µm (`doc/celda_int1_layout.png`).
 
-CIRUNTIME A whole-loop run costs about 5.2 CPU-s per µs of loop on one core (tone at tt, 20 µs, run by hand with two other runs on the machine), against the plan's 1.5, which stays open on `signoff/pending` (`loop_cost`).
+The CI run on commit 1e11635 (2026-12-23, a clean clone with an empty HOME, on eight cores of a 2.0 GHz AMD EPYC with nothing else running) took 79.7 minutes of wall time and 481 CPU minutes (479.6 user, 1.4 system), of which the celda configuration's spec group took 4674 s of wall time and celda_int1's configuration about 2 minutes. That is over the 30 minutes on eight cores and the 200 CPU minutes that the plan allows. It was not run on two cores: with two runs at a time each whole-loop µs costs about 10 CPU-s rather than the 15 to 16 seen with eight side by side (hand runs of the psrr deck at tt), so two cores would need roughly 160 minutes, over the 120-minute limit. The whole-loop records of CI hold 1950 µs of loop, so their cost per µs, 10 to 16 CPU-s here and 5.2 on the machine of an earlier run, against the plan's 1.5, is what sets the total. Both are open on `signoff/pending` (`ci_budget`, `loop_cost`).
 
 ## Blocks
 
@@ -88,7 +90,7 @@ CIRUNTIME A whole-loop run costs about 5.2 CPU-s per µs of loop on one core (to
 | T0 to T4 | VIO logic | offset trim code k = 0 to 31, T0 is the LSB |
 | EN | VIO logic | enable, low powers the bias down and holds both legs low |
 
-The kit rates HV gates to 3.3 V at the lengths used here. The battery range reaches 3.6 V, and 3.7 V at the ripple crest, so operation from 3.3 to 3.7 V is a reliability exception of this design. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within 0.7 V of its rail (own row `bridge_overshoot`, at most 1.5 V). Their leakage adds about 0.16 mA to the idle current at tt (Bridge transient, under `doc/notes`).
+The kit rates HV gates to 3.3 V at the lengths used here. The battery range reaches 3.6 V, and 3.7 V at the ripple crest, so operation from 3.3 to 3.7 V is a reliability exception of this design. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within 0.7 V of its rail (own row `bridge_overshoot`, at most 1.5 V). Their leakage adds about 0.16 mA to the idle current at tt (Bridge transient stopped at the first dead time, under `doc/notes`).
 
 ## Running it
 
