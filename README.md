@@ -100,6 +100,8 @@ Set up and run the whole loop at typical with its figures (tone, ripple rejectio
 
     apt-get install -y tcl make patch && make tt
 
+On a fresh clone of commit 54b5c63 (2026-12-23, empty HOME) `make tt` took 23.8 minutes of wall time and 57 CPU minutes. Its three runs reached their ends and printed the figures of the results table (8.9433 dB, 88.159%, 61.342 dB, 1.1876 mA), but `make tt` exits with an error until the model is built, because the psrr testbench's locked row model_match gets no figure (`model_match` on `signoff/pending`).
+
 Run the tests of the project's own measurements:
 
     make test
