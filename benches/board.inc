@@ -4,6 +4,12 @@
 * drawn int1's extraction has floating nets (dummy ends) that make the plain Newton start singular.
 .option rshunt=1e12 noopiter
 
+* Integrate the whole loop by the trapezoidal rule and factor it with KLU, at the project's
+* reltol of 1e-4 and each deck's 2 ns maximum step. Against Gear's 2nd order and the sparse solver
+* this takes about 0.6 times the CPU, with the same figures to 0.12 dB of ripple rejection and
+* 0.03 deg of loop margin (Whole-loop cost note). Block testbenches keep Gear.
+.option method=trap klu
+
 * battery behind 0.1 ohm, ripple optional
 Vbattery battery 0 dc {vdd} sin({vdd} {ripple} {ripple_hz})
 Rbattery battery supply 0.1
@@ -42,5 +48,8 @@ Rreceiver loadp loadn 16
 
 * hold the battery, filter and bridge outputs at their working points for the operating point
 * The filter's common mode rings at 40 kHz with a Q near 10 and the receiver does not damp it.
+* Each bridge output is held above its load node by the receiver's current times 0.566 ohm, so
+* the inductors start with the receiver's DC current; held at the load voltage they started
+* at zero and the differential filter rang for 40 us (Inductor start current note).
 .ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2+load_dc/2} v(loadn)={vdd/2-load_dc/2}
-+ v(outa)={vdd/2+load_dc/2} v(outb)={vdd/2-load_dc/2}
++ v(outa)={vdd/2+load_dc/2+load_dc/16*0.566} v(outb)={vdd/2-load_dc/2-load_dc/16*0.566}

@@ -18,7 +18,7 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 65u 0 2n
+tran 2n 40u 0 2n
 wrdata mismatch.txt v(outa) v(outb) v(inp) v(inn)
 .endc
 .end

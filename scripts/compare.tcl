@@ -22,7 +22,7 @@ set cases {
     }
     idle {
         deck benches/idle.sp
-        edits {{tran 2n 75u 0 2n} {tran 2n 150u 0 2n} {from=25u to=75u} {from=50u to=150u}}
+        edits {{tran 2n 50u 0 2n} {tran 2n 150u 0 2n} {from=25u to=50u} {from=50u to=150u} {rise=5 from=25u} {rise=10 from=25u}}
         post {}
     }
     loop {

@@ -3,8 +3,11 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set start 25e-6
-set stop 65e-6
+# The window holds eight carrier periods after 20 us. On the 65 us records of the CI run on
+# commit 1e11635 it gave each sample's offset within 0.032 mV of the window 25 to 65 us
+# (Whole-loop cost note).
+set start 20e-6
+set stop 40e-6
 
 # read the record
 set data [measure::record mismatch.txt]

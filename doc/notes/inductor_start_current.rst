@@ -1,0 +1,14 @@
+Inductor start current
+======================
+
+The whole-loop testbenches start from an operating point with the filter capacitors, the bridge outputs and the loop filter held at their working points by ``.ic``. The design review and the note on the whole-loop time step said that the inductors start at the receiver's DC current as well. They did not.
+
+Cause
+-----
+
+The board held each bridge output at the same voltage as its load node (OUTA and LOADP both at PVDD/2 + load_dc/2). An inductor is a short in the operating point, so with both of its ends held at one voltage it carried no current, and at 65% duty the ripple and quiet decks started with 63 mA missing in both inductors. The differential filter then rang from its start: on the psrr record at tt of the CI run on commit 1e11635 the differential load voltage, averaged over each 2.5 µs carrier period, read 0.642 V over the first period, 0.343 V over the second, 1.031 V at 20 µs and came within 0.1 mV of its final 1.005 V only after about 35 µs. The tone, loop, idle and mismatch decks start at zero load current and were not affected.
+
+Fix
+---
+
+The board now holds each bridge output above its load node by the receiver's DC current times the 0.566 ohm in series with the inductor, so the operating point puts load_dc/16 through each inductor. The psrr deck at tt, run by hand for 60 µs on the same netlists (Gear, 2 ns maximum step), then starts at 0.964 V over the first carrier period, reads 1.0043 V at 20 µs and stays within 35 µV of its final value from 25 µs on. The remaining start transient is the loop filter's own settling, since its integrators start with no differential state.

@@ -1,0 +1,111 @@
+Whole-loop cost
+===============
+
+CI on commit 1e11635 took 481 CPU minutes on eight cores, 448 of them in the 19 whole-loop runs (1950 µs of loop at 10 to 16 CPU-s per µs on this machine, a 2.0 GHz AMD EPYC). This note records where a whole-loop run spends its time, what was tried on 2026-12-23 to make it cheaper, and what was kept. Every run below was made by hand outside CI on the netlists of CI's run folders of commit 1e11635 (int1 extracted, every other block from its schematic), with the project's reltol of 1e-4 and a 2 ns maximum step unless a row says otherwise.
+
+Where the time goes
+-------------------
+
+The first 10 µs of the psrr deck at tt, run alone (operating point included): 90.9 CPU-s, 8656 accepted and 1570 rejected time points, 28948 Newton iterations on 3342 equations. ngspice's counters give 66.5 s to loading the matrix, 12.9 s to factoring and 3.5 s to solving. A profile of 3 µs (perf) gives 37.5% in the PSP 103 model, 12% in the maths library (mostly PSP's pow, log and exp), 5.4% in the R3 resistor model and 41% in ngspice itself.
+
+Of the accepted steps, 4817 sat at the 2 ns ceiling and covered 9.63 of the 10 µs. 3235 were shorter than 0.1 ns, in eight clusters of about 6.4 ns, one at each comparator decision: both gate drivers switch there, and their stages swing 3.3 V in about 0.3 ns each, one after another through the dead-time chain.
+
+With int1 from its schematic, 4 µs of the same deck (trapezoidal rule and KLU, as below) took 33.7 CPU-s with the trim DAC and 25.9 CPU-s with the trim DAC left out, for nearly the same number of iterations: the DAC's 79 static transistors and 41 resistors are 23% of every iteration. The DAC is drawn inside int1, so no change was made to it here.
+
+Option trials
+-------------
+
+10 µs of the psrr deck at tt, six runs side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Iterations
+     - CPU-s
+     - Outcome on full records
+   * - Gear, sparse solver (as CI)
+     - 28948
+     - 115.1
+     - every CI run reaches its end
+   * - reltol 3e-4
+     - 23245
+     - 98.8
+     - not run
+   * - trtol 20
+     - 23661
+     - 103.3
+     - not run
+   * - trtol 50
+     - 19949
+     - 84.5
+     - psrr at ff_cold stopped at 11.8 µs
+   * - reltol 1e-3
+     - 18213
+     - 80.9
+     - psrr at ff_cold stopped at 27.7 µs, tone at tt at 15.67 µs
+   * - reltol 1e-3, trtol 20
+     - (stopped)
+     -
+     - psrr at tt stopped at 2.73 µs
+   * - Gear, KLU (three runs side by side)
+     - 28949
+     - 105.7 against 115.1
+     - same time points as the sparse solver
+   * - trapezoidal rule, KLU (three runs side by side)
+     - 24035
+     - 77.9 against 115.1
+     - every full record below reaches its end
+
+With Gear, a 5 ns ceiling stopped this deck at 7.73 µs and a 10 ns ceiling at 4.41 µs; with the trapezoidal rule and KLU a 4 ns ceiling stopped the psrr run at ff_cold at 5.17 µs and the tone run at tt at 17.37 µs, and a 3 ns ceiling ran 30 µs of the tone run at tt with 21% fewer time points. ngspice named the main diode of a Schottky clamp (xdah1) in each of these stops. In the tone run at tt with reltol 1e-3 (stop at 15.67 µs) the saved nodes show the comparator flipping across the last two accepted 2 ns steps (latch node da from 0.88 to 0.65 to 0.17 V, mirror node dd from 3.29 to 2.89 to 1.87 V) with the bridge static: the looser tolerance let the step stay at the ceiling while the latch regenerated, which is the failure of the Comparator latch regeneration note. Four runs of the same tone deck to 25 µs with the clamp arrays removed or cut down to parts of the kit's subcircuit all passed the stop, which does not separate the clamp from the step sequence, since any netlist change moves these stops (Whole-loop time step note).
+
+What was kept
+-------------
+
+The whole-loop testbenches integrate by the trapezoidal rule and factor with KLU (``.option method=trap klu`` in the board include), at reltol 1e-4 and the 2 ns ceiling; block testbenches keep Gear and the sparse solver. Full records on CI's netlists with the two options, against CI's Gear figures on the same netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trapezoidal, KLU
+     - Gear, sparse (CI)
+     - CPU-s, against CI's wall time of the run
+   * - psrr at ff_cold
+     - 65.143 dB, 2.000 edges
+     - 65.264 dB, 2.000 edges
+     - 1175 against 2026
+   * - psrr at ss_cold
+     - 57.640 dB, 2.000 edges
+     - 57.600 dB, 2.000 edges
+     - 1191 against 2222
+   * - tone at tt
+     - 8.9433 dB, 88.159%, 0.675 V
+     - 8.9433 dB, 88.159%, 0.675 V
+     - 1017 against 1701
+   * - tone at ff_cold
+     - 8.9427 dB, 89.050%, 0.672 V
+     - 8.9427 dB, 89.050%, 0.672 V
+     - 977 against 1786
+   * - loop at ff_cold
+     - 36.23 deg
+     - 36.20 deg
+     - 620 against 1092
+   * - idle at tt
+     - 1.18791 mA
+     - 1.18762 mA
+     - 530 against 1141
+
+The hand runs had five to eight runs beside them, CI had eight. The larger ceilings and looser tolerances were not kept, because each stopped a record.
+
+Records were shortened where the record itself shows the figure settled:
+
+- mismatch: 40 µs with the offset averaged over 20 to 40 µs, in place of 65 µs and 25 to 65 µs. On the five CI records the two windows agree within 0.032 mV (sample 5, 1.313 mV over 20 to 40 µs against 1.281 mV over 25 to 65 µs; the other samples within 0.015 mV), and every window counts 2.000 edges.
+- idle: 50 µs with the currents averaged over 25 to 50 µs, in place of 75 µs and 25 to 75 µs. The 75 µs run at tt above gave 1.18778 mA over 25 to 50 µs and 1.18791 mA over 25 to 75 µs; windows starting at 15 and 10 µs read 0.13% low and 0.18% high.
+
+The tone and loop records keep their 25 µs of settling: on the long records of 2026-12-23 a window from 15 µs moved the loop margin by 4.2 deg at tt and 12.5 deg at ss_hot, and the tone gain by 0.008 dB.
+
+What remains
+------------
+
+CI's whole-loop records still cost several times the plan's 1.5 CPU-s per µs (``loop_cost``), and CI's CPU total is in the README. The levers left are the 2 ns ceiling, which the comparator's regeneration holds (the latch must not flip inside one step), and the trim DAC's share of each iteration.
