@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R14
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
-     - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop, idle) and 65 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; 481 CPU minutes and 79.7 minutes of wall time on commit 1e11635 on 8 cores with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
+     - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop), 50 µs (idle) and 40 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
+     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; 481 CPU minutes and 79.7 minutes of wall time on commit 1e11635 on 8 cores with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps; 297 CPU minutes and 52.1 minutes on commit ca82eea with the trapezoidal rule and KLU for the whole loop and shorter mismatch and idle records); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU table counted the ripple records at 125 µs while they are 150 µs, and the model's own transistor ripple run on top. The whole-loop runs came to about 2,980 µs, 233 CPU minutes at 4.7 CPU-s per µs, which does not fit 120 minutes on a 2-core machine.
      - high
      - The model's comparison with the transistors comes from the psrr testbench's own run (locked row ``model_match`` reads ``psrr.psrr_gap_db``), and the CPU total of CI is a condition of this step, with its levers named (step ceiling, tolerance, device count, settling).
-     - CPU minutes and CPU-s per µs of the last CI run in the README; ``loop_cost`` on ``signoff/pending`` while the whole-loop cost is above 1.5 CPU-s per µs; the CI run on commit 1e11635 took 481 CPU minutes and 79.7 minutes on 8 cores, so the CPU budget is not met (``ci_budget`` on ``signoff/pending``); ``model_match`` on ``signoff/pending`` until the model exists
+     - CPU minutes and CPU-s per µs of the last CI run in the README; ``loop_cost`` on ``signoff/pending`` while the whole-loop cost is above 1.5 CPU-s per µs; the CI run on commit 1e11635 took 481 CPU minutes and 79.7 minutes on 8 cores, and the one on commit ca82eea 297 CPU minutes and 52.1 minutes, 8.8 CPU-s per µs of loop (Whole-loop cost, under ``doc/notes``), so the CPU budget is not met (``ci_budget`` on ``signoff/pending``); ``model_match`` on ``signoff/pending`` until the model exists
    * - R18
      - Int1's linearity was to be read from its virtual grounds, but its extraction named no inner net, and the 10 kHz difference alone underweights slewing that repeats at every edge.
      - high

@@ -1,7 +1,7 @@
 Short and long whole-loop records
 =================================
 
-The whole-loop records of CI are short (tone 125 µs with half a tone period measured, psrr and quiet 150 µs with one ripple period, loop and idle 75 µs). ``make compare`` (``scripts/compare.tcl``) runs each of them once more with a long record at tt and ss_hot, at the same 2 ns maximum step and reltol 1e-4, on the netlist that CI runs (int1 extracted, every other block from its schematic).
+The whole-loop records of CI are short (tone 125 µs with half a tone period measured, psrr and quiet 150 µs with one ripple period, loop 75 µs, idle 50 µs since commit ca82eea and 75 µs before). ``make compare`` (``scripts/compare.tcl``) runs each of them once more with a long record at tt and ss_hot, at the same 2 ns maximum step and reltol 1e-4, on the netlist that CI runs (int1 extracted, every other block from its schematic).
 
 Long records: tone 225 µs (one tone period, 25 to 225 µs), psrr 250 µs (two ripple periods, 50 to 250 µs), idle 150 µs (mean over 50 to 150 µs), loop 150 µs (window 25 to 125 µs).
 
@@ -95,6 +95,35 @@ The long records below were run on 2026-12-23 by ``make compare`` on commit 6ccc
 Every difference lies inside its accepted bound, so the short records of CI stand for the long ones at tt and ss_hot on the final netlists. The efficiency at tt uses 0.99 of its 1.0 point, the largest share of any bound. ss_cold and ff_cold were not run long.
 
 Efficiency over half a tone period depends on which half is taken (the earlier comparison below found 85.39 to 86.99% for four half periods on one ss_hot record), so the short record reads high by up to about 1 point; the full-period figure is the one to quote as a design value. The row's limit is 80%, more than 5 points below every short figure.
+
+Ripple records with the trapezoidal rule and the inductor start current
+------------------------------------------------------------------------
+
+On commit ca82eea (the trapezoidal rule and KLU for the whole loop, the inductors starting at the receiver's current) the long psrr records were run again by ``tclsh scripts/compare.tcl -runs psrr_long:tt,psrr_long:ss_hot`` (250 µs, every run to its end with 2.000 edges). Windows of one ripple period on the same record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - tt
+     - ss_hot
+   * - 50 to 150 µs (CI's window)
+     - 62.288 dB
+     - 57.626 dB
+   * - 150 to 250 µs
+     - 62.114 dB
+     - 57.696 dB
+   * - 50 to 250 µs (the long figure)
+     - 62.202 dB
+     - 57.661 dB
+   * - 40 to 140 µs
+     - 62.166 dB
+     - 57.738 dB
+   * - 30 to 130 µs
+     - 61.752 dB
+     - 55.111 dB
+
+CI's window now reads within 0.09 dB of the long figure at both corners, where the records that started with no inductor current read 0.41 dB (tt) and 0.27 dB (ss_hot) low (the table above; Inductor start current, under ``doc/notes``). A window from 30 µs is still 2.5 dB off at ss_hot, so the 50 µs of settling stay. The long figures moved from 61.753 to 62.202 dB at tt and from 57.388 to 57.661 dB at ss_hot; these records differ from the earlier ones in both the start and the integration method, and the hand runs in the Whole-loop cost note put the method's share at 0.12 dB or less.
 
 Comparison of 2026-12-22
 ------------------------

@@ -12,3 +12,5 @@ Fix
 ---
 
 The board now holds each bridge output above its load node by the receiver's DC current times the 0.566 ohm in series with the inductor, so the operating point puts load_dc/16 through each inductor. The psrr deck at tt, run by hand for 60 µs on the same netlists (Gear, 2 ns maximum step), then starts at 0.964 V over the first carrier period, reads 1.0043 V at 20 µs and stays within 35 µV of its final value from 25 µs on. The remaining start transient is the loop filter's own settling, since its integrators start with no differential state.
+
+In the CI run on commit ca82eea, with the fix, ripple rejection read 62.29 dB at tt, 57.63 at ss_hot, 58.22 at ss_cold and 66.64 at ff_cold (61.34, 57.12, 57.60 and 65.26 on commit 1e11635), and the quiet run's 10 kHz load component, the floor of the measurement, fell from 8.42 µV to 0.63 µV, so most of the old floor was the start transient leaking into the window. The same run changed the integration method of the whole loop (Whole-loop cost), whose own share of the ripple figures was 0.12 dB or less in the hand runs.

@@ -63,3 +63,5 @@ How the stops were removed
 The first failed attempt of a stop begins in the comparator's latch, which regenerated inside one time step with 3 fF on its nodes, and the iterate then runs off through the drivers. The reading above, that the stops follow the step sequence like chaos, described the symptom and not this cause. Each latch and mirror node of the comparator now carries 20 fF of cmim (Comparator latch regeneration), and with it every whole-loop run of CI reaches its end at the 2 ns ceiling, at every corner (README).
 
 Larger ceilings were tried again on the netlist with the regeneration capacitors and the bridge's Schottky clamps (commit 19b2804, int1 extracted, run by hand): the psrr run at ff_cold stopped at 1.82 µs and the tone run at tt at 4.74 µs with a 5 ns ceiling. In the psrr run the bridge was static and the comparator latched when the step failed, and ngspice named the main diode of a Schottky clamp array (xdah1, at 10 mV of reverse bias) as the device that did not converge. Before the clamps, with the regeneration capacitors and C1 at 15 pF, the same psrr run had stopped at 34.3 µs with a 5 ns ceiling, at 10.2 µs with 10 ns and at 17.7 µs with reltol 1e-3 at 2 ns (hand runs on commit 1d76b76 with the changes applied). The cause of these stops was not traced to a node here, so the 2 ns ceiling and reltol 1e-4 stay, and the whole-loop cost stays on ``signoff/pending`` (``loop_cost``).
+
+Since commit ca82eea the whole-loop testbenches integrate by the trapezoidal rule and factor with KLU, still at the 2 ns ceiling and reltol 1e-4, which takes about 0.6 times the CPU with the same figures. Ceilings of 3 and 4 ns and looser tolerances were tried again with it, and the 4 ns ceiling and the looser tolerances stopped records (Whole-loop cost).

@@ -13,11 +13,11 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the `signoff run` of the CI run on commit 1e11635 (a clean clone, empty HOME, 8 cores). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`.
+The figures below come from the `signoff run` of the CI run on commit ca82eea (a clean clone, empty HOME, 8 cores). The whole-loop testbenches (tone, psrr, quiet, loop, idle, mismatch) integrate by the trapezoidal rule with KLU at a 2 ns maximum step and reltol 1e-4; the block testbenches use Gear (Whole-loop cost, under `doc/notes`). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
-| psrr_10k | ≥ 55 dB | int1 extracted | 61.34 | 57.12 | 57.60 | 65.26 | psrr |
+| psrr_10k | ≥ 55 dB | int1 extracted | 62.29 | 57.63 | 58.22 | 66.64 | psrr |
 | efficiency | ≥ 80% | int1 extracted | 88.16 | 86.21 | 88.20 | 89.05 | tone |
 | dead_time_min | ≥ 1 ns | schematic | 2.25 | 3.26 | 2.53 | 1.60 | deadtime |
 | dead_time_max | ≤ 5 ns | schematic | 2.49 | 3.80 | 3.00 | 1.72 | deadtime |
@@ -31,7 +31,7 @@ The figures below come from the `signoff run` of the CI run on commit 1e11635 (a
 | ota_pm | ≥ 45° | int1 extracted | 53.1 | 56.2 | 56.4 | 49.4 | ota |
 | ota_cm_pm | ≥ 45° | int1 extracted | 65.3 | 68.5 | 68.3 | 61.4 | ota |
 | bias_startup | ≤ 20 µs | schematic | 1.12 | 1.63 | 1.34 | 0.79 | startup |
-| loop_pm | ≥ 30° | int1 extracted | 44.4 | 49.6 | 49.1 | 36.2 | loop |
+| loop_pm | ≥ 30° | int1 extracted | 44.5 | 50.1 | 49.6 | 36.2 | loop |
 | trim_span_neg | ≤ −24 mV | int1 extracted | −24.50 | −24.46 | −24.48 | −24.54 | trim |
 | trim_span_pos | ≥ 24 mV | int1 extracted | 24.36 | 24.34 | 24.38 | 24.39 | trim |
 | trim_step | ≤ 1.6 mV | int1 extracted | 1.584 | 1.581 | 1.582 | 1.587 | trim |
@@ -40,17 +40,17 @@ The figures below come from the `signoff run` of the CI run on commit 1e11635 (a
 | tone_edges (own) | 2.0 | int1 extracted | 2.000 | 2.000 | 2.000 | 2.000 | tone |
 | psrr_edges (own) | 2.0 | int1 extracted | 2.000 | 2.000 | 2.000 | 2.000 | psrr |
 | int1_swing (own) | ≤ 0.8 V | int1 extracted | 0.741 | 0.763 | 0.729 | 0.664 | psrr |
-| int1_vg_10k (own) | ≤ 20 µV | int1 extracted | 0.28 | 0.57 | 0.47 | 0.66 | psrr |
-| int1_vg_mean (own) | ±1 mV | int1 extracted | 0.003 | 0.003 | 0.003 | 0.002 | psrr |
+| int1_vg_10k (own) | ≤ 20 µV | int1 extracted | 0.57 | 0.62 | 0.65 | 0.63 | psrr |
+| int1_vg_mean (own) | ±1 mV | int1 extracted | 0.002 | 0.002 | 0.003 | 0.001 | psrr |
 | int1_source (own) | ≥ 1.5 | int1 extracted | 2.21 | 2.57 | 1.91 | 1.99 | ota |
 | comparator_hysteresis (own) | ≥ 94 mV | schematic | 113.0 | 130.3 | 104.4 | 98.8 | comparator |
 | comparator_delay (own, stretch) | ≤ 15 ns | schematic | 14.98 | 17.19 (missed) | 15.42 (missed) | 13.27 | comparator |
 | mismatch_edges (own) | 2.0, 5 samples | int1 extracted | 2.000 on every sample | | | | mismatch |
-| mismatch_offset (own) | ±24 mV, 5 samples | int1 extracted | −7.6 to 15.0 | | | | mismatch |
+| mismatch_offset (own) | ±24 mV, 5 samples | int1 extracted | −7.58 to 15.04 | | | | mismatch |
 | ota_psrr (own) | ≥ 72 dB, 30 samples | int1 extracted | 93.8 to 99.0 | | | | ota_supply |
 | int1_battery_rejection (own) | ≥ 70 dB, 30 samples | int1 extracted | 71.3 to 98.1 | | | | ota_supply |
 | bridge_overshoot (own) | ≤ 1.5 V | int1 extracted | 0.675 | 0.692 | 0.685 | 0.672 | tone |
-| quiet_load_10k (own) | ≤ 20 µV | int1 extracted | 8.42 | | | | quiet |
+| quiet_load_10k (own) | ≤ 20 µV | int1 extracted | 0.63 | | | | quiet |
 | segment_phase (own) | ≤ 3° | schematic | 0.14 | 0.16 | 0.15 | 0.13 | segments |
 | trim_step_mismatch (own) | ≤ 1.6 mV, 30 samples | int1 extracted | 1.582 to 1.586 | | | | trim |
 | trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | int1 extracted | −24.53 to −24.46 | | | | trim |
@@ -58,11 +58,11 @@ The figures below come from the `signoff run` of the CI run on commit 1e11635 (a
 
 Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their column gives the range over the samples. The two planted circuit faults were caught (no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min). The comparator's delay misses its 15 ns budget at the slow corners because of the regeneration capacitors, which the loop margin absorbs (Comparator latch regeneration, under `doc/notes`). Outside CI, `make psrr-mismatch` gave 54.79 to 57.64 dB at ss_hot over five mismatch samples, one sample below 55 dB, which is open on `signoff/pending` (`psrr_mismatch`).
 
-Outside CI, on commit 6ccc0be (the netlists of the CI run): at the five crossing corners of `sweeps/crossings.toml` every whole-loop run reached its end with two bridge edges per stream period, and the low-VIO case (ff_cold with VIO at 1.14 V) gives 65.55 dB of ripple rejection and 34.8° of loop margin. Int1's swing passes its 0.8 V budget at ff_hot_3v0 (1.078 V) and tt_bcs (0.905 V), with no slewing at its virtual grounds, and ripple rejection at ff_hot_3v0 is 55.66 dB, the least margin of any corner; both are open on `signoff/pending` (`int1_swing_crossings`), with the trim span at low VIO (`trim_span_low_vio`) (Corner crossings, under `doc/`). The long records agree with CI's short ones at tt and ss_hot within their bounds (Short and long whole-loop records). The loop kept two edges per stream period with the ripple at 1 and 20 kHz and the duty at 10 and 90%, and followed the stream again 10 µs after an overload at ss_cold (Whole-loop runs outside CI).
+Outside CI, on commit 6ccc0be (the netlists of the CI run): at the five crossing corners of `sweeps/crossings.toml` every whole-loop run reached its end with two bridge edges per stream period, and the low-VIO case (ff_cold with VIO at 1.14 V) gives 65.55 dB of ripple rejection and 34.8° of loop margin. Int1's swing passes its 0.8 V budget at ff_hot_3v0 (1.078 V) and tt_bcs (0.905 V), with no slewing at its virtual grounds, and ripple rejection at ff_hot_3v0 is 55.66 dB, the least margin of any corner; both are open on `signoff/pending` (`int1_swing_crossings`), with the trim span at low VIO (`trim_span_low_vio`) (Corner crossings, under `doc/`). These crossing, variation and clipping runs used Gear and the sparse solver. The long records agree with CI's short ones at tt and ss_hot within their bounds, and the long ripple records with the trapezoidal rule and the inductor start current put CI's 50 to 150 µs window within 0.09 dB of the 50 to 250 µs figure at both corners (Short and long whole-loop records). The loop kept two edges per stream period with the ripple at 1 and 20 kHz and the duty at 10 and 90%, and followed the stream again 10 µs after an overload at ss_cold (Whole-loop runs outside CI).
 
 The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner (82.7° at tt, 75.5° worst at ss_cold). The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 301 × 527 µm (`doc/celda_int1_layout.png`).
 
-The CI run on commit 1e11635 (2026-12-23, a clean clone with an empty HOME, on eight cores of a 2.0 GHz AMD EPYC with nothing else running) took 79.7 minutes of wall time and 481 CPU minutes (479.6 user, 1.4 system), of which the celda configuration's spec group took 4674 s of wall time and celda_int1's configuration about 2 minutes. That is over the 30 minutes on eight cores and the 200 CPU minutes that the plan allows. It was not run on two cores: with two runs at a time each whole-loop µs costs about 10 CPU-s rather than the 15 to 16 seen with eight side by side (hand runs of the psrr deck at tt), so two cores would need roughly 160 minutes, over the 120-minute limit. The whole-loop records of CI hold 1950 µs of loop, so their cost per µs, 10 to 16 CPU-s here and 5.2 on the machine of an earlier run, against the plan's 1.5, is what sets the total. Both are open on `signoff/pending` (`ci_budget`, `loop_cost`).
+The CI run on commit ca82eea (2026-12-23, a clean clone with an empty HOME, on eight cores of a 2.0 GHz AMD EPYC with nothing else running) took 52.1 minutes of wall time and 297 CPU minutes (295.6 user, 1.0 system), against 79.7 minutes and 481 CPU minutes on commit 1e11635 with Gear and the longer mismatch and idle records. The celda configuration's spec group took 3041 s of wall time and celda_int1's configuration about 1 minute. The 19 whole-loop runs hold 1825 µs of loop and took 267 CPU minutes, 8.8 CPU-s per µs with eight runs side by side (6.8 for the quiet run, which ran last and nearly alone), against the plan's 1.5 (`loop_cost`). This is still over the 30 minutes on eight cores and the 200 CPU minutes that the plan allows. It was not run on two cores; at about 6.8 CPU-s per µs with two runs at a time, two cores would need roughly 125 minutes, just over the 120-minute limit (`ci_budget`). Both are open on `signoff/pending`, with the levers left (the 2 ns ceiling that the comparator's regeneration holds, and the trim DAC's 23% of each iteration) in the Whole-loop cost note.
 
 ## Blocks
 
@@ -100,7 +100,7 @@ Set up and run the whole loop at typical with its figures (tone, ripple rejectio
 
     apt-get install -y tcl make patch && make tt
 
-On a fresh clone of commit 54b5c63 (2026-12-23, empty HOME) `make tt` took 23.8 minutes of wall time and 57 CPU minutes. Its three runs reached their ends and printed the figures of the results table (8.9433 dB, 88.159%, 61.342 dB, 1.1876 mA), but `make tt` exits with an error until the model is built, because the psrr testbench's locked row model_match gets no figure (`model_match` on `signoff/pending`).
+On a fresh clone of commit 54b5c63 (2026-12-23, empty HOME) `make tt` took 23.8 minutes of wall time and 57 CPU minutes. Its three runs reached their ends and printed the figures of that commit's CI run (8.9433 dB, 88.159%, 61.342 dB, 1.1876 mA; the ripple and idle figures have changed since with the inductor start current and the shorter idle record, and `make tt` was not run again), but `make tt` exits with an error until the model is built, because the psrr testbench's locked row model_match gets no figure (`model_match` on `signoff/pending`).
 
 Run the tests of the project's own measurements:
 
