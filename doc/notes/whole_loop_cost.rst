@@ -108,6 +108,6 @@ The tone and loop records keep their 25 µs of settling: on the long records of 
 What remains
 ------------
 
-The CI run on commit ca82eea, which carries these changes and the inductor start current, took 297 CPU minutes and 52.1 minutes on eight cores (481 and 79.7 on commit 1e11635). Its 19 whole-loop runs reached their ends with no 'Timestep too small' in any of the 70 run logs, and took 267 CPU minutes for 1825 µs of loop, 8.8 CPU-s per µs with eight runs side by side. Its figures agree with the Gear run of 1e11635 where the start did not change: tone gain, efficiency and overshoot to the printed digits at every corner, loop margin within 0.5 deg, idle current 1.18778 against 1.1876 mA, mismatch offsets within 0.03 mV.
+The CI run on commit ca82eea, which carries these changes and the inductor start current, took 297 CPU minutes and 52.1 minutes on eight cores (481 and 79.7 on commit 1e11635). Its 19 whole-loop runs reached their ends with no 'Timestep too small' in any of the 70 run logs, and took 267 CPU minutes for 1825 µs of loop, 8.8 CPU-s per µs with eight runs side by side. Its figures agree with the Gear run of 1e11635 where the start did not change: tone gain, efficiency and overshoot to the printed digits at every corner, loop margin within 0.52 deg (49.60 against 49.08 at ss_cold), idle current 1.18778 against 1.1876 mA, mismatch offsets within 0.03 mV.
 
 CI's whole-loop records still cost several times the plan's 1.5 CPU-s per µs (``loop_cost``), and CI's CPU total is in the README. The levers left are the 2 ns ceiling, which the comparator's regeneration holds (the latch must not flip inside one step), and the trim DAC's share of each iteration.
