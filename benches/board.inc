@@ -6,8 +6,9 @@
 
 * Integrate the whole loop by the trapezoidal rule and factor it with KLU, at the project's
 * reltol of 1e-4 and each deck's 2 ns maximum step. Against Gear's 2nd order and the sparse solver
-* this takes about 0.6 times the CPU, with the same figures to 0.12 dB of ripple rejection and
-* 0.03 deg of loop margin (Whole-loop cost note). Block testbenches keep Gear.
+* this takes about 0.6 times the CPU; hand runs at ff_cold and ss_cold moved ripple rejection by
+* 0.12 dB or less, and CI's loop margins moved by 0.52 deg or less (Whole-loop cost note). Block
+* testbenches keep Gear.
 .option method=trap klu
 
 * battery behind 0.1 ohm, ripple optional
