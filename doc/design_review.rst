@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
      - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
-     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``). With int1 extracted, the loop filter scaled (C1 = 15 pF) and the comparator's regeneration capacitance, every run reaches its end, and the CI run named in the README gives 61.34, 57.12, 57.60 and 65.26 dB at tt, ss_hot, ss_cold and ff_cold. The earlier misses at ss_cold and ff_cold came from int1's slewing OTA (Slewing first integrator, under ``doc/notes``). Under five mismatch samples at ss_hot (``make psrr-mismatch``, outside CI) one sample gives 54.79 dB, which is open on ``signoff/pending`` (``psrr_mismatch``).
+     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``). With int1 extracted, the loop filter scaled (C1 = 15 pF) and the comparator's regeneration capacitance, every run reaches its end, and the CI run named in the README gives 61.34, 57.12, 57.60 and 65.26 dB at tt, ss_hot, ss_cold and ff_cold. The earlier misses at ss_cold and ff_cold came from int1's slewing OTA (Slewing first integrator, under ``doc/notes``). Under five mismatch samples at ss_hot (``make psrr-mismatch``, outside CI, 2026-12-23, after the inductor start fix) the samples give 55.11 to 58.32 dB, the worst with 0.11 dB to spare (Ripple rejection under mismatch, under ``doc/notes``).
    * - R5
      - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
      - medium
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
      - Int1's OTA needs at least 72 dB of differential supply rejection at 10 kHz, held by an own row under mismatch samples.
-     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted). The psrr run at ss_hot under five mismatch samples (``make psrr-mismatch``, outside CI) gave 54.07 to 57.68 dB with 1 µm resistor units, two samples below 55 dB: the bridge common mode reaches int1 through mismatched R_fb strings (Ripple rejection under mismatch, under ``doc/notes``). R_in and R_fb are now 2 µm wide units, and own row ``int1_battery_rejection`` (at least 70 dB under 30 samples) holds int1's rejection of the battery ripple through AVDD and the bridge common mode: 71.52 dB worst at tt. The psrr run under the same five samples then gave 55.17 to 57.73 dB, and with C1 = 15 pF, the regeneration capacitance and the rail clamps 54.79 to 57.64 dB (sample 2 below 55 dB, ``psrr_mismatch`` on ``signoff/pending``).
+     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted). The psrr run at ss_hot under five mismatch samples (``make psrr-mismatch``, outside CI) gave 54.07 to 57.68 dB with 1 µm resistor units, two samples below 55 dB: the bridge common mode reaches int1 through mismatched R_fb strings (Ripple rejection under mismatch, under ``doc/notes``). R_in and R_fb are now 2 µm wide units, and own row ``int1_battery_rejection`` (at least 70 dB under 30 samples) holds int1's rejection of the battery ripple through AVDD and the bridge common mode: 71.52 dB worst at tt. The psrr run under the same five samples then gave 55.17 to 57.73 dB, with C1 = 15 pF, the regeneration capacitance and the rail clamps 54.79 to 57.64 dB (sample 2 below 55 dB, in records whose inductors started with no current), and after the inductor start fix 55.11 to 58.32 dB, every sample at 55 dB or more.
    * - R16
      - At ff_cold the stream's 200 Ω source lowers the effective G·VIO to 3.585 V, so the ripple crest drives int1 back toward the threshold, and a VIO below 1.19 V is not covered.
      - medium

@@ -18,3 +18,5 @@ R_in and R_fb are now built from 2 um wide units, 177.02 um long for the same 22
 The ota_supply bench now ripples the bridge common mode with AVDD and prints int1's rejection of the battery ripple through both paths, held by the own row int1_battery_rejection (at least 70 dB over 30 samples, which keeps this path 6 dB under the 55 dB of psrr_10k at the load): 71.52 dB at the worst of 30 samples at tt.
 
 ``make psrr-mismatch`` run again after the change (2026-12-22, the same five seeds): 56.62 dB without mismatch and 55.17 to 57.73 dB over the samples (sigma 1.09 dB), every sample at 55 dB or more and 2.000 edges per period. The worst sample has only 0.17 dB to spare, so ss_hot under mismatch stays the corner with the least PSRR margin.
+
+``make psrr-mismatch`` run again on 2026-12-23 on the working tree of the commit after d29bdad (int1 extracted, C1 = 15 pF, the whole loop by the trapezoidal rule with KLU, the inductors started at the receiver's current, the merged clamp instances; the same five seeds): 57.66 dB without mismatch and 55.11 to 58.32 dB over the samples (58.21, 55.11, 58.32, 57.91, 58.31; sigma 1.39 dB), every sample at 55 dB or more with 2.000 edges per period. Sample 2 is again the worst, with 0.11 dB to spare. The earlier runs of 2026-12-23 (54.79 dB for sample 2) were made while the inductors started with no current, which made the 50 to 150 us window read low at ss_hot (Inductor start current note). Under mismatch the mean difference between int1's virtual grounds is -1.95 to 3.28 mV, int1's own input offset; the int1_vg_mean row holds it within 1 mV only without mismatch, where slewing is what would move it. The run exits with an error because model_match has no figure until the model is built.

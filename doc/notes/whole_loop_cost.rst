@@ -105,6 +105,66 @@ Records were shortened where the record itself shows the figure settled:
 
 The tone and loop records keep their 25 µs of settling: on the long records of 2026-12-23 a window from 15 µs moved the loop margin by 4.2 deg at tt and 12.5 deg at ss_hot, and the tone gain by 0.008 dB.
 
+Second pass: tolerances on full records, run sharing, the clamps
+----------------------------------------------------------------
+
+These runs were made by hand on 2026-12-23 on the netlists of CI's run folders of commit ca82eea (trapezoidal rule and KLU, 2 ns ceiling, reltol 1e-4 unless a row says otherwise).
+
+10 µs of the psrr deck at tt, operating point included, three to five runs side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added
+     - Iterations
+     - Time points
+     - CPU-s
+   * - none
+     - 24293
+     - 8689
+     - 61.8
+   * - ``newtrunc``, or ``newtrunc ltereltol=1e-3 lteabstol=1e-6``
+     - 24293
+     - 8689
+     - 61.9, 58.7
+   * - chgtol 3e-14
+     - 21983
+     - 7939
+     - 60.1
+   * - trtol 12
+     - 21869
+     - 7952
+     - 59.1
+   * - chgtol 1e-13
+     - 19932
+     - 7146
+     - 56.4
+   * - chgtol 1e-13, trtol 12
+     - 18767
+     - 6684
+     - 51.9
+   * - chgtol 1e-13, trtol 20
+     - 17264
+     - 6275
+     - 47.9
+   * - chgtol 1e-12
+     - (stopped at 7.74 µs)
+     -
+     -
+
+``newtrunc`` changed no time point, so this build does not use it. A step histogram of 6 µs of the same deck (every node saved) put 1446 of 4627 accepted steps under 0.1 ns and 2908 at the ceiling; the short steps are spread over the gate drivers' stages, the bridge gates and outputs and the clamps, with no one node holding most of them.
+
+The most promising setting, chgtol 1e-13 with trtol 20, was then run on all 19 of CI's whole-loop netlists at their full lengths, eight at a time. Six of the first eight that ran stopped with "timestep too small": tone at ss_cold at 4.83 µs, loop at ff_cold at 3.96 µs, tone at ff_cold at 10.67 µs, psrr at ff_cold at 16.79 µs, loop at tt at 12.78 µs and quiet at tt at 12.74 µs, and the batch was stopped there. The saved nodes of two stops were read, quiet at tt and the chgtol 1e-12 stop of the table (psrr at tt, 7.74 µs): both came about 240 ns after a stream edge, with the bridge static and the last steps at the 2 ns ceiling, which is where the comparator decides, and the saved stream inputs alternate by about 0.5 mV from one step to the next (the trapezoidal rule's undamped ringing after the stream edge). ngspice named a clamp's main diode in every stop, as before. So each looser tolerance lets a step stay at the ceiling while the latch regenerates, as in the first pass, and none was kept. The charge tolerance is what catches the start of the regeneration: with chgtol at its default the latch nodes' own charge (20 fF at about 1 V) sets their tolerance, and a larger chgtol loosens exactly those nodes.
+
+The CPU time of a run depends on how many runs share the machine. The same 10 µs deck took 65.1 CPU-s alone, 60.1 and 61.1 with two side by side, 68.3 to 72.5 with four, and 84.5 to 97.7 with eight, every run with the same 24293 iterations. With eight whole-loop runs at once, as in CI on eight cores, each run costs about 1.45 times what it costs with two at once, as on a two-core machine.
+
+The clamps are now one instance with m=6 for each position in place of six repeated instances (four in place of 24 in the whole loop). The kit's Schottky has no mismatch draw, so the circuit is the same: the dead-time bench at tt moved from 2.2521 to 2.2522 ns, and over 10 µs of the psrr deck at tt the load voltages differ by at most 12 µV and the clamp levels are identical. Two runs side by side took 57.3 CPU-s with the merged clamps and 59.8 without, about 4% less; single runs here scatter by several percent, so the saving is small and not known more closely.
+
+Two other levers were looked at and not taken:
+
+- The ripple window from 40 to 140 µs in place of 50 to 150 µs would save 50 µs of loop per CI run. On CI's records of commit ca82eea it moves ripple rejection by -0.12, +0.11, +0.04 and -0.34 dB (tt, ss_hot, ss_cold, ff_cold) and raises the quiet floor from 0.63 to 2.43 µV, so the load is still settling at 40 µs at the level the ff_cold figure reads.
+- A binary-weighted or R-2R trim DAC would need about a fifth of the string DAC's 77 transistors, but its middle step carries the mismatch of its largest leg, while the step limit of 1.6 mV leaves 2% over the nominal 1.57 mV step; the string DAC's every step is one unit (Trim DAC device count note). It was not redesigned.
+
 What remains
 ------------
 
