@@ -25,15 +25,32 @@ XMNB2 outb gnb pgnd pgnd sg13_hv_nmos w=3200u l=0.6u ng=160
 * Each output carries six Schottky arrays of 10 by 10 units to each rail. The kit's MOS junctions
 * linearise above 2.45 mA per instance, so without the arrays the dead-time current flows through
 * the off switch's channel in reverse and drives the output up to 1.8 V past the rail.
-* The six arrays of each clamp are one instance with m=6: the kit's Schottky has no mismatch
-* draw, so six copies in parallel are the same circuit, and the whole loop evaluates four
-* clamp instances in place of 24 (Whole-loop cost note).
-XDAH outa pvdd pgnd schottky_nbl1 Nx=10 Ny=10 m=6
-XDAL pgnd outa pgnd schottky_nbl1 Nx=10 Ny=10 m=6
+XDAH1 outa pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDAH2 outa pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDAH3 outa pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDAH4 outa pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDAH5 outa pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDAH6 outa pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDAL1 pgnd outa pgnd schottky_nbl1 Nx=10 Ny=10
+XDAL2 pgnd outa pgnd schottky_nbl1 Nx=10 Ny=10
+XDAL3 pgnd outa pgnd schottky_nbl1 Nx=10 Ny=10
+XDAL4 pgnd outa pgnd schottky_nbl1 Nx=10 Ny=10
+XDAL5 pgnd outa pgnd schottky_nbl1 Nx=10 Ny=10
+XDAL6 pgnd outa pgnd schottky_nbl1 Nx=10 Ny=10
 
 * rail clamps, leg B
-XDBH outb pvdd pgnd schottky_nbl1 Nx=10 Ny=10 m=6
-XDBL pgnd outb pgnd schottky_nbl1 Nx=10 Ny=10 m=6
+XDBH1 outb pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDBH2 outb pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDBH3 outb pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDBH4 outb pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDBH5 outb pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDBH6 outb pvdd pgnd schottky_nbl1 Nx=10 Ny=10
+XDBL1 pgnd outb pgnd schottky_nbl1 Nx=10 Ny=10
+XDBL2 pgnd outb pgnd schottky_nbl1 Nx=10 Ny=10
+XDBL3 pgnd outb pgnd schottky_nbl1 Nx=10 Ny=10
+XDBL4 pgnd outb pgnd schottky_nbl1 Nx=10 Ny=10
+XDBL5 pgnd outb pgnd schottky_nbl1 Nx=10 Ny=10
+XDBL6 pgnd outb pgnd schottky_nbl1 Nx=10 Ny=10
 
 * wire loads
 XC1 outa pgnd cparasitic c=200f

@@ -19,4 +19,4 @@ The ota_supply bench now ripples the bridge common mode with AVDD and prints int
 
 ``make psrr-mismatch`` run again after the change (2026-12-22, the same five seeds): 56.62 dB without mismatch and 55.17 to 57.73 dB over the samples (sigma 1.09 dB), every sample at 55 dB or more and 2.000 edges per period. The worst sample has only 0.17 dB to spare, so ss_hot under mismatch stays the corner with the least PSRR margin.
 
-``make psrr-mismatch`` run again on 2026-12-23 on the working tree of the commit after d29bdad (int1 extracted, C1 = 15 pF, the whole loop by the trapezoidal rule with KLU, the inductors started at the receiver's current, the merged clamp instances; the same five seeds): 57.66 dB without mismatch and 55.11 to 58.32 dB over the samples (58.21, 55.11, 58.32, 57.91, 58.31; sigma 1.39 dB), every sample at 55 dB or more with 2.000 edges per period. Sample 2 is again the worst, with 0.11 dB to spare. The earlier runs of 2026-12-23 (54.79 dB for sample 2) were made while the inductors started with no current, which made the 50 to 150 us window read low at ss_hot (Inductor start current note). Under mismatch the mean difference between int1's virtual grounds is -1.95 to 3.28 mV, int1's own input offset; the int1_vg_mean row holds it within 1 mV only without mismatch, where slewing is what would move it. The run exits with an error because model_match has no figure until the model is built.
+``make psrr-mismatch`` run again on 2026-12-23 on commit 4763889 (int1 extracted, C1 = 15 pF, the whole loop by the trapezoidal rule with KLU, the inductors started at the receiver's current, the rail clamps as one instance with m=6 each, which was later taken back because it stopped the psrr run at ff_cold at its start (Whole-loop cost note); the same five seeds): 57.66 dB without mismatch and 55.11 to 58.32 dB over the samples (58.21, 55.11, 58.32, 57.91, 58.31; sigma 1.39 dB), every sample at 55 dB or more with 2.000 edges per period. Sample 2 is again the worst, with 0.11 dB to spare. The earlier runs of 2026-12-23 (54.79 dB for sample 2) were made while the inductors started with no current, which made the 50 to 150 us window read low at ss_hot (Inductor start current note). Under mismatch the mean difference between int1's virtual grounds is -1.95 to 3.28 mV, int1's own input offset; the int1_vg_mean row holds it within 1 mV only without mismatch, where slewing is what would move it. The run exits with an error because model_match has no figure until the model is built.

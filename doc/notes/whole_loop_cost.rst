@@ -158,7 +158,7 @@ The most promising setting, chgtol 1e-13 with trtol 20, was then run on all 19 o
 
 The CPU time of a run depends on how many runs share the machine. The same 10 µs deck took 65.1 CPU-s alone, 60.1 and 61.1 with two side by side, 68.3 to 72.5 with four, and 84.5 to 97.7 with eight, every run with the same 24293 iterations. With eight whole-loop runs at once, as in CI on eight cores, each run costs about 1.45 times what it costs with two at once, as on a two-core machine.
 
-The clamps are now one instance with m=6 for each position in place of six repeated instances (four in place of 24 in the whole loop). The kit's Schottky has no mismatch draw, so the circuit is the same: the dead-time bench at tt moved from 2.2521 to 2.2522 ns, and over 10 µs of the psrr deck at tt the load voltages differ by at most 12 µV and the clamp levels are identical. Two runs side by side took 57.3 CPU-s with the merged clamps and 59.8 without, about 4% less; single runs here scatter by several percent, so the saving is small and not known more closely.
+The clamps were made one instance with m=6 for each position in place of six repeated instances (four in place of 24 in the whole loop; commit 4763889). The kit's Schottky has no mismatch draw, so the circuit should be the same: the dead-time bench at tt moved from 2.2521 to 2.2522 ns, and over 10 µs of the psrr deck at tt the load voltages differed by at most 12 µV with identical clamp levels. Two runs side by side took 57.3 CPU-s with the merged clamps and 59.8 without, about 4% less, while single runs here scatter by several percent. But the CI run of that commit stopped the psrr run at ff_cold at its first time points (37 ps, "timestep too small" at node decouple), and the same deck with the six instances restored ran by hand past 1 µs. The six instances are back, and the merge is not used. Why the merged instance fails at the start was not traced.
 
 Two other levers were looked at and not taken:
 

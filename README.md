@@ -56,7 +56,7 @@ The figures below come from the `signoff run` of the CI run on commit ca82eea (a
 | trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | int1 extracted | −24.53 to −24.46 | | | | trim |
 | trim_span_pos_mismatch (own) | ≥ 24 mV, 30 samples | int1 extracted | 24.33 to 24.40 | | | | trim |
 
-Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their column gives the range over the samples. The two planted circuit faults were caught (no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min). The comparator's delay misses its 15 ns budget at the slow corners because of the regeneration capacitors, which the loop margin absorbs (Comparator latch regeneration, under `doc/notes`). Outside CI, `make psrr-mismatch` (2026-12-23, int1 extracted, the netlists of the commit after d29bdad) gave 55.11 to 58.32 dB at ss_hot over five mismatch samples, every sample at 55 dB or more but the worst with only 0.11 dB to spare, against 57.66 dB without mismatch (Ripple rejection under mismatch).
+Samples rows ran 30 (or 5) fixed-seed mismatch samples at typical, and their column gives the range over the samples. The two planted circuit faults were caught (no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min). The comparator's delay misses its 15 ns budget at the slow corners because of the regeneration capacitors, which the loop margin absorbs (Comparator latch regeneration, under `doc/notes`). Outside CI, `make psrr-mismatch` (2026-12-23, int1 extracted, the netlists of commit 4763889, whose merged rail clamps were later taken back) gave 55.11 to 58.32 dB at ss_hot over five mismatch samples, every sample at 55 dB or more but the worst with only 0.11 dB to spare, against 57.66 dB without mismatch (Ripple rejection under mismatch).
 
 Outside CI, on commit 6ccc0be (the netlists of the CI run): at the five crossing corners of `sweeps/crossings.toml` every whole-loop run reached its end with two bridge edges per stream period, and the low-VIO case (ff_cold with VIO at 1.14 V) gives 65.55 dB of ripple rejection and 34.8° of loop margin. Int1's swing passes its 0.8 V budget at ff_hot_3v0 (1.078 V) and tt_bcs (0.905 V), with no slewing at its virtual grounds, and ripple rejection at ff_hot_3v0 is 55.66 dB, the least margin of any corner; both are open on `signoff/pending` (`int1_swing_crossings`), with the trim span at low VIO (`trim_span_low_vio`) (Corner crossings, under `doc/`). These crossing, variation and clipping runs used Gear and the sparse solver. The long records agree with CI's short ones at tt and ss_hot within their bounds, and the long ripple records with the trapezoidal rule and the inductor start current put CI's 50 to 150 µs window within 0.09 dB of the 50 to 250 µs figure at both corners (Short and long whole-loop records). The loop kept two edges per stream period with the ripple at 1 and 20 kHz and the duty at 10 and 90%, and followed the stream again 10 µs after an overload at ss_cold (Whole-loop runs outside CI).
 
