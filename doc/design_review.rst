@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
      - Zeros at 55 kHz, int1's OTA at 30 MHz or more, loop delay of 30 ns or less.
-     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``). With int1 extracted, the loop filter scaled (C1 = 15 pF) and the comparator's regeneration capacitance, every run reaches its end, and the CI run named in the README gives 61.34, 57.12, 57.60 and 65.26 dB at tt, ss_hot, ss_cold and ff_cold. The earlier misses at ss_cold and ff_cold came from int1's slewing OTA (Slewing first integrator, under ``doc/notes``). Under five mismatch samples at ss_hot (``make psrr-mismatch``, outside CI, 2026-12-23, after the inductor start fix) the samples give 55.11 to 58.32 dB, the worst with 0.11 dB to spare (Ripple rejection under mismatch, under ``doc/notes``).
+     - ``psrr`` bench at every corner in every CI run (row ``psrr_10k``), window one ripple period from 50 to 150 µs after the settling (Settling of the shortened ripple records, under ``doc/notes``). With int1 extracted, the loop filter scaled (C1 = 15 pF) and the comparator's regeneration capacitance, every run reaches its end, and the CI run named in the README gives 62.29, 57.63, 58.22 and 66.64 dB at tt, ss_hot, ss_cold and ff_cold. The earlier misses at ss_cold and ff_cold came from int1's slewing OTA (Slewing first integrator, under ``doc/notes``). Under five mismatch samples at ss_hot (``make psrr-mismatch``, outside CI, 2026-12-23, after the inductor start fix) the samples give 55.11 to 58.32 dB, the worst with 0.11 dB to spare (Ripple rejection under mismatch, under ``doc/notes``).
    * - R5
      - Above PVDD = G·VIO int1 drifts back toward the comparator threshold within a state, so the comparator fires again and extra pulses follow at ff_cold.
      - medium
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
      - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop), 50 µs (idle) and 40 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; 481 CPU minutes and 79.7 minutes of wall time on commit 1e11635 on 8 cores with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps; 297 CPU minutes and 52.1 minutes on commit ca82eea with the trapezoidal rule and KLU for the whole loop and shorter mismatch and idle records); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
+     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; 481 CPU minutes and 79.7 minutes of wall time on commit 1e11635 on 8 cores with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps; 297 CPU minutes and 52.1 minutes on commit ca82eea with the trapezoidal rule and KLU for the whole loop and shorter mismatch and idle records; 341.5 CPU minutes and 59.6 minutes on commit 5f72579; 214.6 CPU minutes and 115.7 minutes on commit 4763889 held to two of the eight cores, without one psrr run that stopped at its start, so about 230 CPU minutes and 123 minutes for the whole run on two cores); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU table counted the ripple records at 125 µs while they are 150 µs, and the model's own transistor ripple run on top. The whole-loop runs came to about 2,980 µs, 233 CPU minutes at 4.7 CPU-s per µs, which does not fit 120 minutes on a 2-core machine.
      - high
      - The model's comparison with the transistors comes from the psrr testbench's own run (locked row ``model_match`` reads ``psrr.psrr_gap_db``), and the CPU total of CI is a condition of this step, with its levers named (step ceiling, tolerance, device count, settling).
-     - CPU minutes and CPU-s per µs of the last CI run in the README; ``loop_cost`` on ``signoff/pending`` while the whole-loop cost is above 1.5 CPU-s per µs; the CI run on commit 1e11635 took 481 CPU minutes and 79.7 minutes on 8 cores, and the one on commit ca82eea 297 CPU minutes and 52.1 minutes, 8.8 CPU-s per µs of loop (Whole-loop cost, under ``doc/notes``), so the CPU budget is not met (``ci_budget`` on ``signoff/pending``); ``model_match`` on ``signoff/pending`` until the model exists
+     - CPU minutes and CPU-s per µs of the last CI run in the README; ``loop_cost`` on ``signoff/pending`` while the whole-loop cost is above 1.5 CPU-s per µs; the CI run on commit 1e11635 took 481 CPU minutes and 79.7 minutes on 8 cores, the one on commit ca82eea 297 CPU minutes and 52.1 minutes, 8.8 CPU-s per µs of loop (Whole-loop cost, under ``doc/notes``), the one on commit 5f72579 341.5 CPU minutes and 59.6 minutes, and the one on commit 4763889 held to two cores 214.6 CPU minutes and 115.7 minutes without one psrr run, about 123 minutes with it, so the CPU budget is not met (``ci_budget`` on ``signoff/pending``); ``model_match`` on ``signoff/pending`` until the model exists
    * - R18
      - Int1's linearity was to be read from its virtual grounds, but its extraction named no inner net, and the 10 kHz difference alone underweights slewing that repeats at every edge.
      - high

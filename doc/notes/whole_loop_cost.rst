@@ -168,6 +168,8 @@ Two other levers were looked at and not taken:
 What remains
 ------------
 
-The CI run on commit ca82eea, which carries these changes and the inductor start current, took 297 CPU minutes and 52.1 minutes on eight cores (481 and 79.7 on commit 1e11635). Its 19 whole-loop runs reached their ends with no 'Timestep too small' in any of the 70 run logs, and took 267 CPU minutes for 1825 µs of loop, 8.8 CPU-s per µs with eight runs side by side. Its figures agree with the Gear run of 1e11635 where the start did not change: tone gain, efficiency and overshoot to the printed digits at every corner, loop margin within 0.52 deg (49.60 against 49.08 at ss_cold), idle current 1.18778 against 1.1876 mA, mismatch offsets within 0.03 mV.
+The CI run on commit ca82eea, which carries these changes and the inductor start current, took 297 CPU minutes and 52.1 minutes on eight cores (481 and 79.7 on commit 1e11635). Its 19 whole-loop runs reached their ends with no 'Timestep too small' in any of the 70 run logs, and took 267 CPU minutes for 1800 µs of loop, 8.9 CPU-s per µs with eight runs side by side. Its figures agree with the Gear run of 1e11635 where the start did not change: tone gain, efficiency and overshoot to the printed digits at every corner, loop margin within 0.52 deg (49.60 against 49.08 at ss_cold), idle current 1.18778 against 1.1876 mA, mismatch offsets within 0.03 mV.
 
-CI's whole-loop records still cost several times the plan's 1.5 CPU-s per µs (``loop_cost``), and CI's CPU total is in the README. The levers left are the 2 ns ceiling, which the comparator's regeneration holds (the latch must not flip inside one step), and the trim DAC's share of each iteration.
+CI on commit 4763889, held to two of the eight cores (``taskset -c 0,1``; signoff then runs two at a time) with the other six idle, took 115.7 minutes and 214.6 CPU minutes. Its psrr run at ff_cold stopped at its start (merged clamps, above); with that run, about 150 µs of loop, two cores need about 123 minutes and 230 CPU minutes. CI on commit 5f72579, which takes the merge back, took 59.6 minutes and 341.5 CPU minutes on eight cores. Both miss the plan's 120 minutes on two cores and 200 CPU minutes (``ci_budget``), and the whole loop still costs several times the plan's 1.5 CPU-s per µs (``loop_cost``).
+
+Within the circuit as it stands, the step count is held by the comparator: the 2 ns ceiling and the default charge tolerance are what catch the latch's regeneration, and every looser setting tried stopped a record at a comparator decision. The cost of each step is held by the device count, of which the trim DAC's static devices take about 23% of each iteration, and the gate drivers hold 76 of the 258 PSP instances. What would move the cost by more than a few percent is a comparator whose regeneration a larger step can follow, which the delay budget resists (its delay already misses 15 ns at the slow corners), or a trim DAC with far fewer devices that still holds its step within 1.6 mV under mismatch.

@@ -13,7 +13,7 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the `signoff run` of the CI run on commit ca82eea (a clean clone, empty HOME, 8 cores). The whole-loop testbenches (tone, psrr, quiet, loop, idle, mismatch) integrate by the trapezoidal rule with KLU at a 2 ns maximum step and reltol 1e-4; the block testbenches use Gear (Whole-loop cost, under `doc/notes`). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`.
+The figures below come from the `signoff run` of the CI run on commit 5f72579 (a clean clone, empty HOME, 8 cores); they are the same as those of the run on commit ca82eea to the printed digits. The whole-loop testbenches (tone, psrr, quiet, loop, idle, mismatch) integrate by the trapezoidal rule with KLU at a 2 ns maximum step and reltol 1e-4; the block testbenches use Gear (Whole-loop cost, under `doc/notes`). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Outside CI, on commit 6ccc0be (the netlists of the CI run): at the five crossing
 
 The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner (82.7° at tt, 75.5° worst at ss_cold). The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 301 × 527 µm (`doc/celda_int1_layout.png`).
 
-The CI run on commit ca82eea (2026-12-23, a clean clone with an empty HOME, on eight cores of a 2.0 GHz AMD EPYC with nothing else running) took 52.1 minutes of wall time and 297 CPU minutes (295.6 user, 1.0 system), against 79.7 minutes and 481 CPU minutes on commit 1e11635 with Gear and the longer mismatch and idle records. The celda configuration's spec group took 3041 s of wall time and celda_int1's configuration about 1 minute. The 19 whole-loop runs hold 1825 µs of loop and took 267 CPU minutes, 8.8 CPU-s per µs with eight runs side by side (6.8 for the quiet run, which ran last and nearly alone), against the plan's 1.5 (`loop_cost`). This is still over the 30 minutes on eight cores and the 200 CPU minutes that the plan allows. It was not run on two cores; at about 6.8 CPU-s per µs with two runs at a time, two cores would need roughly 125 minutes, just over the 120-minute limit (`ci_budget`). Both are open on `signoff/pending`, with the levers left (the 2 ns ceiling that the comparator's regeneration holds, and the trim DAC's 23% of each iteration) in the Whole-loop cost note.
+The CI run on commit 5f72579 (2026-12-23, a clean clone with an empty HOME, on eight cores of a 2.0 GHz AMD EPYC with nothing else running) took 59.6 minutes of wall time and 341.5 CPU minutes (20416.7 s user, 70.2 s system); its celda spec group took 3475 s. The run on commit ca82eea, with the same circuit and benches, had taken 52.1 minutes and 297 CPU minutes on the same machine, so the CPU totals of these two eight-core runs differ by 15%. The CI run on commit 4763889 held to two of the same eight cores (`taskset -c 0,1`, so signoff ran two runs at a time, with the other six cores idle; this is not a two-core machine, whose cache and memory may differ) took 115.7 minutes of wall time and 214.6 CPU minutes (12833 s user, 42 s system), with a spec group of 6728 s. That commit's merged rail clamps stopped the psrr run at ff_cold at its first time point and the planted dead-time fault's run at ss_cold, so it ended SIGNOFF FAIL; the clamps were taken back in 5f72579, which changes nothing else. The missing psrr run is about 150 µs of loop, roughly 15 CPU minutes and 7 to 8 minutes of wall time at two runs at a time, so two cores need about 123 minutes and 230 CPU minutes for a whole CI run: over the 120-minute limit and the 200 CPU minutes that the plan allows (`ci_budget`). A whole-loop run costs more CPU when more runs share the machine: the same 10 µs of the psrr deck took 60 to 61 CPU-s with two runs at a time and 85 to 98 with eight (Whole-loop cost, under `doc/notes`), so the eight-core total is the larger one. The 19 whole-loop runs hold 1800 µs of loop, at about 8.8 CPU-s per µs with eight runs side by side and about 6 to 7 with two, against the plan's 1.5 (`loop_cost`). The levers tried, and why the 2 ns ceiling and the tolerances stay (the comparator's regeneration), are in the Whole-loop cost note.
 
 ## Blocks
 
