@@ -156,9 +156,9 @@ These runs were made by hand on 2026-12-23 on the netlists of CI's run folders o
 
 The most promising setting, chgtol 1e-13 with trtol 20, was then run on all 19 of CI's whole-loop netlists at their full lengths, eight at a time. Six of the first eight that ran stopped with "timestep too small": tone at ss_cold at 4.83 µs, loop at ff_cold at 3.96 µs, tone at ff_cold at 10.67 µs, psrr at ff_cold at 16.79 µs, loop at tt at 12.78 µs and quiet at tt at 12.74 µs, and the batch was stopped there. The saved nodes of two stops were read, quiet at tt and the chgtol 1e-12 stop of the table (psrr at tt, 7.74 µs): both came about 240 ns after a stream edge, with the bridge static and the last steps at the 2 ns ceiling, which is where the comparator decides, and the saved stream inputs alternate by about 0.5 mV from one step to the next (the trapezoidal rule's undamped ringing after the stream edge). ngspice named a clamp's main diode in every stop, as before. So each looser tolerance lets a step stay at the ceiling while the latch regenerates, as in the first pass, and none was kept. The charge tolerance is what catches the start of the regeneration: with chgtol at its default the latch nodes' own charge (20 fF at about 1 V) sets their tolerance, and a larger chgtol loosens exactly those nodes.
 
-The CPU time of a run depends on how many runs share the machine. The same 10 µs deck took 65.1 CPU-s alone, 60.1 and 61.1 with two side by side, 68.3 to 72.5 with four, and 84.5 to 97.7 with eight, every run with the same 24293 iterations. With eight whole-loop runs at once, as in CI on eight cores, each run costs about 1.45 times what it costs with two at once, as on a two-core machine.
+The CPU time of a run depends on how many runs share the machine. The same 10 µs deck took 65.1 CPU-s alone, 60.1 and 61.1 with two side by side, 68.3 to 72.5 with four, and 84.5 to 97.7 with eight, every run with the same 24293 iterations. With eight whole-loop runs at once, as in CI on eight cores, each run costs about 1.45 times what it costs with two at once, as a two-core machine would run them.
 
-The clamps were made one instance with m=6 for each position in place of six repeated instances (four in place of 24 in the whole loop; commit 4763889). The kit's Schottky has no mismatch draw, so the circuit should be the same: the dead-time bench at tt moved from 2.2521 to 2.2522 ns, and over 10 µs of the psrr deck at tt the load voltages differed by at most 12 µV with identical clamp levels. Two runs side by side took 57.3 CPU-s with the merged clamps and 59.8 without, about 4% less, while single runs here scatter by several percent. But the CI run of that commit stopped the psrr run at ff_cold at its first time points (37 ps, "timestep too small" at node decouple), and the same deck with the six instances restored ran by hand past 1 µs. The six instances are back, and the merge is not used. Why the merged instance fails at the start was not traced.
+The clamps were made one instance with m=6 for each position in place of six repeated instances (four in place of 24 in the whole loop; commit 4763889). The kit's Schottky has no mismatch draw, so the circuit should be the same: the dead-time bench at tt moved from 2.2521 to 2.2522 ns, and over 10 µs of the psrr deck at tt the load voltages differed by at most 12 µV with identical clamp levels. Two runs side by side took 57.3 CPU-s with the merged clamps and 59.8 without, about 4% less, while single runs here scatter by several percent. But the CI run of that commit stopped the psrr run at ff_cold at its first time points (37 ps, "timestep too small" at node decouple), and the planted dead-time fault's run at ss_cold with "Transient op failed, timestep too small" (read from that run's log, not rerun by hand); the psrr deck with the six instances restored ran by hand past 1 µs. The six instances are back, and the merge is not used. Why the merged instance fails at the start was not traced.
 
 Two other levers were looked at and not taken:
 
@@ -172,4 +172,4 @@ The CI run on commit ca82eea, which carries these changes and the inductor start
 
 CI on commit 4763889, held to two of the eight cores (``taskset -c 0,1``; signoff then runs two at a time) with the other six idle, took 115.7 minutes and 214.6 CPU minutes. Its psrr run at ff_cold stopped at its start (merged clamps, above); with that run, about 150 µs of loop, two cores need about 123 minutes and 230 CPU minutes. CI on commit 5f72579, which takes the merge back, took 59.6 minutes and 341.5 CPU minutes on eight cores. Both miss the plan's 120 minutes on two cores and 200 CPU minutes (``ci_budget``), and the whole loop still costs several times the plan's 1.5 CPU-s per µs (``loop_cost``).
 
-Within the circuit as it stands, the step count is held by the comparator: the 2 ns ceiling and the default charge tolerance are what catch the latch's regeneration, and every looser setting tried stopped a record at a comparator decision. The cost of each step is held by the device count, of which the trim DAC's static devices take about 23% of each iteration, and the gate drivers hold 76 of the 258 PSP instances. What would move the cost by more than a few percent is a comparator whose regeneration a larger step can follow, which the delay budget resists (its delay already misses 15 ns at the slow corners), or a trim DAC with far fewer devices that still holds its step within 1.6 mV under mismatch.
+Within the circuit as it stands, the step count is held by the comparator: the 2 ns ceiling and the default charge tolerance are what catch the latch's regeneration, and every looser setting tried stopped records; each stop whose saved nodes were read came at a comparator decision. The cost of each step is held by the device count, of which the trim DAC's static devices take about 23% of each iteration, and the gate drivers hold 76 of the 258 PSP instances. What would move the cost by more than a few percent is a comparator whose regeneration a larger step can follow, which the delay budget resists (its delay already misses 15 ns at the slow corners), or a trim DAC with far fewer devices that still holds its step within 1.6 mV under mismatch.

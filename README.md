@@ -62,7 +62,7 @@ Outside CI, on commit 6ccc0be (the netlists of the CI run): at the five crossing
 
 The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and ota_pm on the extraction at every corner (82.7° at tt, 75.5° worst at ss_cold). The layout fault (one feedback resistor unit left out) is caught by LVS. The cell measures 301 × 527 µm (`doc/celda_int1_layout.png`).
 
-The CI run on commit 5f72579 (2026-12-23, a clean clone with an empty HOME, on eight cores of a 2.0 GHz AMD EPYC with nothing else running) took 59.6 minutes of wall time and 341.5 CPU minutes (20416.7 s user, 70.2 s system); its celda spec group took 3475 s. The run on commit ca82eea, with the same circuit and benches, had taken 52.1 minutes and 297 CPU minutes on the same machine, so the CPU totals of these two eight-core runs differ by 15%. The CI run on commit 4763889 held to two of the same eight cores (`taskset -c 0,1`, so signoff ran two runs at a time, with the other six cores idle; this is not a two-core machine, whose cache and memory may differ) took 115.7 minutes of wall time and 214.6 CPU minutes (12833 s user, 42 s system), with a spec group of 6728 s. That commit's merged rail clamps stopped the psrr run at ff_cold at its first time point and the planted dead-time fault's run at ss_cold, so it ended SIGNOFF FAIL; the clamps were taken back in 5f72579, which changes nothing else. The missing psrr run is about 150 µs of loop, roughly 15 CPU minutes and 7 to 8 minutes of wall time at two runs at a time, so two cores need about 123 minutes and 230 CPU minutes for a whole CI run: over the 120-minute limit and the 200 CPU minutes that the plan allows (`ci_budget`). A whole-loop run costs more CPU when more runs share the machine: the same 10 µs of the psrr deck took 60 to 61 CPU-s with two runs at a time and 85 to 98 with eight (Whole-loop cost, under `doc/notes`), so the eight-core total is the larger one. The 19 whole-loop runs hold 1800 µs of loop, at about 8.8 CPU-s per µs with eight runs side by side and about 6 to 7 with two, against the plan's 1.5 (`loop_cost`). The levers tried, and why the 2 ns ceiling and the tolerances stay (the comparator's regeneration), are in the Whole-loop cost note.
+The CI run on commit 5f72579 (2026-12-23, a clean clone with an empty HOME, on eight cores of a 2.0 GHz AMD EPYC with nothing else running) took 59.6 minutes of wall time and 341.5 CPU minutes (20416.7 s user, 70.2 s system); its celda spec group took 3475 s. The run on commit ca82eea, with the same circuit and benches, had taken 52.1 minutes and 297 CPU minutes on the same machine, so the CPU totals of these two eight-core runs differ by 15%. The CI run on commit 4763889 held to two of the same eight cores (`taskset -c 0,1`, so signoff ran two runs at a time, with the other six cores idle; this is not a two-core machine, whose cache and memory may differ) took 115.7 minutes of wall time and 214.6 CPU minutes (12833 s user, 42 s system), with a spec group of 6728 s. That commit's merged rail clamps stopped the psrr run at ff_cold at its first time point and the planted dead-time fault's run at ss_cold, so it ended SIGNOFF FAIL; the clamps were taken back in 5f72579, which changes nothing else. The missing psrr run is about 150 µs of loop, roughly 15 CPU minutes and 7 to 8 minutes of wall time at two runs at a time, so two cores need about 123 minutes and 230 CPU minutes for a whole CI run: over the 120-minute limit and the 200 CPU minutes that the plan allows (`ci_budget`). A whole-loop run costs more CPU when more runs share the machine: the same 10 µs of the psrr deck took 60 to 61 CPU-s with two runs at a time and 85 to 98 with eight (Whole-loop cost, under `doc/notes`), so the eight-core total is the larger one. The 19 whole-loop runs hold 1800 µs of loop; they took 8.9 CPU-s per µs with eight runs side by side in the run on commit ca82eea, and about 6 to 7 with two by an estimate from the two-core run's total, against the plan's 1.5 (`loop_cost`). The levers tried, and why the 2 ns ceiling and the tolerances stay (the comparator's regeneration), are in the Whole-loop cost note.
 
 ## Blocks
 
