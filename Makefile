@@ -83,3 +83,10 @@ clipping: build
 .PHONY: crossings
 crossings: build
 	signoff run sweeps/crossings.toml --only spec -j $(CROSSINGS_JOBS) --out build/crossings
+
+# the whole-loop start at the ends of the duty range, every locked corner and crossing, outside CI
+STARTS_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_cold_3v6,ff_hot_3v0,tt_wcs,tt_bcs,ff_cold_vio_1v14
+STARTS_JOBS := 2
+.PHONY: starts
+starts: build
+	signoff sim sweeps/crossings.toml starts --corner $(STARTS_CORNERS) --at duty=0.02,0.2,0.8,0.98 -j $(STARTS_JOBS) --out build/starts/table

@@ -1,6 +1,7 @@
 * Stream at fixed duty with battery ripple
 * The receiver carries G VIO (2 duty - 1) through the filter's divider, with G = 3.
 .param load_dc={3*vio*(2*duty-1)*16/(16+2*0.566)}
+.csparam tstop={tstop}
 .include benches/board.inc
 .include benches/start.inc
 .include cells/celda_int2.spice
@@ -19,7 +20,7 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 150u 0 2n
+tran 2n $&tstop 0 2n
 wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn)
 + v(xcore.y1p) v(xcore.y1n) v(xcore.xint1.vgp) v(xcore.xint1.vgn)
 .endc

@@ -4,6 +4,12 @@
 * Int3's outputs are held 0.2 V apart, so the comparator's latch starts decided and the
 * operating point does not sit on its balance point. Int1 is drawn and its inner nets are
 * unnamed in the extraction, so its OTA settles them itself.
-.ic v(xcore.y1p)={vio} v(xcore.y1n)={vio} v(xcore.y2p)={vio} v(xcore.y2n)={vio} v(xcore.y3p)={vio+0.1} v(xcore.y3n)={vio-0.1}
+* The sign of int3's split follows the receiver's DC, so leg A starts high when the board
+* holds OUTA above OUTB. Held the other way, the bridge started across the rail against the
+* inductors' current, and runs at high duty stopped at their first time point (Whole-loop
+* start note).
+.param start_side={load_dc > 0 ? -1 : 1}
+.ic v(xcore.y1p)={vio} v(xcore.y1n)={vio} v(xcore.y2p)={vio} v(xcore.y2n)={vio}
++ v(xcore.y3p)={vio+0.1*start_side} v(xcore.y3n)={vio-0.1*start_side}
 + v(xcore.xint2.zp)={vio} v(xcore.xint2.zn)={vio} v(xcore.xint3.zp)={vio} v(xcore.xint3.zn)={vio}
 + v(xcore.xint2.vgp)={vio} v(xcore.xint2.vgn)={vio} v(xcore.xint3.vgp)={vio} v(xcore.xint3.vgn)={vio}
