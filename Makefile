@@ -83,3 +83,14 @@ clipping: build
 .PHONY: crossings
 crossings: build
 	signoff run sweeps/crossings.toml --only spec -j $(CROSSINGS_JOBS) --out build/crossings
+
+# sweeps on the real-number model, outside CI
+MODEL_PARAMS := tests/cases/model_params_tt.txt
+MODEL_OUT := build/model_sweeps
+MODEL_SWEEPS := model-thdn-power model-psrr-freq model-psrr-duty
+.PHONY: model-sweeps $(MODEL_SWEEPS) model-step-check
+model-sweeps: $(MODEL_SWEEPS)
+
+model-thdn-power model-psrr-freq model-psrr-duty model-step-check:
+	mkdir -p $(MODEL_OUT)
+	tclsh scripts/model_sweeps.tcl $(subst -,_,$(@:model-%=%)) $(MODEL_PARAMS) $(MODEL_OUT)

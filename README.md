@@ -13,7 +13,7 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the `signoff run` of the CI run on commit 5f72579 (a clean clone, empty HOME, 8 cores); they are the same as those of the run on commit ca82eea to the printed digits. The whole-loop testbenches (tone, psrr, quiet, loop, idle, mismatch) integrate by the trapezoidal rule with KLU at a 2 ns maximum step and reltol 1e-4; the block testbenches use Gear (Whole-loop cost, under `doc/notes`). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model does not exist yet. A row marked open is on `signoff/pending`.
+The figures below come from the `signoff run` of the CI run on commit 5f72579 (a clean clone, empty HOME, 8 cores); they are the same as those of the run on commit ca82eea to the printed digits. The whole-loop testbenches (tone, psrr, quiet, loop, idle, mismatch) integrate by the trapezoidal rule with KLU at a 2 ns maximum step and reltol 1e-4; the block testbenches use Gear (Whole-loop cost, under `doc/notes`). Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The real-number model (Model) is not yet run by sign-off. A row marked open is on `signoff/pending`.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
@@ -92,6 +92,30 @@ The CI run on commit 5f72579 (2026-12-23, a clean clone with an empty HOME, on e
 
 The kit rates HV gates to 3.3 V at the lengths used here. The battery range reaches 3.6 V, and 3.7 V at the ripple crest, so operation from 3.3 to 3.7 V is a reliability exception of this design. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within 0.7 V of its rail (own row `bridge_overshoot`, at most 1.5 V). Their leakage adds about 0.16 mA to the idle current at tt (Bridge transient stopped at the first dead time, under `doc/notes`).
 
+## Model
+
+`model/` holds a timed real-number SystemVerilog model of the whole amplifier, one module a file, built with Verilator 5 (`--binary --timing`). Each integrator is fully differential, with an OTA of finite DC gain and one pole at its unity-gain frequency, and int2 and int3 carry their series-RC zeros and output clamps. The comparator has its hysteresis and delay, each leg its driver delay, dead time and on-resistance, and in the dead time the inductor current carries the output to a rail, 0.7 V beyond it. The battery, its 0.1 Ω and the pin decoupling, the LC filter and the 16 Ω receiver are those of the testbenches, so ripple and load current both move PVDD. The model integrates with a fixed step. Switching times are not tied to the step, because the comparator's crossing is interpolated inside the step and each leg reports the fraction of the step that it spends in each state. Each row of the model's record averages one whole carrier period of the load voltage, so carrier harmonics cannot alias into the audio band.
+
+The model reads its block parameters from a parameter file of `name value` lines (SI units, `#` starts a comment) with the names below. `tests/cases/model_params_tt.txt` holds nominal values at typical, with placeholder OTA gains and bandwidths.
+
+| Name | Meaning |
+|---|---|
+| corner, vdd, temp, vio | corner name, battery voltage, temperature, stream rail |
+| ota1_gain to ota3_gain, ota1_gbw_hz to ota3_gbw_hz | each OTA's DC gain and unity-gain frequency in its own integrator network |
+| int1_in_hz, int1_fb_hz | 1/(2π R_in C1) and 1/(2π R_fb C1) |
+| int2_hz, int3_hz, int2_zero_hz, int3_zero_hz | 1/(2π R C) and 1/(2π R_z C) of int2 and int3 |
+| comparator_delay_s, comparator_hysteresis_v | delay at 20 mV overdrive, full hysteresis width |
+| driver_delay_s, dead_time_s | driver input to outgoing gate, outgoing to incoming gate, means over the four edge kinds |
+| ron_p_ohm, ron_n_ohm | on-resistance of one leg's PMOS and NMOS |
+
+`scripts/model.tcl` builds the model in a folder, runs it and returns its figures. From the command line:
+
+    tclsh scripts/model.tcl psrr PARAMS FOLDER FREQ DUTY RIPPLE    # psrr_db, ripple amplitude in V
+    tclsh scripts/model.tcl thdn PARAMS FOLDER TONE_HZ POWER_W     # thdn_pct, 20 Hz to 20 kHz
+    tclsh scripts/model.tcl pout PARAMS FOLDER TONE_HZ             # pout_mw at 1% THD+N
+
+Ripple rejection is the pin ripple over the differential load ripple, by Fourier over whole ripple periods after 250 µs of settling. THD+N scales the modulation depth until the tone's power is within 0.3% of its target, then measures ten tone periods. The output power at 1% THD+N bisects the depth over four tone periods. Each exits non-zero when the model fails to build or run, or writes a short or garbled record. `make model-sweeps` writes THD+N and efficiency against output power at 1 kHz, and ripple rejection against ripple frequency and duty, under `build/model_sweeps/` (set `MODEL_PARAMS` for another parameter file). `make model-step-check` runs every figure at its step and at half of it (Model step check, under `doc/notes`).
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Magic, Tcl, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
@@ -110,7 +134,7 @@ Run the tests of the project's own measurements:
 
 ## Measurements
 
-The testbenches write their waveforms with `wrdata`, and Tcl scripts under `scripts/` turn them into figures. `scripts/measure.tcl` holds the Fourier projection, a least-squares fit of one tone with its own DC term (for the tone's half period), THD, time-weighted mean and rms, the peak magnitude in a window, threshold crossings, the bridge's edges per stream period counted between the stream's own edges, and A-weighting. The ripple benches measure one ripple period from 50 to 150 µs, after the loop has settled from its held operating point, and also print int1's output swing and the error between its virtual grounds. The ota bench sweeps a sink at int1's output to find the current that it can source. `scripts/loopgain.tcl` finds the loop's unity-gain crossing from injected tones, `scripts/deadtime.tcl` times the bridge gates, and `scripts/trim_search.tcl` runs the binary trim search. Each has tests under `tests/`, run by `make test`.
+The testbenches write their waveforms with `wrdata`, and Tcl scripts under `scripts/` turn them into figures. `scripts/measure.tcl` holds the Fourier projection, a least-squares fit of one tone with its own DC term (for the tone's half period), THD, time-weighted mean and rms, the peak magnitude in a window, threshold crossings, the bridge's edges per stream period counted between the stream's own edges, and A-weighting. The ripple benches measure one ripple period from 50 to 150 µs, after the loop has settled from its held operating point, and also print int1's output swing and the error between its virtual grounds. The ota bench sweeps a sink at int1's output to find the current that it can source. `scripts/loopgain.tcl` finds the loop's unity-gain crossing from injected tones, `scripts/deadtime.tcl` times the bridge gates, `scripts/trim_search.tcl` runs the binary trim search, and `scripts/thdn.tcl` takes THD+N over a band from a record of whole tone periods. Each has tests under `tests/`, run by `make test`.
 
 ## Documents
 
