@@ -13,8 +13,8 @@ namespace eval model {
     variable words {corner}
 
     # Halving these steps moves no figure by more than 0.05 dB or 0.002 points (Model step check
-    # note). Ripple rejection needs the finer step, because its floor below 10 kHz follows int1's
-    # mean output, which a 1 ns step moves by 2%.
+    # note). Ripple runs take the finer step, because the load ripple below 5 kHz is only a few
+    # microvolts and a 1 ns step moved it by 2%.
     variable psrr_step_s 0.25e-9
     variable tone_step_s 1e-9
     variable carrier_s 2.5e-6
