@@ -90,3 +90,14 @@ STARTS_JOBS := 2
 .PHONY: starts
 starts: build
 	signoff sim sweeps/crossings.toml starts --corner $(STARTS_CORNERS) --at duty=0.02,0.2,0.8,0.98 -j $(STARTS_JOBS) --out build/starts/table
+
+# sweeps on the real-number model, outside CI
+MODEL_PARAMS := tests/cases/model_params_tt.txt
+MODEL_OUT := build/model_sweeps
+MODEL_SWEEPS := model-thdn-power model-psrr-freq model-psrr-duty
+.PHONY: model-sweeps $(MODEL_SWEEPS) model-step-check
+model-sweeps: $(MODEL_SWEEPS)
+
+model-thdn-power model-psrr-freq model-psrr-duty model-step-check:
+	mkdir -p $(MODEL_OUT)
+	tclsh scripts/model_sweeps.tcl $(subst -,_,$(@:model-%=%)) $(MODEL_PARAMS) $(MODEL_OUT)
