@@ -11,7 +11,7 @@ With a 1 ns step for every run, halving the step moved ripple rejection at 1 kHz
 Cause
 -----
 
-Below about 5 kHz the load ripple in the model is only 0.2 to 5 µV, and it grows in proportion to the ripple frequency instead of with its cube. Such a ripple follows from a small ripple on int1's mean output, which the loop does not regulate, and the step's first-order error moves that mean. A 2% change of a 2 µV ripple is 0.19 dB.
+Below about 5 kHz the load ripple in the model is only 0.2 to 5 µV, and it grows in proportion to the ripple frequency instead of with its cube, so a path outside the loop's suppression sets it there. That path was not traced. A small ripple on int1's mean output, which the loop does not regulate, would behave so, and the step's first-order error would move it. A 2% change of a 2 µV ripple is 0.19 dB.
 
 Fix
 ---
