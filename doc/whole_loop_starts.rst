@@ -1,0 +1,71 @@
+Whole-loop starts
+=================
+
+Every whole-loop testbench starts from an operating point with the loop held at its working point (``benches/start.inc`` and ``benches/board.inc``). The battery, the filter capacitors and both bridge outputs are held where the receiver's DC puts them, with the receiver's current in the inductors. The loop filter's named nodes are held at VIO, and int3's outputs are held 0.2 V apart, so the comparator's latch starts decided. The sign of that split follows the receiver's DC: when the board holds OUTA above OUTB (duty above 50%), int3's outputs are split so that leg A starts high and leg B low, and otherwise leg A starts low. The bridge therefore starts in the state that the held outputs and the inductors' current imply, at every duty.
+
+You can run the start at any duty with the ``starts`` testbench (``benches/starts.sp``), which is the ripple testbench cut to 10 µs, since a start is decided in its first microseconds. It prints how far the run reached and the bridge edges per stream period over its last 5 µs. ``make starts`` runs it at 2, 20, 80 and 98% duty at the four locked corners and the five crossings of ``sweeps/crossings.toml``.
+
+Start table
+-----------
+
+The table below comes from ``make starts STARTS_JOBS=3`` on 2026-12-23 (commit 65a3192, int1 extracted, every other block from its schematic, 200 mV of ripple at 10 kHz). Every one of the 36 runs reached 10 µs, and no run log holds "timestep too small". The 36 runs took 45.6 CPU minutes. The figure is the count of bridge edges per stream period over 5 to 10 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2%
+     - 20%
+     - 80%
+     - 98%
+   * - tt
+     - 0.000
+     - 2.000
+     - 2.000
+     - 0.000
+   * - ss_hot
+     - 0.000
+     - 2.000
+     - 2.667
+     - 0.000
+   * - ss_cold
+     - 0.000
+     - 2.000
+     - 2.000
+     - 0.000
+   * - ff_cold
+     - 0.000
+     - 2.000
+     - 2.000
+     - 0.000
+   * - ss_cold_3v6
+     - 0.000
+     - 2.000
+     - 2.000
+     - 0.000
+   * - ff_hot_3v0
+     - 0.000
+     - 2.000
+     - 2.000
+     - 0.000
+   * - tt_wcs
+     - 0.000
+     - 2.000
+     - 2.000
+     - 0.000
+   * - tt_bcs
+     - 0.000
+     - 2.000
+     - 2.000
+     - 0.000
+   * - ff_cold_vio_1v14
+     - 2.667
+     - 2.000
+     - 2.000
+     - 2.667
+
+At 2% and 98% duty the loop clips. The bridge cannot deliver G·VIO·(2d − 1) at the load there, so int1 reaches its limit and the comparator stops switching within the first microseconds, and no edge is counted. With VIO at 1.14 V the loop asks for 5% less and the bridge at 3.6 V still switches, with extra edges. At ss_hot and 80% duty the supply is 3.0 V and the ripple trough reaches 2.9 V, close to the end of the tracking range, and the last 5 µs hold extra edges. These records show only that the start holds. Tracking at the ends of the duty range is a matter of the datasheet's tracking range, not of the start.
+
+The same testbench at 65% duty, the psrr and quiet condition, reached 10 µs with 2.000 edges per stream period at tt, ss_hot, ss_cold and ff_cold (``signoff sim sweeps/crossings.toml starts --corner tt,ss_hot,ss_cold,ff_cold --at duty=0.65``, same commit).
+
+STARTS_OLD
