@@ -2,6 +2,7 @@
 # Ripple figures
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] params.tcl]
 
 # The window is one ripple period after 50 us: the load still moves by millivolts
 # up to about 45 us after the start from the held operating point (Settling of the
@@ -72,5 +73,43 @@ if {$mode eq "quiet"} {
     if {$load_amplitude <= 0} {
         error "ripple: no 10 kHz component at the load"
     }
-    puts [format "psrr_db = %.3f" [expr {20 * log10($pin_amplitude / $load_amplitude)}]]
+    set psrr_db [expr {20 * log10($pin_amplitude / $load_amplitude)}]
+    puts [format "psrr_db = %.3f" $psrr_db]
 }
+if {$mode eq "quiet"} {
+    exit 0
+}
+
+# compare with the model at this run's corner
+# A deck bench gets no header file, so the block testbenches take the part of run.sp
+# that signoff wrote ahead of the cells.
+if {[catch {
+    set dir $env(SIGNOFF_DIR)
+    set folder [file join $dir params]
+    file mkdir $folder
+    set run_text [params::slurp [file join $dir run.sp]]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts -nonewline $channel [params::run_header [file join $dir run.sp]]
+    close $channel
+    set conditions [params::ripple_settings $run_text [array get env SIGNOFF_*]]
+    set params_file [params::extract $header $env(SIGNOFF_NETLIST) $folder]
+
+    set model_script [file join [file dirname [info script]] model.tcl]
+    if {![file readable $model_script]} {
+        error "$model_script is missing, so the model cannot run"
+    }
+    source $model_script
+    file mkdir [file join $dir model]
+    set model_db [model::psrr $params_file [file join $dir model] $ripple_hz \
+        [dict get $conditions duty] [dict get $conditions ripple]]
+    if {![string is double -strict $model_db] || [regexp -nocase {nan|inf} $model_db]} {
+        error "model::psrr gave '$model_db'"
+    }
+} message]} {
+    puts stderr "ripple: no comparison with the model: $message"
+    exit 1
+}
+puts [format "model: %.3f dB at %g Hz, duty %g, ripple %g V" $model_db $ripple_hz \
+    [dict get $conditions duty] [dict get $conditions ripple]]
+puts [format "psrr_gap_db = %.3f" [expr {$model_db - $psrr_db}]]

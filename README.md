@@ -100,7 +100,7 @@ Set up and run the whole loop at typical with its figures (tone, ripple rejectio
 
     apt-get install -y tcl make patch && make tt
 
-On a fresh clone of commit 54b5c63 (2026-12-23, empty HOME) `make tt` took 23.8 minutes of wall time and 57 CPU minutes. Its three runs reached their ends and printed the figures of that commit's CI run (8.9433 dB, 88.159%, 61.342 dB, 1.1876 mA; the ripple and idle figures have changed since with the inductor start current and the shorter idle record, and `make tt` was not run again), but `make tt` exits with an error until the model is built, because the psrr testbench's locked row model_match gets no figure (`model_match` on `signoff/pending`).
+On a fresh clone of commit 54b5c63 (2026-12-23, empty HOME) `make tt` took 23.8 minutes of wall time and 57 CPU minutes. Its three runs reached their ends and printed the figures of that commit's CI run (8.9433 dB, 88.159%, 61.342 dB, 1.1876 mA; the ripple and idle figures have changed since with the inductor start current and the shorter idle record, and `make tt` was not run again), but `make tt` exits with an error until the model is built, because the psrr testbench's post runs the model beside its transistor figure and stops when `scripts/model.tcl` is missing (`model_match` on `signoff/pending`).
 
 Run the tests of the project's own measurements:
 
@@ -110,7 +110,7 @@ Run the tests of the project's own measurements:
 
 ## Measurements
 
-The testbenches write their waveforms with `wrdata`, and Tcl scripts under `scripts/` turn them into figures. `scripts/measure.tcl` holds the Fourier projection, a least-squares fit of one tone with its own DC term (for the tone's half period), THD, time-weighted mean and rms, the peak magnitude in a window, threshold crossings, the bridge's edges per stream period counted between the stream's own edges, and A-weighting. The ripple benches measure one ripple period from 50 to 150 µs, after the loop has settled from its held operating point, and also print int1's output swing and the error between its virtual grounds. The ota bench sweeps a sink at int1's output to find the current that it can source. `scripts/loopgain.tcl` finds the loop's unity-gain crossing from injected tones, `scripts/deadtime.tcl` times the bridge gates, and `scripts/trim_search.tcl` runs the binary trim search. Each has tests under `tests/`, run by `make test`.
+The testbenches write their waveforms with `wrdata`, and Tcl scripts under `scripts/` turn them into figures. `scripts/measure.tcl` holds the Fourier projection, a least-squares fit of one tone with its own DC term (for the tone's half period), THD, time-weighted mean and rms, the peak magnitude in a window, threshold crossings, the bridge's edges per stream period counted between the stream's own edges, and A-weighting. The ripple benches measure one ripple period from 50 to 150 µs, after the loop has settled from its held operating point, and also print int1's output swing and the error between its virtual grounds. The ota bench sweeps a sink at int1's output to find the current that it can source. `scripts/loopgain.tcl` finds the loop's unity-gain crossing from injected tones, `scripts/deadtime.tcl` times the bridge gates, and `scripts/trim_search.tcl` runs the binary trim search. `scripts/params.tcl` extracts the model's block parameters at a corner into `params.txt` (OTA gain and bandwidth in each integrator network, each integrator's unity-gain frequency and zero from its resistor and capacitor impedances in AC, comparator delay and hysteresis, driver delay and dead time, and the on-resistance of each switch), from small testbenches under `benches/param_*.sp` built on the run's own header and cells. The model bench and the psrr bench's post both call it. Each has tests under `tests/`, run by `make test`.
 
 ## Documents
 
