@@ -108,16 +108,18 @@ print offset_mv
 echo "comparator: trip points $&vup_found V and $&vdn_found V"
 
 * step 20 mV past each trip point from well beyond the other one
+* Each state lasts 0.4 us, against 1 us in the comparator testbench, which moved the
+* delay at tt by 0.04 ns.
 echo "comparator: steps"
 let step_up = vup_found / 2 + 0.01
 let step_dn = vdn_found / 2 - 0.01
 set step_up = "$&step_up"
 set step_dn = "$&step_dn"
 reset
-alter @Vpos[pwl] = [ 0 -0.15 1u -0.15 1.001u $step_up 2u $step_up 2.001u 0.15 3u 0.15 3.001u $step_dn 4u $step_dn ]
-alter @Vneg[pwl] = [ 0 -0.15 1u -0.15 1.001u $step_up 2u $step_up 2.001u 0.15 3u 0.15 3.001u $step_dn 4u $step_dn ]
-tran 0.5n 4u
-if time[length(time) - 1] < 3.99e-6
+alter @Vpos[pwl] = [ 0 -0.15 0.4u -0.15 0.401u $step_up 0.8u $step_up 0.801u 0.15 1.2u 0.15 1.201u $step_dn 1.6u $step_dn ]
+alter @Vneg[pwl] = [ 0 -0.15 0.4u -0.15 0.401u $step_up 0.8u $step_up 0.801u 0.15 1.2u 0.15 1.201u $step_dn 1.6u $step_dn ]
+tran 0.5n 1.6u
+if time[length(time) - 1] < 1.59e-6
   echo "comparator: step run stopped early"
   quit 1
 end
@@ -143,16 +145,16 @@ let tpr = -1
 let tnf = -1
 let tpf = -1
 let tnr = -1
-meas tran tpr when v(outp)=$half_supply rise=1 from=1u
-meas tran tnf when v(outn)=$half_supply fall=1 from=1u
-meas tran tpf when v(outp)=$half_supply fall=1 from=3u
-meas tran tnr when v(outn)=$half_supply rise=1 from=3u
-if (tpr < 1e-6) or (tnf < 1e-6) or (tpf < 3e-6) or (tnr < 3e-6) or (tpr > 2e-6) or (tnf > 2e-6)
+meas tran tpr when v(outp)=$half_supply rise=1 from=0.4u
+meas tran tnf when v(outn)=$half_supply fall=1 from=0.4u
+meas tran tpf when v(outp)=$half_supply fall=1 from=1.2u
+meas tran tnr when v(outn)=$half_supply rise=1 from=1.2u
+if (tpr < 0.4e-6) or (tnf < 0.4e-6) or (tpf < 1.2e-6) or (tnr < 1.2e-6) or (tpr > 0.8e-6) or (tnf > 0.8e-6)
   echo "comparator: an output did not switch on its step"
   quit 1
 end
-let delay_rise = max(tpr, tnf) - 1.0005e-6
-let delay_fall = max(tpf, tnr) - 3.0005e-6
+let delay_rise = max(tpr, tnf) - 0.4005e-6
+let delay_fall = max(tpf, tnr) - 1.2005e-6
 let delay_ns = max(delay_rise, delay_fall) * 1e9
 print delay_ns
 

@@ -6,13 +6,14 @@ Cdie pvdd 0 2n
 Ven ens 0 {vio}
 Ren ens en 1k
 
-* AVDD-level drive in antiphase, duty 25% for four periods, then 75%
-* By 16 us each leg has risen and fallen with its current both out of it and into it.
-Vina1 ina1 0 PULSE(0 {vdd} 0 2n 2n 0.625u 2.5u 4)
-Vina2 ina ina1 PULSE(0 {vdd} 10u 2n 2n 1.875u 2.5u)
+* AVDD-level drive in antiphase, duty 25% for two periods, then 75%
+* The dead-time testbench holds 25% for four periods. Two are enough here, and by 11 us
+* each leg has risen and fallen with its current both out of it and into it.
+Vina1 ina1 0 PULSE(0 {vdd} 0 2n 2n 0.625u 2.5u 2)
+Vina2 ina ina1 PULSE(0 {vdd} 5u 2n 2n 1.875u 2.5u)
 Rina ina ina_d 200
-Vinb1 inb1 0 PULSE({vdd} 0 0 2n 2n 0.625u 2.5u 4)
-Vinb2 inb inb1 PULSE(0 {-vdd} 10u 2n 2n 1.875u 2.5u)
+Vinb1 inb1 0 PULSE({vdd} 0 0 2n 2n 0.625u 2.5u 2)
+Vinb2 inb inb1 PULSE(0 {-vdd} 5u 2n 2n 1.875u 2.5u)
 Rinb inb inb_d 200
 
 * drivers and bridge
@@ -35,7 +36,7 @@ Rload capa capb 16
 .control
 set num_threads=1
 save v(ina_d) v(inb_d) v(gpa) v(gna) v(gpb) v(gnb) v(pvdd) i(La) i(Lb)
-tran 2n 16u
+tran 2n 11u
 
 * write the driver inputs and gates
 set wr_singlescale

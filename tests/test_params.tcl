@@ -245,3 +245,14 @@ set back [params::load $path]
 check::result "parameter file holds every name" [expr {[join [dict keys $back]] eq [join $params::names]}]
 check::fails "a missing parameter fails" {params::write [file join $folder partial.txt] [dict remove $values dead_time_s]}
 check::result "no partial file is left" [expr {![file exists [file join $folder partial.txt]]}]
+
+# build a deck that leaves out the cells of the netlist
+set deck [params::deck /tmp/header.spice [file normalize tests/cases/params_netlist.spice] tests/cases/params_testbench.sp]
+set lines [split [string trimright $deck \n] \n]
+check::result "deck keeps the testbench's title first" [expr {[lindex $lines 0] eq "Deck builder case"}]
+check::result "deck includes the header before the netlist" \
+    [expr {[lindex $lines 1] eq ".include \"/tmp/header.spice\"" && [string match *params_netlist.spice* [lindex $lines 2]]}]
+check::result "deck drops the include of a held cell" [expr {![regexp -line {^\.include .*celda_ota\.spice} $deck]}]
+check::result "deck keeps other includes, made absolute" \
+    [expr {[string first ".include \"$params::root/cells/celda_int2.spice\"" $deck] >= 0}]
+check::fails "a missing include fails" {params::deck /tmp/header.spice tests/cases/params_netlist.spice tests/cases/params_testbench_missing.sp}

@@ -1,0 +1,3 @@
+Deck builder case with a missing include
+.include cells/celda_absent.spice
+.end
