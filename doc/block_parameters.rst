@@ -1,0 +1,65 @@
+Block parameters of the model
+=============================
+
+The real-number model reads its block parameters from ``params.txt``, one ``name value`` pair a line in SI units. ``params::extract header netlist folder`` in ``scripts/params.tcl`` writes that file. It runs four small ngspice testbenches at the corner that the header sets (models, temperature, vdd and vio, options, and a mismatch sample where the header draws one) with the cells of the netlist, so int1 is simulated from its extraction wherever the run uses it. The model bench and the psrr bench's post both call it, because benches share no results.
+
+Testbenches
+-----------
+
++--------------------------------+-------------------------------------------+------------------------------------------------------------+
+| Testbench                      | Parameters                                | Method                                                     |
++================================+===========================================+============================================================+
+| ``benches/param_integrators``  | ota1_gain to ota3_gain,                   | AC run of the three integrator networks, each OTA loaded   |
+|                                | ota1_gbw_hz to ota3_gbw_hz                | by its own network and the next stage, as in the OTA       |
+|                                |                                           | stability testbench. Gain is output over virtual-ground    |
+|                                |                                           | voltage near 300 Hz, divided by the cosine of its phase.   |
+|                                |                                           | Bandwidth is the gain at 1 MHz times 1 MHz.                |
++--------------------------------+-------------------------------------------+------------------------------------------------------------+
+| ``benches/param_integrators``  | int1_in_hz, int1_fb_hz, int2_hz, int3_hz, | Zero-volt sources read the current into each resistor     |
+|                                | int2_zero_hz, int3_zero_hz                | port. The input resistance and the feedback branch's       |
+|                                |                                           | capacitance are averaged from 1 to 10 kHz and must agree   |
+|                                |                                           | within 2%. The zero is where the feedback branch's phase   |
+|                                |                                           | crosses −45°. A second AC run drives the bridge outputs    |
+|                                |                                           | for int1's R_fb.                                           |
++--------------------------------+-------------------------------------------+------------------------------------------------------------+
+| ``benches/param_comparator``   | comparator_delay_s,                       | The comparator testbench with a shorter triangle and       |
+|                                | comparator_hysteresis_v                   | shorter steps. The delay is the worse of the two           |
+|                                |                                           | directions at 20 mV overdrive, as in comparator_delay.     |
++--------------------------------+-------------------------------------------+------------------------------------------------------------+
+| ``benches/param_driver``       | driver_delay_s, dead_time_s               | The dead-time testbench for 11 µs, with the driver inputs  |
+|                                |                                           | saved. Each is averaged per edge kind (leg rising or       |
+|                                |                                           | falling, current out of or into the leg), then over the    |
+|                                |                                           | four kinds.                                                |
++--------------------------------+-------------------------------------------+------------------------------------------------------------+
+| ``benches/param_bridge``       | ron_p_ohm, ron_n_ohm                      | Operating point with 100 mA through leg A's PMOS and leg   |
+|                                |                                           | B's NMOS, gates at the rails.                              |
++--------------------------------+-------------------------------------------+------------------------------------------------------------+
+
+Each deck is the testbench's title, the header, the netlist and the testbench's body. An ``.include`` of a cell that the netlist already defines is left out, because ngspice keeps a subcircuit's first definition. Every log is checked for errors, failed measures, 'Timestep too small' and subcircuit redefinitions, and any of them stops the extraction.
+
+Running it
+----------
+
+Run the model bench at one corner with::
+
+    signoff sim signoff/celda.toml model --corner tt
+
+Its command log lists every parameter, and the file is in ``spec/model/tt/params/params.txt`` of the run folder. The psrr bench's post takes its header from the part of the run's ``run.sp`` ahead of ``.include cells.spice``, extracts the parameters at the run's corner and prints ``psrr_gap_db``, the model's ripple rejection at the run's ripple frequency, duty and amplitude minus the transistor figure. The duty and amplitude come from the deck's ``.param`` line unless the run sets ``duty`` or ``ripple`` (``--at duty=0.5``).
+
+Figures
+-------
+
+The table comes from ``signoff sim signoff/celda.toml model`` at each locked corner on commit e1446a8 (2026-12-24), with int1 extracted and every other block from its schematic. The model itself was not run.
+
+.. include:: block_parameters_table.rst
+
+One extraction took 70 to 90 CPU seconds on the shared eight-core machine with six to eight other ngspice runs beside it.
+
+Limits
+------
+
+Below about 100 Hz, int1's OTA reads up to 1.5 times more gain in this testbench than near 300 Hz (4596 at 10 Hz against 3154 at tt), while int3's OTA does not change. The 300 Hz figure is the one written. The cause of the low-frequency rise has not been traced.
+
+The bandwidth is a single-pole figure. The OTA's own unity crossing lies elsewhere because of the nulling zero and the second pole, which the model does not hold.
+
+The triangle of the comparator testbench here is 1.3 times as steep as in the comparator testbench, which widens the hysteresis read by about 0.5 mV, and its 0.4 µs steps moved the delay at tt by 0.04 ns.
