@@ -3,6 +3,7 @@
 CONFIG := signoff/celda.toml
 STIMULUS := build/stimulus/tone.inc
 CROSSINGS_JOBS := 2
+TRIM_JOBS := 2
 
 .PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch plot clean
 
@@ -83,3 +84,11 @@ clipping: build
 .PHONY: crossings
 crossings: build
 	signoff run sweeps/crossings.toml --only spec -j $(CROSSINGS_JOBS) --out build/crossings
+
+# the production trim on the whole loop under 30 fixed-seed samples at typical, outside CI
+.PHONY: trim-production
+trim-production: build
+	status=0; \
+	signoff sim $(CONFIG) trim_production --corner tt --samples 30 -j $(TRIM_JOBS) --out build/trim_production/runs || status=1; \
+	tclsh scripts/production_trim_table.tcl build/trim_production/runs build/trim_production/table.txt || status=1; \
+	exit $$status
