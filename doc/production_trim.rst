@@ -1,0 +1,105 @@
+Production trim
+===============
+
+A part is trimmed the way a tester trims it. The tester holds the stream at 50% duty, reads the differential DC between OUTA and OUTB through its own RC filter, and sets the trim pins T4 to T0 (T0 is the LSB) by a binary search. Code k shifts the output by (k − 15.5) steps of about 1.58 mV, rising with k. The trim is simulated on the whole loop, every block as transistors and int1 from its extraction, in one ngspice run per part, so the part keeps one mismatch draw and one operating point from the first read to the last.
+
+Procedure
+---------
+
+The procedures are in ``scripts/production_trim.tcl``. The search and the read are separate, so the same search can drive a tester. The search takes a read command, a Tcl command prefix that is called with a code, sets it and returns the offset in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Returns
+   * - ``production::trim read``
+     - a dictionary of ``offset_pre_mv``, ``code``, ``offset_post_mv`` and the reads by code
+   * - ``production::search read ?known?``
+     - the chosen code and the reads by code
+   * - ``production::period_mean times values tstart tstop``
+     - the time-weighted mean over whole 2.5 µs carrier periods
+   * - ``production::read_window path tstart tstop``
+     - the rows of an ngspice ``wrdata`` table that cover a window
+   * - ``production::window_offset_mv record positive negative tstart tstop``
+     - the differential mean of a window in mV
+
+``production::trim`` reads code 16 first (the start read), then runs the successive approximation of the servo trim bench (``trim::search`` in ``scripts/trim_search.tcl``). It sets each bit from T4 down to T0, keeps the bit while the offset is at or below zero, then compares the result with the code above it and keeps the one nearer zero. A code that has been read once is not read again during the search, so the start read is also the first bit decision. The final read is a fresh read at the chosen code. A part needs six to eight reads. A read that fails, or returns anything but a number, stops the trim with an error. A part whose offset lies outside the span ends at code 0 or 31.
+
+The pre-trim figure ``offset_pre_mv`` is the start read at code 16. The servo trim bench takes the mean of codes 15 and 16, which is about half a step (0.79 mV) lower.
+
+The read
+--------
+
+The tester's filter is one RC section from each bridge output to ground, and the read is the difference of the two capacitor voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+   * - R from OUTA and from OUTB
+     - 10 kΩ
+   * - C to ground on each side
+     - 100 pF
+   * - Differential time constant
+     - 1 µs
+
+The filter takes off the edges, and the read then averages whole carrier periods. The mean is taken over the linear interpolant of the simulator's time points, so the uneven steps around each bridge edge carry their right weight, and a window that is not a whole number of periods is refused. Every read also counts the bridge edges against the stream's in its window, and fails unless there are exactly two per stream period.
+
+Read timing
+-----------
+
+The first read waits 20 µs for the loop to start, as the mismatch testbench does. Every later read waits 10 µs after the code change and then averages 15 µs (six periods). Every pause falls 0.6 µs after a rising stream edge, between the stream's breakpoints (Paused transient on a breakpoint note).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - Wait
+     - Window
+   * - Start read, code 16
+     - 20.6 µs from the start
+     - 15 µs
+   * - Each later read
+     - 10 µs after the code change
+     - 15 µs
+   * - Whole record, eight reads
+     - 
+     - at most 210.6 µs
+
+Settling
+--------
+
+SETTLING
+
+Running it
+----------
+
+The bench ``trim_production`` in ``signoff/celda.toml`` runs ``scripts/production_trim_bench.tcl``. It builds the whole-loop deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the board and start includes of the other whole-loop testbenches, drives ngspice interactively (``ngspice -p``), and changes the code between reads with ``alter`` of the five trim sources, ``stop when`` and ``resume``. Before the whole loop it runs the servo trim bench, ``scripts/trim.tcl``, on the same sample, with an idle celda_bias placed ahead of its int1 so that its int1 has the whole loop's draw (Mismatch draw order note). It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_pre_mv``
+     - start read at code 16
+   * - ``code``
+     - chosen code
+   * - ``offset_post_mv``
+     - final read at the chosen code
+   * - ``servo_code``
+     - code that the servo trim bench chooses for the same part
+
+Run one part, or the row's samples, with::
+
+    signoff sim signoff/celda.toml trim_production --corner tt --samples 2 -j 1
+
+Signoff runs no row with fewer than two samples, so the own row ``production_trim_offset`` (±2 mV at tt) runs two. ``make trim-production`` runs 30 fixed-seed samples at tt, ``TRIM_JOBS`` at a time (default 2), and writes ``build/trim_production/table.txt`` (sample, pre-trim offset, code, servo code, post-trim offset). A part costs about 30 minutes of CPU.
+
+The settling record is the bench's ``settle`` mode, run with the environment of a signoff sample folder::
+
+    tclsh scripts/production_trim_bench.tcl settle
+
+RESULTS
