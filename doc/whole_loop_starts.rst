@@ -68,4 +68,4 @@ At 2% and 98% duty the loop clips. The bridge cannot deliver G·VIO·(2d − 1) 
 
 The same testbench at 65% duty, the psrr and quiet condition, reached 10 µs with 2.000 edges per stream period at tt, ss_hot, ss_cold and ff_cold (``signoff sim sweeps/crossings.toml starts --corner tt,ss_hot,ss_cold,ff_cold --at duty=0.65``, same commit).
 
-STARTS_OLD
+The earlier start, with int3's outputs split in one fixed direction whatever the receiver's DC, was run again with the same testbench at 98% duty (``signoff sim sweeps/crossings.toml starts --corner`` with the nine corners ``--at duty=0.98 --at start_side=1``, 2026-12-24, the netlists of commit 302b238; ``start_side=1`` sets the old direction). The run at ss_cold_3v6 stopped at its first time point, "Timestep too small; time = 3.00112e-11, timestep = 2.5e-21: trouble with node "decouple"", and the other eight reached 10 µs. The same corner and duty with the start that follows the receiver's DC reached 10 µs in the table above.
