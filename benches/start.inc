@@ -7,7 +7,7 @@
 * The sign of int3's split follows the receiver's DC, so leg A starts high when the board
 * holds OUTA above OUTB. Held the other way, the bridge started across the rail against the
 * inductors' current, and runs at high duty stopped at their first time point (Whole-loop
-* start note).
+* start at high duty note).
 .param start_side={load_dc > 0 ? -1 : 1}
 .ic v(xcore.y1p)={vio} v(xcore.y1n)={vio} v(xcore.y2p)={vio} v(xcore.y2n)={vio}
 + v(xcore.y3p)={vio+0.1*start_side} v(xcore.y3n)={vio-0.1*start_side}

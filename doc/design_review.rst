@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read against the plan later. The change after the first transistor cut (G = 3.0, comparator hysteresis for the ripple crest, shorter records, the whole-loop mismatch run and the drawn int1) was reviewed again in the same way, which gave R12 to R16, and the change after the corners (the loop filter scaled for dynamic range, regeneration capacitance on the comparator's latch, the CPU budget restated) gave R17 to R20. Each finding below is a case that failed on paper, with the fix taken and the bench, row or test that covers it. Where nothing covers a finding yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second set of cases was read against the plan later. The change after the first transistor cut (G = 3.0, comparator hysteresis for the ripple crest, shorter records, the whole-loop mismatch run and the drawn int1) was reviewed again in the same way, which gave R12 to R16, and the change after the corners (the loop filter scaled for dynamic range, regeneration capacitance on the comparator's latch, the CPU budget restated) gave R17 to R20, and the review after the ripple-rejection work gave R21 to R26. Each finding below is a case that failed on paper, with the fix taken and the bench, row or test that covers it. Where nothing covers a finding yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Int2's output stage is strengthened with the shared OTA (eight bias units). One clipping-recovery run at ss_cold is recorded outside CI.
      - ``make clipping``, the run recorded in Whole-loop runs outside CI, under ``doc``: on commit 6ccc0be the loop held two bridge edges per stream period again 10 µs after the stream left 98% duty at ss_cold, with int2 at 2.40 V at most
+   * - R21
+     - A whole-loop run at a crossing corner with the stream at high duty stopped at its first time point: int3's outputs were held apart in one fixed direction, so the bridge started across the rail against the inductors' current whenever the receiver's DC put OUTA above OUTB.
+     - high
+     - Int3's held outputs take the sign of the receiver's DC, so the comparator starts in the state that the held outputs imply (Whole-loop start at high duty, under ``doc/notes``).
+     - ``make starts``, recorded in Whole-loop starts, under ``doc``: 36 runs at 2, 20, 80 and 98% duty at the four locked corners and five crossings reached 10 µs (commit 65a3192); the old start stopped at ss_cold_3v6 at 98% (2026-12-24); every whole-loop run of CI reaching its end
+   * - R22
+     - A one-shot watchdog starts timed out at a DC operating point, and a wake-up bench with the filter held at mid-rail drives amperes through the inductors.
+     - high
+     - The watchdog's timing node starts at its retriggered level, the stuck-stream run measures the mute from the last edge, and the wake-up run starts muted from zero.
+     - not covered yet: the watchdog and sequencer are not built (``celda_watchdog``, ``celda_seq`` on ``signoff/pending``)
+   * - R23
+     - At 2% and 98% duty the bridge cannot give the DC that the loop asks for, so int1 clips and two edges per stream period cannot hold there.
+     - high
+     - The 2% and 98% runs are judged on no mute only, and the datasheet states the clip-limited duty range as the tracking range.
+     - not covered yet: the start table shows the clip (no edges at 2% and 98%), but the watchdog's runs and the datasheet are not built (``celda_watchdog``, ``datasheet``)
+   * - R24
+     - Model_match compares two ripple figures, and at ff_cold the load carries only about 47 µV at 10 kHz, while the floor of the measurement was shown at tt only, with a 20 µV limit.
+     - medium
+     - The floor is held at a tenth of the smallest load ripple, 4.7 µV, at tt and ff_cold.
+     - quiet testbench at tt and ff_cold, own row ``quiet_load_10k`` (at most 4.7 µV)
+   * - R25
+     - A watchdog that listens to INP only misses INN stuck low, which holds about 105 mA of DC in the receiver.
+     - medium
+     - The watchdog retriggers from both stream lines.
+     - not covered yet: the watchdog is not built (``celda_watchdog``)
+   * - R26
+     - While the bridge is muted int1 integrates the stream with no feedback, so the integrators sit at their clamps at release and the load clicks.
+     - medium
+     - The integrators are held at their start state while muted and released with the drivers.
+     - not covered yet: the mute and the stuck-stream run are not built (``celda_watchdog``)

@@ -255,9 +255,16 @@ proc model::thdn {params_file folder tone_hz power_w} {
 
     # a record of at least ten tone periods resolves 0.01%
     set result [tone $params $folder $tone_hz $depth [expr {max(10.0 / $tone_hz, 10e-3)}]]
+    # A loop that does not follow the stream, for example one that oscillates, moves the
+    # power from record to record, so the depth search cannot hold it within 1%. Within 10%
+    # the figure is still THD+N near the asked power, and the power reached is printed.
     set power [dict get $result power_w]
+    if {abs($power / $power_w - 1.0) > 0.1} {
+        error "model::thdn: the tone reached [expr {1e3 * $power}] mW, not $power_w W within 10%"
+    }
     if {abs($power / $power_w - 1.0) > 0.01} {
-        error "model::thdn: the tone reached [expr {1e3 * $power}] mW, not $power_w W within 1%"
+        puts [format "model::thdn: THD+N is taken at %.3f mW, since the depth search did not hold %.3f mW within 1%%" \
+            [expr {1e3 * $power}] [expr {1e3 * $power_w}]]
     }
     return [dict get $result thdn_pct]
 }
@@ -273,11 +280,22 @@ proc model::pout {params_file folder tone_hz} {
     set high 0.96
     set low_result [tone $params $folder $tone_hz $low $least]
     set high_result [tone $params $folder $tone_hz $high $least]
+    # a loop that distorts already near 50 mW is bracketed from a depth of 0.02 instead
     if {[dict get $low_result thdn_pct] >= 1.0} {
-        error "model::pout: THD+N is [dict get $low_result thdn_pct]% already at depth $low"
+        set high $low
+        set high_result $low_result
+        set low 0.02
+        set low_result [tone $params $folder $tone_hz $low $least]
+        if {[dict get $low_result thdn_pct] >= 1.0} {
+            return -code error -errorcode {MODEL NO_ONE_PERCENT} [format \
+                "model::pout: THD+N is above 1%% at every depth tried: %.4f%% at depth %g and %.4f%% at depth %g" \
+                [dict get $low_result thdn_pct] $low [dict get $high_result thdn_pct] $high]
+        }
     }
-    if {[dict get $high_result thdn_pct] < 1.0} {
-        error "model::pout: THD+N stays below 1% up to depth $high"
+    if {[dict get $high_result thdn_pct] < 1.0 && $high == 0.96} {
+        return -code error -errorcode {MODEL NO_ONE_PERCENT} [format \
+            "model::pout: THD+N stays below 1%% over the stream's duty range: %.4f%% at %.1f mW at depth %g" \
+            [dict get $high_result thdn_pct] [expr {1e3 * [dict get $high_result power_w]}] $high]
     }
 
     # bisect the depth

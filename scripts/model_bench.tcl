@@ -41,13 +41,26 @@ if {[catch {
         file mkdir [file join $folder $part]
     }
     set thdn [model::thdn $params_file [file join $folder thdn] 1e3 50e-3]
-    set pout [model::pout $params_file [file join $folder pout] 1e3]
+    # Where there is no 1% point, the bench says so and prints no pout_mw, which only the
+    # slow-hot row at 3.0 V reads and then fails for want of it. At 3.6 V the bridge does
+    # not clip within the stream's 2 to 98% duty, so THD+N stays below 1%; a loop that
+    # oscillates stays above 1% at every depth.
+    if {[catch {model::pout $params_file [file join $folder pout] 1e3} pout options]} {
+        if {[dict get $options -errorcode] ne {MODEL NO_ONE_PERCENT}} {
+            return -options $options $pout
+        }
+        puts "no 1% point: $pout"
+        set pout {}
+    }
     set psrr [model::psrr $params_file [file join $folder psrr] 1e3 0.65 0.1]
 } message]} {
     puts stderr "model bench: the model failed: $message"
     exit 1
 }
 foreach {name value} [list thdn_pct $thdn pout_mw $pout psrr_1k_db $psrr] {
+    if {$name eq "pout_mw" && $value eq ""} {
+        continue
+    }
     if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         puts stderr "model bench: $name came back as '$value'"
         exit 1
