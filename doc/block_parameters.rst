@@ -49,9 +49,106 @@ Its command log lists every parameter, and the file is in ``spec/model/tt/params
 Figures
 -------
 
-The table comes from ``signoff sim signoff/celda.toml model`` at each locked corner on commit e1446a8 (2026-12-24), with int1 extracted and every other block from its schematic. The model itself was not run.
+The table comes from ``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold`` on 2026-12-24 (commit 302b238), with int1 extracted and every other block from its schematic. The same run's model figures are in the Real-number model document.
 
-.. include:: block_parameters_table.rst
+.. list-table:: Block parameters at the locked corners (model bench, 2026-12-24, commit 302b238; Hz, s, V and Ω with the prefix shown)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ota1_gain
+     - 3154
+     - 2934
+     - 3412
+     - 3286
+   * - ota2_gain
+     - 7072
+     - 6683
+     - 8332
+     - 7208
+   * - ota3_gain
+     - 11394
+     - 10812
+     - 12997
+     - 11614
+   * - ota1_gbw_hz
+     - 42.1 M
+     - 33.3 M
+     - 35.4 M
+     - 54.3 M
+   * - ota2_gbw_hz
+     - 45.5 M
+     - 35.5 M
+     - 45.5 M
+     - 57.8 M
+   * - ota3_gbw_hz
+     - 46.1 M
+     - 36.0 M
+     - 46.0 M
+     - 58.5 M
+   * - int1_in_hz
+     - 230.5 k
+     - 188.5 k
+     - 192.0 k
+     - 286.4 k
+   * - int1_fb_hz
+     - 76.8 k
+     - 62.8 k
+     - 64.0 k
+     - 95.4 k
+   * - int2_hz
+     - 82.8 k
+     - 67.7 k
+     - 69.0 k
+     - 102.9 k
+   * - int3_hz
+     - 22.1 k
+     - 18.0 k
+     - 18.4 k
+     - 27.4 k
+   * - int2_zero_hz
+     - 55.2 k
+     - 45.1 k
+     - 46.0 k
+     - 68.6 k
+   * - int3_zero_hz
+     - 55.4 k
+     - 45.3 k
+     - 46.1 k
+     - 68.9 k
+   * - comparator_delay_s
+     - 14.88 n
+     - 17.06 n
+     - 15.32 n
+     - 13.23 n
+   * - comparator_hysteresis_v
+     - 113.3 m
+     - 130.7 m
+     - 104.7 m
+     - 99.1 m
+   * - driver_delay_s
+     - 1.94 n
+     - 2.62 n
+     - 2.08 n
+     - 1.50 n
+   * - dead_time_s
+     - 2.37 n
+     - 3.56 n
+     - 2.78 n
+     - 1.65 n
+   * - ron_p_ohm
+     - 0.495
+     - 0.740
+     - 0.610
+     - 0.352
+   * - ron_n_ohm
+     - 0.289
+     - 0.405
+     - 0.271
+     - 0.215
 
 One extraction took 70 to 90 CPU seconds on the shared eight-core machine with six to eight other ngspice runs beside it.
 

@@ -39,4 +39,209 @@ Block parameters
 
 ``params::extract`` in ``scripts/params.tcl`` writes the parameter file at a corner from small testbenches on the run's own header and cells (Block parameters of the model, under ``doc``). The model bench (``signoff sim signoff/celda.toml model --corner tt``) runs it and then the model, and prints ``thdn_pct`` (1 kHz, 50 mW), ``pout_mw`` (1% THD+N) and ``psrr_1k_db`` (1 kHz ripple of 200 mV peak to peak at 65% duty). Where THD+N stays below 1% over the stream's 2 to 98% duty, as at 3.6 V, or above 1% at every depth, the bench prints that there is no 1% point and no ``pout_mw``; only the slow-hot row at 3.0 V reads it. The psrr bench's post extracts the parameters at its own corner, runs the model's ripple rejection at its ripple frequency, duty and amplitude, and prints ``psrr_gap_db``, the model's figure minus its own.
 
-SWEEPS
+Figures at the locked corners
+-----------------------------
+
+From ``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold`` on 2026-12-24 (commit 302b238's netlists and parameter testbenches), model with each corner's extracted block parameters (Block parameters of the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (3.3 V)
+     - ss_hot (3.0 V)
+     - ss_cold (3.3 V)
+     - ff_cold (3.6 V)
+   * - THD+N, 1 kHz, 50 mW (%)
+     - 0.0015
+     - 0.0022
+     - 0.0019
+     - 0.0011
+   * - output power at 1% THD+N, 1 kHz (mW)
+     - 275.7
+     - 218.0
+     - 223.2
+     - no 1% point: 0.080% at 322.7 mW at the stream's full range
+   * - ripple rejection, 1 kHz, 65% duty (dB)
+     - 91.81
+     - 123.03
+     - 102.33
+     - 85.02
+
+With int2's zero resistors planted at a tenth of their length (the fault ``int2_zero_resistor``, run on a patched copy at tt and ss_hot), int2's zero moves from 55 to 548 kHz at tt, the loop no longer follows the stream (0.47 to 0.85 bridge edges per stream period near 50 mW), THD+N at 1 kHz is 20.4% at tt and 14.6% at ss_hot, ripple rejection at 1 kHz is 6.3 and 13.7 dB, and the output power at 1% THD+N is 1.65 mW at ss_hot, with no 1% point at tt.
+
+Sweeps
+------
+
+The sweeps below come from ``make model-sweeps`` on 2026-12-24 (commit 302b238's model and scripts), model only, with the block parameters that the model bench extracted at tt and at ss_hot (``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold``, int1 extracted, every other block from its schematic), copied to a file and given as ``MODEL_PARAMS``. Ripple runs carry 200 mV peak to peak at the pin.
+
+THD+N and efficiency against output power, 1 kHz tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power (mW)
+     - THD+N at tt (%)
+     - Efficiency at tt (%)
+     - THD+N at ss_hot (%)
+     - Efficiency at ss_hot (%)
+     - Edges per period at ss_hot
+   * - 1
+     - 0.0002
+     - 68.9
+     - 0.0002
+     - 66.7
+     - 2.000
+   * - 2
+     - 0.0003
+     - 77.4
+     - 0.0003
+     - 75.4
+     - 2.000
+   * - 5
+     - 0.0036
+     - 83.9
+     - 0.0071
+     - 82.0
+     - 2.000
+   * - 10
+     - 0.0024
+     - 86.3
+     - 0.0046
+     - 84.4
+     - 2.000
+   * - 20
+     - 0.0018
+     - 87.5
+     - 0.0029
+     - 85.7
+     - 2.000
+   * - 50
+     - 0.0015
+     - 88.3
+     - 0.0022
+     - 86.5
+     - 2.000
+   * - 100
+     - 0.0019
+     - 88.6
+     - 0.0029
+     - 86.8
+     - 2.000
+   * - 150
+     - 0.0021
+     - 88.7
+     - 0.0029
+     - 86.9
+     - 2.000
+   * - 200
+     - 0.0022
+     - 88.7
+     - 0.2126
+     - 87.0
+     - 1.585
+
+At ss_hot (3.0 V) the bridge starts to clip near 200 mW: the loop then drops edges (1.585 per stream period) and THD+N rises to 0.21%. The output power at 1% THD+N is 218.0 mW at ss_hot and 275.7 mW at tt (model bench, below).
+
+Ripple rejection against ripple frequency, 65% duty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple (Hz)
+     - tt (dB)
+     - ss_hot (dB)
+   * - 100
+     - 111.53
+     - 135.09
+   * - 200
+     - 105.54
+     - 129.63
+   * - 500
+     - 97.64
+     - 123.16
+   * - 1000
+     - 91.81
+     - 123.03
+   * - 2000
+     - 86.61
+     - 102.11
+   * - 5000
+     - 84.67
+     - 75.86
+   * - 10000
+     - 64.05
+     - 57.82
+   * - 20000
+     - 44.95
+     - 40.94
+
+Above 5 kHz the figure falls by about 19 dB per octave, as the third-order loop's gain does. Below about 5 kHz it rises only slowly with falling frequency, and it differs by 30 dB between tt and ss_hot at 1 kHz: a path outside the loop's suppression sets the load ripple there, which was not traced (Model step check note).
+
+Ripple rejection against duty, 10 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Duty
+     - tt (dB)
+     - ss_hot (dB)
+   * - 10%
+     - 56.35
+     - 1.17
+   * - 20%
+     - 57.69
+     - 53.73
+   * - 30%
+     - 59.17
+     - 55.98
+   * - 40%
+     - 62.30
+     - 60.71
+   * - 50%
+     - 68.82
+     - 76.22
+   * - 60%
+     - 68.28
+     - 61.52
+   * - 65%
+     - 64.05
+     - 57.82
+   * - 70%
+     - 61.07
+     - 55.34
+   * - 80%
+     - 57.33
+     - 52.41
+   * - 90%
+     - 41.95
+     - 1.17
+
+At 10% and 90% duty and ss_hot (3.0 V) the bridge cannot give the DC that the loop asks for, so the loop clips, the bridge stops switching and the ripple passes to the load (1.17 dB). At tt (3.3 V) the loop still switches at 10% and 90%, but drops edges (1.60 and 1.35 per stream period), so those two figures are not those of a tracking loop.
+
+Model against transistors
+-------------------------
+
+Where the model stands in for the transistors, one transistor run at ss_hot at each of three sweep points shows its error there. Each is the psrr testbench (int1 extracted, every other block from its schematic) with one condition changed, and its post prints ``psrr_gap_db``, the model's figure with the parameters extracted in the same run minus the transistor figure (``signoff sim signoff/celda.toml psrr --corner ss_hot --at ripple_hz=20e3`` and ``--at duty=0.2,0.8``, 2026-12-24, commit 302b238).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition at ss_hot
+     - Transistors (dB)
+     - Model (dB)
+     - Model minus transistors (dB)
+   * - 20 kHz ripple, 65% duty
+     - 40.69
+     - 40.94
+     - +0.25
+   * - 10 kHz ripple, 20% duty
+     - 52.73
+     - 53.73
+     - +1.00
+   * - 10 kHz ripple, 80% duty
+     - 52.88
+     - 52.41
+     - −0.47
+
+Each transistor run held two bridge edges per stream period. Note that at 20% and 80% duty ripple rejection at ss_hot is below the 55 dB that the specification asks at 65% duty. At 10 kHz and 65% duty the model's error at the locked corners is the row ``model_match`` of the Results.

@@ -28,8 +28,8 @@ puts "production trim bench at $env(SIGNOFF_CORNER), mode $mode"
 # resumed transient stopped with 'Timestep too small' (Paused transient on a breakpoint note).
 set phase 0.6e-6
 set first_settle 20e-6
-set settle_time 10e-6
-set read_time 15e-6
+set settle_time 5e-6
+set read_time 10e-6
 set most_reads 8
 
 # ngspice session
@@ -227,8 +227,11 @@ proc servo_code {} {
 # settling record
 # Steps the code from 16 to 24 and back, and prints the mean of every carrier period, so the
 # settling of the loop and of the tester's filter can be read off (Production trim, Settling).
+# For each step it also prints the error of a read at the bench's own timing against the
+# mean of the segment's last 20 us.
 proc settle_record {} {
-    global dir phase threshold
+    global dir phase threshold settle_time read_time
+    set previous {}
     set period $production::period
     set plan [list 16 [expr {$phase + 40e-6}] 24 [expr {$phase + 80e-6}] 16 [expr {$phase + 120e-6}]]
     set now $phase
@@ -251,6 +254,19 @@ proc settle_record {} {
             puts [format "settle %6.2f us code %2d tester %+9.4f mV bridge %+9.4f mV" [expr {$end * 1e6}] $code $tester $bridge]
         }
         flush stdout
+
+        # read error at the bench's timing
+        set settled [production::window_offset_mv $record v(ta) v(tb) [expr {$stop - 20e-6}] $stop]
+        if {$previous ne ""} {
+            set begin [expr {$now + $settle_time}]
+            set read [production::window_offset_mv $record v(ta) v(tb) $begin [expr {$begin + $read_time}]]
+            set direction [expr {$code > $previous ? "up" : "down"}]
+            puts [format "step_%s_mv = %.4f" $direction [expr {$settled - $previous_settled}]]
+            puts [format "read_error_%s_mv = %.4f" $direction [expr {$read - $settled}]]
+        }
+        set previous $code
+        set previous_settled $settled
+
         set now $stop
         set first 0
         if {abs($edges - 2.0) > 0.01} {

@@ -173,3 +173,50 @@ The CI run on commit ca82eea, which carries these changes and the inductor start
 CI on commit 4763889, held to two of the eight cores (``taskset -c 0,1``; signoff then runs two at a time) with the other six idle, took 115.7 minutes and 214.6 CPU minutes. Its psrr run at ff_cold stopped at its start (merged clamps, above); with that run, about 150 µs of loop, two cores need about 123 minutes and 230 CPU minutes. CI on commit 5f72579, which takes the merge back, took 59.6 minutes and 341.5 CPU minutes on eight cores. Both miss the plan's 120 minutes on two cores and 200 CPU minutes (``ci_budget``), and the whole loop still costs several times the plan's 1.5 CPU-s per µs (``loop_cost``).
 
 Within the circuit as it stands, the step count is held by the comparator: the 2 ns ceiling and the default charge tolerance are what catch the latch's regeneration, and every looser setting tried stopped records; each stop whose saved nodes were read came at a comparator decision. The cost of each step is held by the device count, of which the trim DAC's static devices take about 23% of each iteration, and the gate drivers hold 76 of the 258 PSP instances. What would move the cost by more than a few percent is a comparator whose regeneration a larger step can follow, which the delay budget resists (its delay already misses 15 ns at the slow corners), or a trim DAC with far fewer devices that still holds its step within 1.6 mV under mismatch.
+
+CI runs
+-------
+
+Every CI run below was made on a clean clone with an empty HOME on this kind of machine (eight cores of a 2.0 GHz AMD EPYC). The same commit's figures come out to the last digit from run to run, but the CPU and wall time of a run move by up to two times with what else the machine runs, so each line names the machine's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit, date
+     - Cores
+     - Other load
+     - Wall time
+     - CPU time
+     - Notes
+   * - 1e11635, 2026-12-23
+     - 8
+     - not recorded
+     - 79.7 min
+     - 481 CPU min
+     - Gear for the whole loop, longer mismatch and idle records
+   * - ca82eea, 2026-12-23
+     - 8
+     - not recorded
+     - 52.1 min
+     - 297 CPU min
+     - trapezoidal rule and KLU; 8.9 CPU-s per µs of loop with eight runs side by side
+   * - 4763889, 2026-12-23
+     - 2 of 8 (``taskset -c 0,1``)
+     - the other six idle
+     - 115.7 min
+     - 214.6 CPU min
+     - the merged clamps stopped the psrr run at ff_cold at its start (about 150 µs of loop, about 15 CPU min, missing); with it, about 123 min and 230 CPU min on two cores
+   * - 5f72579, 2026-12-23
+     - 8
+     - not recorded; the machine was shared with other sessions' runs
+     - 59.6 min
+     - 341.5 CPU min
+     - the merged clamps taken back; spec group 3475 s
+   * - c2b42b2, 2026-12-23
+     - 8
+     - nothing else running
+     - 28.4 min
+     - 157 CPU min (9,370 s user, 40 s system)
+     - about 5 CPU-s per µs of loop with eight side by side; the quiet record started at 17 minutes and ran alone for the last 7
+
+The two-core run is not a two-core machine, whose cache and memory may differ. A whole-loop run costs about 1.45 times as much with eight runs at once as with two (Second pass, above), so on an idle machine a two-core run should need less CPU in all than an eight-core run.
