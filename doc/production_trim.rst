@@ -50,7 +50,7 @@ The filter takes off the edges, and the read then averages whole carrier periods
 Read timing
 -----------
 
-The first read waits 20 µs for the loop to start, as the mismatch testbench does. Every later read waits 10 µs after the code change and then averages 15 µs (six periods). Every pause falls 0.6 µs after a rising stream edge, between the stream's breakpoints (Paused transient on a breakpoint note).
+The first read waits 20 µs for the loop to start, as the mismatch testbench does. Every later read waits 5 µs after the code change and then averages 10 µs (four periods), as the settling record below shows. Every pause falls 0.6 µs after a rising stream edge, between the stream's breakpoints (Paused transient on a breakpoint note).
 
 .. list-table::
    :header-rows: 1
@@ -60,18 +60,77 @@ The first read waits 20 µs for the loop to start, as the mismatch testbench doe
      - Window
    * - Start read, code 16
      - 20.6 µs from the start
-     - 15 µs
+     - 10 µs
    * - Each later read
-     - 10 µs after the code change
-     - 15 µs
+     - 5 µs after the code change
+     - 10 µs
+   * - Whole record, six reads
+     - 
+     - 105.6 µs
    * - Whole record, eight reads
      - 
-     - at most 210.6 µs
+     - 135.6 µs
 
 Settling
 --------
 
-SETTLING
+The read timing comes from the settling record, ``signoff sim signoff/celda.toml trim_settle --corner tt`` (the bench's ``settle`` mode, no mismatch). It steps the code from 16 to 24 at 40.6 µs and back to 16 at 80.6 µs, eight steps of the trim each way, and prints the tester's and the bridge's mean over every carrier period. The first record (2026-12-24, the netlists of commit 302b238, int1 extracted) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier period ending
+     - Code
+     - Tester read (mV)
+     - Bridge mean (mV)
+   * - 40.6 µs
+     - 16
+     - +0.76
+     - +0.82
+   * - 43.1 µs
+     - 24
+     - +6.89
+     - +14.31
+   * - 45.6 µs
+     - 24
+     - +15.11
+     - +14.79
+   * - 48.1 µs
+     - 24
+     - +13.51
+     - +12.77
+   * - 50.6 µs
+     - 24
+     - +13.06
+     - +13.24
+   * - 53.1 to 80.6 µs
+     - 24
+     - +13.20 to +13.55
+     - +13.09 to +13.69
+   * - 83.1 µs
+     - 16
+     - +7.25
+     - +0.05
+   * - 85.6 µs
+     - 16
+     - −0.87
+     - −0.58
+   * - 88.1 µs
+     - 16
+     - +0.70
+     - +1.28
+   * - 90.6 µs
+     - 16
+     - +1.03
+     - +0.96
+   * - 93.1 to 120.6 µs
+     - 16
+     - +0.75 to +0.92
+     - +0.66 to +0.92
+
+The step is 12.56 mV, 1.57 mV per code. The loop overshoots by about 1.7 mV in the first two carrier periods and then settles with a tail of about 0.2 mV that has decayed by about 10 µs after the step. The period means scatter by ±0.2 mV at the bridge and ±0.15 mV at the tester even when settled, because a single carrier period does not average the loop's own switching pattern, so a read needs several periods.
+
+Every later read therefore waits 5 µs after the code change and averages the next 10 µs (four periods). For this 8-code step, the largest that the search makes after the start read, such a read is off by REFERENCE_ERRORS against the mean of the settled last 20 µs (the settling record rerun with the bench's timing, which prints ``read_error_up_mv`` and ``read_error_down_mv``). The error shrinks with the step, so the 1-code steps that decide the last bit and the final read are off by far less than the 0.1 mV that could change a choice between two neighbouring codes 1.57 mV apart.
 
 Running it
 ----------

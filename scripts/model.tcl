@@ -269,6 +269,18 @@ proc model::thdn {params_file folder tone_hz power_w} {
     return [dict get $result thdn_pct]
 }
 
+# one tone run whose power and THD+N must be finite numbers
+proc model::checked_tone {params folder tone depth least} {
+    set result [tone $params $folder $tone $depth $least]
+    foreach name {power_w thdn_pct} {
+        set value [dict get $result $name]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "model::pout: $name is '$value' at depth $depth"
+        }
+    }
+    return $result
+}
+
 # output power in mW at 1% THD+N
 proc model::pout {params_file folder tone_hz} {
     number model::pout tone $tone_hz 20 20e3
@@ -278,14 +290,14 @@ proc model::pout {params_file folder tone_hz} {
     # bracket 1% between 50 mW and the deepest modulation
     set low 0.376
     set high 0.96
-    set low_result [tone $params $folder $tone_hz $low $least]
-    set high_result [tone $params $folder $tone_hz $high $least]
+    set low_result [checked_tone $params $folder $tone_hz $low $least]
+    set high_result [checked_tone $params $folder $tone_hz $high $least]
     # a loop that distorts already near 50 mW is bracketed from a depth of 0.02 instead
     if {[dict get $low_result thdn_pct] >= 1.0} {
         set high $low
         set high_result $low_result
         set low 0.02
-        set low_result [tone $params $folder $tone_hz $low $least]
+        set low_result [checked_tone $params $folder $tone_hz $low $least]
         if {[dict get $low_result thdn_pct] >= 1.0} {
             return -code error -errorcode {MODEL NO_ONE_PERCENT} [format \
                 "model::pout: THD+N is above 1%% at every depth tried: %.4f%% at depth %g and %.4f%% at depth %g" \
@@ -301,7 +313,7 @@ proc model::pout {params_file folder tone_hz} {
     # bisect the depth
     for {set step 0} {$step < 11} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        set result [tone $params $folder $tone_hz $middle $least]
+        set result [checked_tone $params $folder $tone_hz $middle $least]
         if {[dict get $result thdn_pct] < 1.0} {
             set low $middle
             set low_result $result
