@@ -81,7 +81,7 @@ proc spice::send {command} {
 # run the transient to a time
 proc spice::run_to {stop first tstop} {
     send "delete all"
-    send [format "stop when time > %.9g" $stop]
+    send [format "stop when v(clock) > %.9g" $stop]
     if {$first} {
         set output [send [format "tran 2n %.9g 0 2n" $tstop]]
     } else {
@@ -107,9 +107,20 @@ proc spice::finish {} {
 }
 
 # set the trim pins to a code
+# Only the pins that change are altered.
+set pins {}
 proc set_code {code} {
+    global pins
     for {set bit 0} {$bit < 5} {incr bit} {
-        spice::send "alter vcode$bit dc=[expr {($code >> $bit) & 1 ? $::env(SIGNOFF_VIO) : 0}]"
+        set level [expr {($code >> $bit) & 1 ? $::env(SIGNOFF_VIO) : 0}]
+        if {[llength $pins] == 5 && [lindex $pins $bit] == $level} {
+            continue
+        }
+        spice::send "alter vcode$bit dc=$level"
+    }
+    set pins {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend pins [expr {($code >> $bit) & 1 ? $::env(SIGNOFF_VIO) : 0}]
     }
 }
 
@@ -174,10 +185,12 @@ Xcore supply 0 supply 0 vio inp inn outa outb en c0 c1 c2 c3 c4 celda_core
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)
 Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
 
-* trim code from the tester, code 16 at the start"
+* trim code from the tester, code 16 at the start
+* Each pin is driven through 10 k and 10 pF, a 100 ns edge, as from a tester's driver."
 for {set bit 0} {$bit < 5} {incr bit} {
     puts $deck "Vcode$bit code$bit 0 dc [expr {$bit == 4 ? {{vio}} : 0}]"
-    puts $deck "Rcode$bit code$bit c$bit 1k"
+    puts $deck "Rcode$bit code$bit c$bit 10k"
+    puts $deck "Ccode$bit c$bit 0 10p"
 }
 puts $deck "
 * tester's filter on each bridge output
@@ -186,7 +199,12 @@ Ctester_a ta 0 100p
 Rtester_b outb tb 10k
 Ctester_b tb 0 100p
 
-.save v(ta) v(tb) v(outa) v(outb) v(inp) v(inn)
+* time as a voltage for the pauses
+* A pause on time itself puts a breakpoint there, and a resume after the short steps around
+* it stopped a run (Paused transient on a breakpoint note).
+Vclock clock 0 pwl(0 0 1 1)
+
+.save v(ta) v(tb) v(outa) v(outb) v(inp) v(inn) v(clock)
 .end"
 close $deck
 
