@@ -4,3 +4,7 @@ Paused transient on a breakpoint
 The first settling record of the production trim paused the whole loop at 40 µs, exactly on a rising edge of the stream source and so on one of its breakpoints. After ``alter`` of one trim source, ``resume`` stopped at once with ``Timestep too small; time = 4e-05, timestep = 2.5e-21: trouble with node "supply"`` (2026-12-23, tt sample 1, the netlists of commit c2b42b2). A short record on the same deck, paused at 2 and 3 µs, between stream edges, resumed through both pauses, with and without an ``alter``.
 
 The bench now pauses 0.6 µs after a rising stream edge, midway between the stream's breakpoints. Every read window still holds whole carrier periods. With that offset, the settling record and the trim runs resumed through every pause. Ngspice prints ``Too many iterations without convergence`` at the pause that ends the first ``tran`` command, and ``pause requested`` at every later one. Both pauses are followed by a good resume, so the message is not taken as a failure, but the bench requires ``condition met`` and no ``Timestep too small`` or ``aborted`` after every command.
+
+A second stop came with the shorter reads of the production trim. On tt sample 1 (2026-12-24, the netlists of commit 1c3ab50) the resume after the pause at 45.6 µs stopped at once with ``Timestep too small; time = 4.56e-05, timestep = 2.5e-21``, naming node vcode4#branch and, with the trim pins slowed to a 100 ns edge, node supply. Sample 2 and five later samples resumed through the same pause. Run by hand on sample 1's deck, the resume also stopped with no ``alter`` at all, so the code change was not the cause. The saved time points show why the pause itself matters: ``stop when time > T`` puts a breakpoint at T, and the accepted points before the pause were 45.599996630 µs, 45.6 µs and 45.600006740 µs, steps of 3.4 and 6.7 ps after 2 ns steps. At the first pause (30.6 µs) the step onto the breakpoint was 0.32 ns, and that resume went through.
+
+The bench now pauses on a voltage that equals the time, a PWL source from 0 V at 0 s to 1 V at 1 s, with ``stop when v(clock) > T``. No breakpoint is set, so the pause falls on the simulator's own time grid, at most one step after T. On sample 1's deck, the hand run with this pause resumed through 45.6 µs and 48 µs.
