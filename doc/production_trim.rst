@@ -155,10 +155,194 @@ Run one part, or the row's samples, with::
 
     signoff sim signoff/celda.toml trim_production --corner tt --samples 2 -j 1
 
-Signoff runs no row with fewer than two samples, so the own row ``production_trim_offset`` (±2 mV at tt) runs two. ``make trim-production`` runs 30 fixed-seed samples at tt, ``TRIM_JOBS`` at a time (default 2), and writes ``build/trim_production/table.txt`` (sample, pre-trim offset, code, servo code, post-trim offset). A part costs about 30 minutes of CPU.
+Signoff runs no row with fewer than two samples, so the own row ``production_trim_offset`` (±2 mV at tt) runs two. ``make trim-production`` runs 30 fixed-seed samples at tt, ``TRIM_JOBS`` at a time (default 2), and writes ``build/trim_production/table.txt`` (sample, pre-trim offset, code, servo code, post-trim offset). A part of six reads is 105.6 µs of whole loop and took about 8 minutes of CPU with eight runs on the machine.
 
 The settling record is the bench's ``settle`` mode, run with the environment of a signoff sample folder::
 
     tclsh scripts/production_trim_bench.tcl settle
 
-RESULTS
+Results
+-------
+
+``make trim-production TRIM_JOBS=7`` on 2026-12-24 (commit dbc6dc0, int1 extracted, every other block from its schematic, 30 fixed-seed mismatch samples at tt, with the settling record running beside it, 41 minutes of wall time) trimmed 29 of the 30 parts. Sample 28 stopped at its first resume, at 30.6 µs, with "Timestep too small" naming the main diode of a bridge clamp (xdah1), which is the signature of the comparator-regeneration stops of the Whole-loop cost note. Its stop was not traced, and it stays a listed miss (``trim_production_sample_28`` on ``signoff/pending``). Over the 29 parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before trim
+     - After trim
+   * - Lowest (mV)
+     - −15.82
+     - −0.81
+   * - Highest (mV)
+     - +15.00
+     - +0.80
+   * - Mean (mV)
+     - +0.54
+     - +0.09
+   * - Standard deviation (mV)
+     - 6.56
+     - 0.44
+
+Every part ends within ±0.81 mV, about half a step, against the specification's 2 mV. The production trim chose the servo trim bench's code on 28 of the 29 parts. On sample 3 it chose code 6 (−0.81 mV) where the servo bench chose 7. Its search read −0.779 mV at code 6 and +0.786 mV at code 7, so the two codes lie equally far from zero within 0.01 mV, and the final read at code 6 gave −0.809 mV, 0.03 mV away from the first read at the same code. Read errors of that size can tip the choice either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Before trim (mV)
+     - Code
+     - Servo bench code
+     - After trim (mV)
+   * - 1
+     − +10.159
+     - 10
+     - 10
+     − +0.751
+   * - 2
+     − +8.488
+     - 11
+     - 11
+     − +0.579
+   * - 3
+     − +14.995
+     - 6
+     - 7
+     − −0.809
+   * - 4
+     − −7.586
+     - 21
+     - 21
+     − +0.260
+   * - 5
+     − +1.283
+     - 15
+     - 15
+     − −0.298
+   * - 6
+     − −2.593
+     - 18
+     - 18
+     − +0.573
+   * - 7
+     − +0.139
+     - 16
+     - 16
+     − +0.101
+   * - 8
+     − −0.433
+     - 16
+     - 16
+     − −0.450
+   * - 9
+     − +8.154
+     - 11
+     - 11
+     − +0.222
+   * - 10
+     − −1.750
+     - 17
+     - 17
+     − −0.139
+   * - 11
+     − +7.104
+     - 12
+     - 12
+     − +0.800
+   * - 12
+     − +1.948
+     - 15
+     - 15
+     − +0.375
+   * - 13
+     − +4.524
+     - 13
+     - 13
+     − −0.234
+   * - 14
+     − −7.151
+     - 21
+     - 21
+     − +0.720
+   * - 15
+     − −15.820
+     - 26
+     - 26
+     − −0.088
+   * - 16
+     − −9.222
+     - 22
+     - 22
+     − +0.211
+   * - 17
+     − −3.644
+     - 18
+     - 18
+     − −0.512
+   * - 18
+     − −1.566
+     - 17
+     - 17
+     − −0.014
+   * - 19
+     − +1.052
+     - 15
+     - 15
+     − −0.527
+   * - 20
+     − −4.936
+     - 19
+     - 19
+     − −0.202
+   * - 21
+     − −7.818
+     - 21
+     - 21
+     − +0.034
+   * - 22
+     − −0.128
+     - 16
+     - 16
+     − −0.161
+   * - 23
+     − −1.269
+     - 17
+     - 17
+     − +0.271
+   * - 24
+     − +7.050
+     - 12
+     - 12
+     − +0.716
+   * - 25
+     − +1.295
+     - 15
+     - 15
+     − −0.266
+   * - 26
+     − +1.391
+     - 15
+     - 15
+     − −0.172
+   * - 27
+     − +3.854
+     - 14
+     - 14
+     − +0.689
+   * - 28
+     - stopped
+     - 
+     - 
+     - 
+   * - 29
+     − +6.485
+     - 12
+     - 12
+     − +0.117
+   * - 30
+     − +1.598
+     - 15
+     - 15
+     − −0.016
+

@@ -8,3 +8,5 @@ The bench now pauses 0.6 µs after a rising stream edge, midway between the stre
 A second stop came with the shorter reads of the production trim. On tt sample 1 (2026-12-24, the netlists of commit 1c3ab50) the resume after the pause at 45.6 µs stopped at once with ``Timestep too small; time = 4.56e-05, timestep = 2.5e-21``, naming node vcode4#branch and, with the trim pins slowed to a 100 ns edge, node supply. Sample 2 and five later samples resumed through the same pause. Run by hand on sample 1's deck, the resume also stopped with no ``alter`` at all, so the code change was not the cause. The saved time points show why the pause itself matters: ``stop when time > T`` puts a breakpoint at T, and the accepted points before the pause were 45.599996630 µs, 45.6 µs and 45.600006740 µs, steps of 3.4 and 6.7 ps after 2 ns steps. At the first pause (30.6 µs) the step onto the breakpoint was 0.32 ns, and that resume went through.
 
 The bench now pauses on a voltage that equals the time, a PWL source from 0 V at 0 s to 1 V at 1 s, with ``stop when v(clock) > T``. No breakpoint is set, so the pause falls on the simulator's own time grid, at most one step after T. On sample 1's deck, the hand run with this pause resumed through 45.6 µs and 48 µs.
+
+With the pause on the time ramp, 29 of the 30 parts of ``make trim-production`` resumed through every pause. Tt sample 28 stopped at its first resume, at 30.6013 µs, with ``Timestep too small`` naming the main diode of the clamp xdah1. Run by hand on that sample's deck with ``set ngdebug`` before the resume, it stopped in the same place, and the first iterations after the resume already gave node supply as NaN. Ngspice also printed ``Too many iterations without convergence`` as the run paused, as it does at every first pause. One reading is that the pause left the last, unconverged Newton iterate in place, from which the resume starts (the Whole-loop time step stops in the tool notes end the same way), but this was not shown, and the stop stays open on ``signoff/pending``.
