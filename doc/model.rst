@@ -32,7 +32,7 @@ The model reads its block parameters from a parameter file of ``name value`` lin
     tclsh scripts/model.tcl thdn PARAMS FOLDER TONE_HZ POWER_W     # thdn_pct, 20 Hz to 20 kHz
     tclsh scripts/model.tcl pout PARAMS FOLDER TONE_HZ             # pout_mw at 1% THD+N
 
-Ripple rejection is the pin ripple over the differential load ripple, by Fourier over whole ripple periods after 250 µs of settling. THD+N scales the modulation depth until the tone's power is within 0.3% of its target (at most four tries on 2 ms records), then measures ten tone periods. Where that record's power is more than 1% off its target, as in a loop that oscillates, THD+N is taken at the power reached and the power is printed; more than 10% off is an error. The output power at 1% THD+N bisects the depth over four tone periods, between the depth of about 50 mW and 0.96 (the stream's 2 to 98% duty), or between 0.02 and the depth of 50 mW where THD+N is already above 1% there. Each exits non-zero when the model fails to build or run, or writes a short or garbled record. ``make model-sweeps`` writes THD+N and efficiency against output power at 1 kHz, and ripple rejection against ripple frequency and duty, under ``build/model_sweeps/`` (set ``MODEL_PARAMS`` for another parameter file). ``make model-step-check`` runs every figure at its step and at half of it (Model step check, under ``doc/notes``).
+Ripple rejection is the pin ripple over the differential load ripple, by Fourier over whole ripple periods after 250 µs of settling. THD+N scales the modulation depth until the tone's power is within 0.3% of its target (at most four tries on 2 ms records), then measures ten tone periods. Where that record's power is more than 1% off its target, as in a loop that oscillates, THD+N is taken at the power reached and the power is printed. More than 10% off, the amplifier holds no 50 mW tone, and the model bench prints that in place of ``thdn_pct``, so the row fails for want of its figure. The output power at 1% THD+N bisects the depth over four tone periods, between the depth of about 50 mW and 0.96 (the stream's 2 to 98% duty), or between 0.02 and the depth of 50 mW where THD+N is already above 1% there. Each exits non-zero when the model fails to build or run, or writes a short or garbled record. ``make model-sweeps`` writes THD+N and efficiency against output power at 1 kHz, and ripple rejection against ripple frequency and duty, under ``build/model_sweeps/`` (set ``MODEL_PARAMS`` for another parameter file). ``make model-step-check`` runs every figure at its step and at half of it (Model step check, under ``doc/notes``).
 
 Block parameters
 ----------------
@@ -68,7 +68,7 @@ From ``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold``
      - 102.33
      - 85.02
 
-With int2's zero resistors planted at a tenth of their length (the fault ``int2_zero_resistor``, run on a patched copy at tt and ss_hot), int2's zero moves from 55 to 548 kHz at tt, the loop no longer follows the stream (0.47 to 0.85 bridge edges per stream period near 50 mW), THD+N at 1 kHz is 20.4% at tt and 14.6% at ss_hot, ripple rejection at 1 kHz is 6.3 and 13.7 dB, and the output power at 1% THD+N is 1.65 mW at ss_hot, with no 1% point at tt.
+With int2's zero resistors planted at a tenth of their length (the fault ``int2_zero_resistor``, run on a patched copy at tt and ss_hot), int2's zero moves from 55 to 548 kHz at tt, the loop no longer follows the stream (0.47 to 0.85 bridge edges per stream period near 50 mW), THD+N at 1 kHz is 20.4% at tt and 14.6% at ss_hot, ripple rejection at 1 kHz is 6.3 and 13.7 dB, and the output power at 1% THD+N is 1.65 mW at ss_hot, with no 1% point at tt. At ff_cold the same fault holds no 50 mW tone (77 mW reached, THD+N 14.4%), so the bench prints no ``thdn_pct``, and the output power at 1% THD+N is 7.6 mW.
 
 Sweeps
 ------

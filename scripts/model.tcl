@@ -260,7 +260,9 @@ proc model::thdn {params_file folder tone_hz power_w} {
     # the figure is still THD+N near the asked power, and the power reached is printed.
     set power [dict get $result power_w]
     if {abs($power / $power_w - 1.0) > 0.1} {
-        error "model::thdn: the tone reached [expr {1e3 * $power}] mW, not $power_w W within 10%"
+        return -code error -errorcode {MODEL POWER_NOT_HELD} [format \
+            "model::thdn: the tone reached %.3f mW, not %.3f mW within 10%%, with THD+N %.4f%%" \
+            [expr {1e3 * $power}] [expr {1e3 * $power_w}] [dict get $result thdn_pct]]
     }
     if {abs($power / $power_w - 1.0) > 0.01} {
         puts [format "model::thdn: THD+N is taken at %.3f mW, since the depth search did not hold %.3f mW within 1%%" \

@@ -40,7 +40,15 @@ if {[catch {
     foreach part {thdn pout psrr} {
         file mkdir [file join $folder $part]
     }
-    set thdn [model::thdn $params_file [file join $folder thdn] 1e3 50e-3]
+    # A loop that does not hold a 50 mW tone, for example one that oscillates, has no THD+N
+    # at 50 mW: the bench says so and prints no thdn_pct, so the row fails for want of it.
+    if {[catch {model::thdn $params_file [file join $folder thdn] 1e3 50e-3} thdn options]} {
+        if {[dict get $options -errorcode] ne {MODEL POWER_NOT_HELD}} {
+            return -options $options $thdn
+        }
+        puts "no THD+N at 50 mW: $thdn"
+        set thdn {}
+    }
     # Where there is no 1% point, the bench says so and prints no pout_mw, which only the
     # slow-hot row at 3.0 V reads and then fails for want of it. At 3.6 V the bridge does
     # not clip within the stream's 2 to 98% duty, so THD+N stays below 1%; a loop that
@@ -58,7 +66,7 @@ if {[catch {
     exit 1
 }
 foreach {name value} [list thdn_pct $thdn pout_mw $pout psrr_1k_db $psrr] {
-    if {$name eq "pout_mw" && $value eq ""} {
+    if {$name in {thdn_pct pout_mw} && $value eq ""} {
         continue
     }
     if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {

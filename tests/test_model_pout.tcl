@@ -36,6 +36,17 @@ stub_tone 0.0 2.0 0.0
 set code [catch {model::pout tests/cases/model_params_tt.txt build/tests 1e3} message options]
 check::result "above 1% at every depth fails" [expr {$code == 1 && [dict get $options -errorcode] eq {MODEL NO_ONE_PERCENT}}] "($message)"
 
+puts "  THD+N where the power is not held"
+proc model::tone {params folder tone depth least} {
+    return [dict create power_w 0.077 thdn_pct 12.5 efficiency_pct 80.0 edges 0.5]
+}
+set code [catch {model::thdn tests/cases/model_params_tt.txt build/tests 1e3 0.05} message options]
+check::result "power 54% off fails" [expr {$code == 1 && [dict get $options -errorcode] eq {MODEL POWER_NOT_HELD}}] "($message)"
+proc model::tone {params folder tone depth least} {
+    return [dict create power_w 0.0514 thdn_pct 20.4 efficiency_pct 85.0 edges 0.8]
+}
+check::near "power 2.8% off gives THD+N at that power" [model::thdn tests/cases/model_params_tt.txt build/tests 1e3 0.05] 20.4 1e-9
+
 puts "  garbled tone"
 proc model::tone {params folder tone depth least} {
     return [dict create power_w 0.05 thdn_pct nan efficiency_pct 88.0 edges 2.0]
