@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU count left out the model's transistor PSRR run, the mismatch records, the production trim, the wake-up and watchdog runs, and came to about 2,700 µs of whole loop.
      - high
      - Records of 125 µs (tone), 150 µs (psrr, quiet), 75 µs (loop), 50 µs (idle) and 40 µs (mismatch, five samples). The CPU minutes of the last CI run are recorded in the README.
-     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; 481 CPU minutes and 79.7 minutes of wall time on commit 1e11635 on 8 cores with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps; 297 CPU minutes and 52.1 minutes on commit ca82eea with the trapezoidal rule and KLU for the whole loop and shorter mismatch and idle records; 341.5 CPU minutes and 59.6 minutes on commit 5f72579; 214.6 CPU minutes and 115.7 minutes on commit 4763889 held to two of the eight cores, without one psrr run that stopped at its start, so about 230 CPU minutes and 123 minutes for the whole run on two cores); the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
+     - CPU minutes of the CI runs in the README (135 on commit f8a4d90, held to 2 cores: 68 minutes; 127 on commit 0ca61cf on 8 cores; 481 CPU minutes and 79.7 minutes of wall time on commit 1e11635 on 8 cores with the scaled loop filter, the comparator's regeneration capacitance and the rail clamps; 297 CPU minutes and 52.1 minutes on commit ca82eea with the trapezoidal rule and KLU for the whole loop and shorter mismatch and idle records; 341.5 CPU minutes and 59.6 minutes on commit 5f72579; 214.6 CPU minutes and 115.7 minutes on commit 4763889 held to two of the eight cores, without one psrr run that stopped at its start, so about 230 CPU minutes and 123 minutes for the whole run on two cores); 160.2 CPU minutes and 23.5 minutes on commit 4ae1464 on 8 cores with nothing else running, with the model and the production trim added; the budget is now 200 CPU minutes (R17), and the whole-loop cost per µs is above its goal (``loop_cost`` on ``signoff/pending``)
    * - R15
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium

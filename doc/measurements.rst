@@ -13,3 +13,5 @@ Runs
 
 
 ``make starts`` runs the whole-loop start at 2, 20, 80 and 98% duty at every locked corner and crossing (Whole-loop starts), ``make model-sweeps`` runs the model's sweeps (Real-number model), and ``make trim-production`` trims 30 mismatch samples on the whole loop (Production trim).
+
+``make tt`` on a fresh clone of commit 1c3ab50 (2026-12-24, empty HOME, with seven to nine other ngspice runs on the machine) took 13.4 minutes of wall time and 26 CPU minutes, printed every row of its three testbenches as met, and exited 0.

@@ -219,4 +219,19 @@ Every CI run below was made on a clean clone with an empty HOME on this kind of 
      - 157 CPU min (9,370 s user, 40 s system)
      - about 5 CPU-s per µs of loop with eight side by side; the quiet record started at 17 minutes and ran alone for the last 7
 
+   * - 0b993e3, 2026-12-24
+     - 8
+     - one hand ngspice run for about 10 of the minutes
+     - 26.8 min
+     - 179.9 CPU min (10,721 s user, 73 s system)
+     - the model bench, the production trim and the quiet run at ff_cold added; ended SIGNOFF FAIL, because the planted zero-resistor fault stopped the model bench at ff_cold instead of failing its row
+   * - 4ae1464, 2026-12-24
+     - 8
+     - nothing else running
+     - 23.5 min
+     - 160.2 CPU min (9,542 s user, 71 s system)
+     - SIGNOFF OPEN; the same figures as 0b993e3 to the last digit; about 2160 µs of whole loop, so at most 4.45 CPU-s per µs counting every other bench in
+
 The two-core run is not a two-core machine, whose cache and memory may differ. A whole-loop run costs about 1.45 times as much with eight runs at once as with two (Second pass, above), so on an idle machine a two-core run should need less CPU in all than an eight-core run.
+
+The run on commit 4ae1464 is within the plan's 30 minutes on eight cores and 200 CPU minutes. No two-core run was made on it. Since a whole-loop run costs less CPU with two runs at a time than with eight, its 160 CPU minutes should fit two cores in about 80 minutes of wall time, against the 120-minute limit. A larger maximum step on every whole-loop run, now that the starts agree with themselves, was not tried in this step.
