@@ -173,6 +173,10 @@ puts $deck "Whole loop in a production trim at 50% duty
 .include $env(SIGNOFF_NETLIST)
 .param ripple=0 ripple_hz=10k load_dc=0
 .include $root/benches/board.inc
+* The sparse solver in place of KLU, because a resume with KLU stopped at its first step
+* on one sample, where the same pause with the sparse solver went through (Paused transient
+* on a breakpoint note).
+.option sparse
 .include $root/benches/start.inc
 .include $root/cells/celda_int2.spice
 .include $root/cells/celda_int3.spice
