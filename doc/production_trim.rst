@@ -135,7 +135,7 @@ Every later read therefore waits 5 µs after the code change and averages the ne
 Running it
 ----------
 
-The bench ``trim_production`` in ``signoff/celda.toml`` runs ``scripts/production_trim_bench.tcl``. It builds the whole-loop deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the board and start includes of the other whole-loop testbenches, drives ngspice interactively (``ngspice -p``), and changes the code between reads with ``alter`` of the five trim sources, ``stop when`` and ``resume``. Before the whole loop it runs the servo trim bench, ``scripts/trim.tcl``, on the same sample, with an idle celda_bias placed ahead of its int1 so that its int1 has the whole loop's draw (Mismatch draw order note). It prints:
+The bench ``trim_production`` in ``signoff/celda.toml`` runs ``scripts/production_trim_bench.tcl``. It builds the whole-loop deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the board and start includes of the other whole-loop testbenches, selects the sparse solver in place of the board's KLU (Paused transient on a breakpoint note), drives ngspice interactively (``ngspice -p``), and changes the code between reads with ``alter`` of the trim sources that change, a pause on a time ramp (``stop when v(clock) > T``) and ``resume``. Each trim pin is driven through 10 kΩ and 10 pF, a 100 ns edge. Before the whole loop it runs the servo trim bench, ``scripts/trim.tcl``, on the same sample, with an idle celda_bias placed ahead of its int1 so that its int1 has the whole loop's draw (Mismatch draw order note). It prints:
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +157,9 @@ Run one part, or the row's samples, with::
 
 Signoff runs no row with fewer than two samples, so the own row ``production_trim_offset`` (±2 mV at tt) runs two. ``make trim-production`` runs 30 fixed-seed samples at tt, ``TRIM_JOBS`` at a time (default 2), and writes ``build/trim_production/table.txt`` (sample, pre-trim offset, code, servo code, post-trim offset). A part of six reads is 105.6 µs of whole loop and took about 8 minutes of CPU with eight runs on the machine.
 
-The settling record is the bench's ``settle`` mode, run with the environment of a signoff sample folder::
+The settling record is the bench's ``settle`` mode, run as its own bench with no mismatch::
 
-    tclsh scripts/production_trim_bench.tcl settle
+    signoff sim signoff/celda.toml trim_settle --corner tt
 
 Results
 -------

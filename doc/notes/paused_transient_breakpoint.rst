@@ -9,4 +9,8 @@ A second stop came with the shorter reads of the production trim. On tt sample 1
 
 The bench now pauses on a voltage that equals the time, a PWL source from 0 V at 0 s to 1 V at 1 s, with ``stop when v(clock) > T``. No breakpoint is set, so the pause falls on the simulator's own time grid, at most one step after T. On sample 1's deck, the hand run with this pause resumed through 45.6 µs and 48 µs.
 
-With the pause on the time ramp, 29 of the 30 parts of ``make trim-production`` resumed through every pause. Tt sample 28 stopped at its first resume, at 30.6013 µs, with ``Timestep too small`` naming the main diode of the clamp xdah1. Run by hand on that sample's deck with ``set ngdebug`` before the resume, it stopped in the same place, and the first iterations after the resume already gave node supply as NaN. Ngspice also printed ``Too many iterations without convergence`` as the run paused, as it does at every first pause. One reading is that the pause left the last, unconverged Newton iterate in place, from which the resume starts (the Whole-loop time step stops in the tool notes end the same way), but this was not shown, and the stop stays open on ``signoff/pending``.
+With the pause on the time ramp, 29 of the 30 parts of ``make trim-production`` resumed through every pause. Tt sample 28 stopped at its first resume, at 30.6013 µs, with ``Timestep too small`` naming the main diode of the clamp xdah1. Run by hand on that sample's deck with ``set ngdebug`` before the resume, it stopped in the same place, and the first iterations after the resume already gave node supply as NaN. Ngspice also printed ``Too many iterations without convergence`` as the run paused, as it does at every first pause. That message also comes at the first pause of every run that went through, so it does not mark a bad pause by itself.
+
+Three more hand runs on sample 28's deck separated the causes (2026-12-24). Run straight through with no pause, it passed 30.6 µs and reached 32 µs. Paused at 30.6 µs and resumed with no ``alter``, it stopped as before. The bridge had last switched at 30.288 µs and the stream's next edge was at 31.25 µs, so no comparator decision lay near the pause. With the sparse solver in place of KLU (``.option sparse``) and everything else the same, it paused at 30.6 µs and resumed through to 32 µs. So the resume with KLU fails from some states where the run without a pause goes on, and the resume with the sparse solver does not. Why the resume with KLU starts from a NaN was not traced into ngspice.
+
+The production trim's deck now selects the sparse solver after the board include. Every other whole-loop testbench keeps KLU, because none of them pauses.
