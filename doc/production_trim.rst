@@ -130,7 +130,7 @@ The read timing comes from the settling record, ``signoff sim signoff/celda.toml
 
 The step is 12.56 mV, 1.57 mV per code. The loop overshoots by about 1.7 mV in the first two carrier periods and then settles with a tail of about 0.2 mV that has decayed by about 10 µs after the step. The period means scatter by ±0.2 mV at the bridge and ±0.15 mV at the tester even when settled, because a single carrier period does not average the loop's own switching pattern, so a read needs several periods.
 
-Every later read therefore waits 5 µs after the code change and averages the next 10 µs (four periods). For this 8-code step, the largest that the search makes after the start read, such a read is off by −0.076 mV going up and +0.070 mV going down against the mean of the settled last 20 µs. These errors come from the settling record rerun on the final bench (trim pins with a 100 ns edge, pauses on a time ramp; 2026-12-24, commit dbc6dc0), which prints ``read_error_up_mv`` and ``read_error_down_mv``, with steps of +12.564 and −12.577 mV. The error shrinks with the step, so the 1-code steps that decide the last bit and the final read are off by far less than the 0.1 mV that could change a choice between two neighbouring codes 1.57 mV apart.
+Every later read therefore waits 5 µs after the code change and averages the next 10 µs (four periods). For this 8-code step, the largest that the search makes after the start read, such a read is off by −0.094 mV going up and +0.082 mV going down against the mean of the settled last 20 µs. These errors come from the settling record rerun on the final bench (trim pins with a 100 ns edge, pauses on a time ramp, the sparse solver; 2026-12-24, commit d76ccad), which prints ``read_error_up_mv`` and ``read_error_down_mv``, with steps of +12.581 and −12.592 mV. The error shrinks with the step, so the 1-code steps that decide the last bit and the final read are off by far less than the 0.1 mV that could change a choice between two neighbouring codes 1.57 mV apart.
 
 Running it
 ----------

@@ -231,6 +231,18 @@ Every CI run below was made on a clean clone with an empty HOME on this kind of 
      - 23.5 min
      - 160.2 CPU min (9,542 s user, 71 s system)
      - SIGNOFF OPEN; the same figures as 0b993e3 to the last digit; about 2160 µs of whole loop, so at most 4.45 CPU-s per µs counting every other bench in
+   * - 40ab12c, 2026-12-24
+     - 8
+     - one or two hand ngspice runs
+     - 24.8 min
+     - 159.6 CPU min (9,507 s user, 71 s system)
+     - SIGNOFF OPEN, the same figures
+   * - d76ccad, 2026-12-24
+     - 8
+     - six to seven other ngspice runs (the 30-sample production trim and its settling record)
+     - 46.4 min
+     - 194.4 CPU min (11,579 s user, 84 s system)
+     - SIGNOFF OPEN; the production trim on the sparse solver, 0.57 and 0.73 mV; every other figure as on 4ae1464
 
 The two-core run is not a two-core machine, whose cache and memory may differ. A whole-loop run costs about 1.45 times as much with eight runs at once as with two (Second pass, above), so on an idle machine a two-core run should need less CPU in all than an eight-core run.
 

@@ -13,7 +13,7 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the CI run on commit 4ae1464 (2026-12-24, a clean clone with an empty HOME, eight cores with nothing else running), which took 23.5 minutes of wall time and 160 CPU minutes and ended SIGNOFF OPEN.
+The figures below come from the CI run on commit d76ccad (2026-12-24, a clean clone with an empty HOME, eight cores shared with six to seven other ngspice runs), which took 46.4 minutes of wall time and 194 CPU minutes and ended SIGNOFF OPEN. With nothing else running, the CI run on commit 4ae1464 gave the same figures, but for the production trim's, in 23.5 minutes and 160 CPU minutes (Whole-loop cost note).
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from the CI run on commit 4ae1464 (2026-12-24, a clean cl
 | trim_monotonic | ≥ 0.05 mV, 30 samples | int1 extracted | 1.564 to 1.569 | | | | trim |
 | logic rows (5) | see limits | | open: sequencer not built | | | | logic, flow |
 | quiet_load_10k (own) | ≤ 4.7 µV | int1 extracted | 0.38 |  |  | 0.71 | quiet |
-| production_trim_offset (own) | ±2 mV, 2 samples | int1 extracted | 0.58 to 0.75 | | | | trim_production |
+| production_trim_offset (own) | ±2 mV, 2 samples | int1 extracted | 0.57 to 0.73 | | | | trim_production |
 | mismatch_edges (own) | 2.0, 5 samples | int1 extracted | 2.000 on every sample | | | | mismatch |
 | mismatch_offset (own) | ±24 mV, 5 samples | int1 extracted | −7.58 to 15.04 | | | | mismatch |
 | tone_edges (own) | 2.0 | int1 extracted | 2.000 | 2.000 | 2.000 | 2.000 | tone |
