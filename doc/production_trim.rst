@@ -155,7 +155,7 @@ Run one part, or the row's samples, with::
 
     signoff sim signoff/celda.toml trim_production --corner tt --samples 2 -j 1
 
-Signoff runs no row with fewer than two samples, so the own row ``production_trim_offset`` (±2 mV at tt) runs two. ``make trim-production`` runs 30 fixed-seed samples at tt, ``TRIM_JOBS`` at a time (default 2), and writes ``build/trim_production/table.txt`` (sample, pre-trim offset, code, servo code, post-trim offset). A part of six reads is 105.6 µs of whole loop and took about 8 minutes of CPU with eight runs on the machine.
+Signoff runs no row with fewer than two samples, so the own row ``production_trim_offset`` (±2 mV at tt) runs two. ``make trim-production`` runs 30 fixed-seed samples at tt, ``TRIM_JOBS`` at a time (default 2), and writes ``build/trim_production/table.txt`` (sample, pre-trim offset, code, servo code, post-trim offset). A part of six reads is 105.6 µs of whole loop. With the sparse solver a part took 10 to 14 minutes of wall time on one core, with six to fourteen runs on the machine.
 
 The settling record is the bench's ``settle`` mode, run as its own bench with no mismatch::
 
@@ -164,7 +164,7 @@ The settling record is the bench's ``settle`` mode, run as its own bench with no
 Results
 -------
 
-``make trim-production TRIM_JOBS=7`` on 2026-12-24 (commit dbc6dc0, int1 extracted, every other block from its schematic, 30 fixed-seed mismatch samples at tt, with the settling record running beside it, 41 minutes of wall time) trimmed 29 of the 30 parts. Sample 28 stopped at its first resume, at 30.6 µs, with "Timestep too small" naming the main diode of a bridge clamp (xdah1), which is the signature of the comparator-regeneration stops of the Whole-loop cost note. Its stop was not traced, and it stays a listed miss (``trim_production_sample_28`` on ``signoff/pending``). Over the 29 parts:
+``make trim-production TRIM_JOBS=6`` on 2026-12-24 (commit d76ccad, int1 extracted, every other block from its schematic, 30 fixed-seed mismatch samples at tt, 65 minutes of wall time, six parts at a time, with the CI run of the same commit beside it for 46 of those minutes) trimmed all 30 parts, and every part resumed through every pause. An earlier run of the bench with KLU (commit dbc6dc0) stopped sample 28 at its first resume, which led to the sparse solver (Paused transient on a breakpoint note). Over the 30 parts:
 
 .. list-table::
    :header-rows: 1
@@ -173,19 +173,19 @@ Results
      - Before trim
      - After trim
    * - Lowest (mV)
-     - −15.82
-     - −0.81
+     - −15.81
+     - −0.55
    * - Highest (mV)
-     - +15.00
-     - +0.80
+     - +15.02
+     - +0.82
    * - Mean (mV)
-     - +0.54
-     - +0.09
+     - +0.21
+     - +0.15
    * - Standard deviation (mV)
-     - 6.56
-     - 0.44
+     - 6.69
+     - 0.41
 
-Every part ends within ±0.81 mV, about half a step, against the specification's 2 mV. The production trim chose the servo trim bench's code on 28 of the 29 parts. On sample 3 it chose code 6 (−0.81 mV) where the servo bench chose 7. Its search read −0.779 mV at code 6 and +0.786 mV at code 7, so the two codes lie equally far from zero within 0.01 mV, and the final read at code 6 gave −0.809 mV, 0.03 mV away from the first read at the same code. Read errors of that size can tip the choice either way.
+Every trimmed part ends within −0.55 to +0.82 mV against the specification's ±2 mV. The production trim chose the servo trim bench's code on every part.
 
 .. list-table::
    :header-rows: 1
@@ -196,153 +196,152 @@ Every part ends within ±0.81 mV, about half a step, against the specification's
      - Servo bench code
      - After trim (mV)
    * - 1
-     − +10.159
+     - +10.226
      - 10
      - 10
-     − +0.751
+     - +0.733
    * - 2
-     − +8.488
+     - +8.482
      - 11
      - 11
-     − +0.579
+     - +0.567
    * - 3
-     − +14.995
-     - 6
+     - +15.021
      - 7
-     − −0.809
+     - 7
+     - +0.816
    * - 4
-     − −7.586
+     - −7.581
      - 21
      - 21
-     − +0.260
+     - +0.278
    * - 5
-     − +1.283
+     - +1.324
      - 15
      - 15
-     − −0.298
+     - −0.246
    * - 6
-     − −2.593
+     - −2.584
      - 18
      - 18
-     − +0.573
+     - +0.589
    * - 7
-     − +0.139
+     - +0.160
      - 16
      - 16
-     − +0.101
+     - +0.084
    * - 8
-     − −0.433
+     - −0.411
      - 16
      - 16
-     − −0.450
+     - −0.472
    * - 9
-     − +8.154
+     - +8.112
      - 11
      - 11
-     − +0.222
+     - +0.254
    * - 10
-     − −1.750
+     - −1.706
      - 17
      - 17
-     − −0.139
+     - −0.150
    * - 11
-     − +7.104
+     - +7.097
      - 12
      - 12
-     − +0.800
+     - +0.792
    * - 12
-     − +1.948
+     - +1.914
      - 15
      - 15
-     − +0.375
+     - +0.390
    * - 13
-     − +4.524
+     - +4.530
      - 13
      - 13
-     − −0.234
+     - −0.220
    * - 14
-     − −7.151
+     - −7.139
      - 21
      - 21
-     − +0.720
+     - +0.711
    * - 15
-     − −15.820
+     - −15.807
      - 26
      - 26
-     − −0.088
+     - −0.091
    * - 16
-     − −9.222
+     - −9.254
      - 22
      - 22
-     − +0.211
+     - +0.202
    * - 17
-     − −3.644
+     - −3.698
      - 18
      - 18
-     − −0.512
+     - −0.521
    * - 18
-     − −1.566
+     - −1.607
      - 17
      - 17
-     − −0.014
+     - −0.033
    * - 19
-     − +1.052
+     - +0.994
      - 15
      - 15
-     − −0.527
+     - −0.546
    * - 20
-     − −4.936
+     - −4.929
      - 19
      - 19
-     − −0.202
+     - −0.177
    * - 21
-     − −7.818
+     - −7.856
      - 21
      - 21
-     − +0.034
+     - +0.038
    * - 22
-     − −0.128
+     - −0.147
      - 16
      - 16
-     − −0.161
+     - −0.132
    * - 23
-     − −1.269
+     - −1.306
      - 17
      - 17
-     − +0.271
+     - +0.271
    * - 24
-     − +7.050
+     - +7.020
      - 12
      - 12
-     − +0.716
+     - +0.718
    * - 25
-     − +1.295
+     - +1.373
      - 15
      - 15
-     − −0.266
+     - −0.258
    * - 26
-     − +1.391
+     - +1.423
      - 15
      - 15
-     − −0.172
+     - −0.176
    * - 27
-     − +3.854
+     - +3.892
      - 14
      - 14
-     − +0.689
+     - +0.693
    * - 28
-     - stopped
-     - 
-     - 
-     - 
+     - −9.226
+     - 22
+     - 22
+     - +0.264
    * - 29
-     − +6.485
+     - +6.489
      - 12
      - 12
-     − +0.117
+     - +0.154
    * - 30
-     − +1.598
+     - +1.577
      - 15
      - 15
-     − −0.016
-
+     - +0.008

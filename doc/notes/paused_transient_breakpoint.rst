@@ -13,4 +13,4 @@ With the pause on the time ramp, 29 of the 30 parts of ``make trim-production`` 
 
 Three more hand runs on sample 28's deck separated the causes (2026-12-24). Run straight through with no pause, it passed 30.6 µs and reached 32 µs. Paused at 30.6 µs and resumed with no ``alter``, it stopped as before. The bridge had last switched at 30.288 µs and the stream's next edge was at 31.25 µs, so no comparator decision lay near the pause. With the sparse solver in place of KLU (``.option sparse``) and everything else the same, it paused at 30.6 µs and resumed through to 32 µs. So the resume with KLU fails from some states where the run without a pause goes on, and the resume with the sparse solver does not. Why the resume with KLU starts from a NaN was not traced into ngspice.
 
-The production trim's deck now selects the sparse solver after the board include. Every other whole-loop testbench keeps KLU, because none of them pauses.
+The production trim's deck now selects the sparse solver after the board include. Every other whole-loop testbench keeps KLU, because none of them pauses. With it, all 30 parts of ``make trim-production`` ran through every pause (commit d76ccad).

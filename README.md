@@ -63,7 +63,7 @@ Whole-loop testbenches integrate by the trapezoidal rule with KLU at a 2 ns maxi
 
 The planted circuit faults are caught: no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min, and int2's zero resistors at a tenth of their length fail thdn_1k on the model. The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same run (zero DRC errors in the kit's KLayout deck, an LVS match, ota_pm on the extraction at every corner, 75.5° worst at ss_cold); its planted layout fault is caught by LVS. The cell measures 301 × 527 µm (`doc/celda_int1_layout.png`).
 
-Outside CI, the production trim left 29 of 30 mismatch samples within ±0.81 mV (Production trim), the whole loop started at 2 to 98% duty at every locked corner and crossing (Whole-loop starts), every row was judged at five corner crossings, where int1's swing missed its budget at two (Corner crossings), and the model's sweeps of THD+N, efficiency and ripple rejection are in the Real-number model document.
+Outside CI, the production trim left all 30 mismatch samples within −0.55 to +0.82 mV, each at the servo trim bench's code (Production trim), the whole loop started at 2 to 98% duty at every locked corner and crossing (Whole-loop starts), every row was judged at five corner crossings, where int1's swing missed its budget at two (Corner crossings), and the model's sweeps of THD+N, efficiency and ripple rejection are in the Real-number model document.
 
 ## Running it
 
