@@ -32,6 +32,19 @@ if {![file readable $model_script]} {
     exit 1
 }
 
+# run one measurement, or return nothing where it raises the given error code
+# Any other error is raised again.
+proc figure_or_none {code label args} {
+    if {[catch {{*}$args} value options]} {
+        if {[dict get $options -errorcode] ne $code} {
+            return -options $options $value
+        }
+        puts "$label: $value"
+        return {}
+    }
+    return $value
+}
+
 # run the model
 # THD+N at 1 kHz and 50 mW, output power at 1% THD, and rejection of a 1 kHz ripple of
 # 200 mV peak to peak at 65% duty.
@@ -41,25 +54,14 @@ if {[catch {
         file mkdir [file join $folder $part]
     }
     # A loop that does not hold a 50 mW tone, for example one that oscillates, has no THD+N
-    # at 50 mW: the bench says so and prints no thdn_pct, so the row fails for want of it.
-    if {[catch {model::thdn $params_file [file join $folder thdn] 1e3 50e-3} thdn options]} {
-        if {[dict get $options -errorcode] ne {MODEL POWER_NOT_HELD}} {
-            return -options $options $thdn
-        }
-        puts "no THD+N at 50 mW: $thdn"
-        set thdn {}
-    }
-    # Where there is no 1% point, the bench says so and prints no pout_mw, which only the
-    # slow-hot row at 3.0 V reads and then fails for want of it. At 3.6 V the bridge does
-    # not clip within the stream's 2 to 98% duty, so THD+N stays below 1%; a loop that
-    # oscillates stays above 1% at every depth.
-    if {[catch {model::pout $params_file [file join $folder pout] 1e3} pout options]} {
-        if {[dict get $options -errorcode] ne {MODEL NO_ONE_PERCENT}} {
-            return -options $options $pout
-        }
-        puts "no 1% point: $pout"
-        set pout {}
-    }
+    # at 50 mW, and where there is no 1% point there is no pout_mw. The bench says so and
+    # prints no figure, so a row that reads it fails for want of it. Only the slow-hot row
+    # at 3.0 V reads pout_mw: at 3.6 V the bridge does not clip within the stream's 2 to
+    # 98% duty, so THD+N stays below 1%, and a loop that oscillates stays above 1%.
+    set thdn [figure_or_none {MODEL POWER_NOT_HELD} "no THD+N at 50 mW" \
+        model::thdn $params_file [file join $folder thdn] 1e3 50e-3]
+    set pout [figure_or_none {MODEL NO_ONE_PERCENT} "no 1% point" \
+        model::pout $params_file [file join $folder pout] 1e3]
     set psrr [model::psrr $params_file [file join $folder psrr] 1e3 0.65 0.1]
 } message]} {
     puts stderr "model bench: the model failed: $message"

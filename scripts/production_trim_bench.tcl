@@ -107,21 +107,19 @@ proc spice::finish {} {
 }
 
 # set the trim pins to a code
-# Only the pins that change are altered.
+# Only the pins that change are altered, so every pin is altered at the first call.
 set pins {}
 proc set_code {code} {
     global pins
+    set levels {}
     for {set bit 0} {$bit < 5} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? $::env(SIGNOFF_VIO) : 0}]
-        if {[llength $pins] == 5 && [lindex $pins $bit] == $level} {
-            continue
+        if {[llength $pins] != 5 || [lindex $pins $bit] != $level} {
+            spice::send "alter vcode$bit dc=$level"
         }
-        spice::send "alter vcode$bit dc=$level"
+        lappend levels $level
     }
-    set pins {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend pins [expr {($code >> $bit) & 1 ? $::env(SIGNOFF_VIO) : 0}]
-    }
+    set pins $levels
 }
 
 # read state
