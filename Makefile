@@ -4,6 +4,8 @@ CONFIG := signoff/celda.toml
 STIMULUS := build/stimulus/tone.inc
 CROSSINGS_JOBS := 2
 TRIM_JOBS := 2
+PSRR_SAMPLES := 8
+PSRR_JOBS := 4
 
 .PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch plot clean
 
@@ -56,13 +58,14 @@ compare: build
 plot: build/gds/celda_int1.gds layout/plot_int1.tcl layout/read_int1.tcl
 	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/plot_int1.tcl
 
-# the psrr run at ss_hot under five fixed-seed mismatch samples, outside CI
+# the psrr run at ss_hot under eight fixed-seed mismatch samples, outside CI
 psrr-mismatch: build
 	mkdir -p build/psrr_mismatch
 	printf '%s\n' 'include = "signoff/celda.toml"' '[[spec]]' 'name = "psrr_mismatch"' \
-		'figure = "psrr.psrr_db"' 'min = 55' 'unit = "dB"' 'samples = 5' \
+		'figure = "psrr.psrr_db"' 'min = 55' 'unit = "dB"' 'samples = $(PSRR_SAMPLES)' \
 		'about = "PSRR at 10 kHz under mismatch, run outside CI"' > build/psrr_mismatch/config.toml
-	signoff sim build/psrr_mismatch/config.toml psrr --corner ss_hot --samples 5 --out build/psrr_mismatch/runs
+	rm -rf build/psrr_mismatch/runs
+	signoff sim build/psrr_mismatch/config.toml psrr --corner ss_hot --samples $(PSRR_SAMPLES) -j $(PSRR_JOBS) --out build/psrr_mismatch/runs
 
 clean:
 	rm -rf build
