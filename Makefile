@@ -11,7 +11,7 @@ PSRR_JOBS := 4
 
 all: build test
 
-build: $(STIMULUS) build/stimulus/clipping.inc build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice
+build: $(STIMULUS) build/stimulus/clipping.inc build/stimulus/stuck_inp.inc build/stimulus/stuck_inn.inc build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice
 
 $(STIMULUS): scripts/stream.tcl Makefile
 	mkdir -p $(dir $@)
@@ -20,6 +20,11 @@ $(STIMULUS): scripts/stream.tcl Makefile
 build/stimulus/clipping.inc: scripts/stream.tcl Makefile
 	mkdir -p $(dir $@)
 	tclsh scripts/stream.tcl clipping steps 0.5 12 0.98 8 0.5 16 > $@
+
+# a stream line stuck for four periods after two, then five more
+build/stimulus/stuck_inp.inc build/stimulus/stuck_inn.inc: scripts/stream.tcl Makefile
+	mkdir -p $(dir $@)
+	tclsh scripts/stream.tcl $(basename $(notdir $@)) stuck $(subst stuck_,,$(basename $(notdir $@))) 0.5 2 4 5 > $@
 
 # regenerate the trim DAC and check the committed netlist
 build/celda_trim_dac.spice: scripts/trim_dac_netlist.tcl cells/celda_trim_dac.spice
@@ -98,11 +103,11 @@ starts: build
 # sweeps on the real-number model, outside CI
 MODEL_PARAMS := tests/cases/model_params_tt.txt
 MODEL_OUT := build/model_sweeps
-MODEL_SWEEPS := model-thdn-power model-psrr-freq model-psrr-duty
+MODEL_SWEEPS := model-thdn-power model-psrr-freq model-psrr-duty model-tracking
 .PHONY: model-sweeps $(MODEL_SWEEPS) model-step-check
 model-sweeps: $(MODEL_SWEEPS)
 
-model-thdn-power model-psrr-freq model-psrr-duty model-step-check:
+model-thdn-power model-psrr-freq model-psrr-duty model-tracking model-step-check:
 	mkdir -p $(MODEL_OUT)
 	tclsh scripts/model_sweeps.tcl $(subst -,_,$(@:model-%=%)) $(MODEL_PARAMS) $(MODEL_OUT)
 
@@ -113,3 +118,16 @@ trim-production: build
 	signoff sim $(CONFIG) trim_production --corner tt --samples 30 -j $(TRIM_JOBS) --out build/trim_production/runs || status=1; \
 	tclsh scripts/production_trim_table.tcl build/trim_production/runs build/trim_production/table.txt || status=1; \
 	exit $$status
+
+# the datasheet's plots from the model at tt and ss_hot, outside CI (needs gnuplot)
+PLOTS := build/plots
+.PHONY: plots
+plots: build
+	rm -rf $(PLOTS)
+	signoff sim $(CONFIG) model --corner tt,ss_hot -j 2 --out $(PLOTS)/runs
+	for corner in tt ss_hot; do \
+		for sweep in thdn-power psrr-freq psrr-duty tracking; do \
+			$(MAKE) model-$$sweep MODEL_PARAMS=$(PLOTS)/runs/spec/model/$$corner/params/params.txt MODEL_OUT=$(PLOTS)/$$corner || exit 1; \
+		done; \
+	done
+	tclsh scripts/plots.tcl $(PLOTS) doc

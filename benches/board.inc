@@ -37,8 +37,7 @@ Rt3 trim_low t3 1k
 Rt4 trim_high t4 1k
 
 * output filter and receiver
-* Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor. The capacitors start at the
-* differential load voltage load_dc, which every deck sets.
+* Q of 20 at 40 kHz gives 0.566 ohm in series with each inductor.
 La outa la 45u
 Rla la loadp 0.566
 Ca loadp 0 351.7n
@@ -46,11 +45,3 @@ Lb outb lb 45u
 Rlb lb loadn 0.566
 Cb loadn 0 351.7n
 Rreceiver loadp loadn 16
-
-* hold the battery, filter and bridge outputs at their working points for the operating point
-* The filter's common mode rings at 40 kHz with a Q near 10 and the receiver does not damp it.
-* Each bridge output is held above its load node by the receiver's current times 0.566 ohm, so
-* the inductors start with the receiver's DC current; held at the load voltage they started
-* at zero and the differential filter rang for 40 us (Inductor start current note).
-.ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2+load_dc/2} v(loadn)={vdd/2-load_dc/2}
-+ v(outa)={vdd/2+load_dc/2+load_dc/16*0.566} v(outb)={vdd/2-load_dc/2-load_dc/16*0.566}

@@ -8,7 +8,7 @@ Recovery from clipping
 .include cells/celda_core.spice
 
 * amplifier
-Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
+Xcore supply 0 supply 0 vio inp inn outa outb en en t0 t1 t2 t3 t4 celda_core
 
 .save v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn)
 .save v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n) v(xcore.y3p) v(xcore.y3n)

@@ -9,7 +9,7 @@ Idle battery current
 * amplifier, with its two rails sensed apart
 Vsense_p supply pvdd 0
 Vsense_a supply avdd 0
-Xcore pvdd 0 avdd 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
+Xcore pvdd 0 avdd 0 vio inp inn outa outb en en t0 t1 t2 t3 t4 celda_core
 
 * stream at 50% duty
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)

@@ -1,5 +1,5 @@
 Class-D loop margin
-.param ripple=0 ripple_hz=10k load_dc=0
+.param ripple=0 ripple_hz=10k
 .include benches/board.inc
 .include cells/celda_int2.spice
 .include cells/celda_int3.spice
@@ -43,7 +43,8 @@ Vinject_n2 i1n i2n sin(0 -10m 140k)
 Vinject_n3 i2n i3n sin(0 -10m 220k)
 Vinject_n4 i3n x1n sin(0 -10m 340k)
 
-* hold the loop filter at its working point for the operating point
+* hold the filter, bridge outputs and loop filter at their working points for the operating point
+.ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2} v(loadn)={vdd/2} v(outa)={vdd/2} v(outb)={vdd/2}
 .ic v(y1p)={vio} v(y1n)={vio} v(y2p)={vio} v(y2n)={vio} v(y3p)={vio+0.1} v(y3n)={vio-0.1}
 + v(xint2.zp)={vio} v(xint2.zn)={vio} v(xint3.zp)={vio} v(xint3.zn)={vio}
 + v(xint2.vgp)={vio} v(xint2.vgn)={vio} v(xint3.vgp)={vio} v(xint3.vgn)={vio}

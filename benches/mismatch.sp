@@ -7,7 +7,7 @@ Whole loop at 50% duty under mismatch
 .include cells/celda_core.spice
 
 * amplifier at trim code 16
-Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
+Xcore supply 0 supply 0 vio inp inn outa outb en en t0 t1 t2 t3 t4 celda_core
 
 * stream at 50% duty
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)

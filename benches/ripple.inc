@@ -9,18 +9,18 @@
 .include cells/celda_core.spice
 
 * amplifier
-Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
+Xcore supply 0 supply 0 vio inp inn outa outb en en t0 t1 t2 t3 t4 celda_core
 
 * stream at the deck's duty
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 
-.save v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn)
+.save v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn) v(xcore.enable)
 .save v(xcore.y1p) v(xcore.y1n) v(xcore.xint1.vgp) v(xcore.xint1.vgn)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2n $&tstop 0 2n
-wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn)
+wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn) v(xcore.enable)
 + v(xcore.y1p) v(xcore.y1n) v(xcore.xint1.vgp) v(xcore.xint1.vgn)
 .endc

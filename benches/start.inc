@@ -1,4 +1,12 @@
-* Loop filter at its working point
+* Board and loop filter at their working point
+
+* hold the battery, filter and bridge outputs at their working points for the operating point
+* The filter's common mode rings at 40 kHz with a Q near 10 and the receiver does not damp it.
+* Each bridge output is held above its load node by the receiver's current times 0.566 ohm, so
+* the inductors start with the receiver's DC current; held at the load voltage they started
+* at zero and the differential filter rang for 40 us (Inductor start current note).
+.ic v(supply)={vdd} v(decouple)=0 v(loadp)={vdd/2+load_dc/2} v(loadn)={vdd/2-load_dc/2}
++ v(outa)={vdd/2+load_dc/2+load_dc/16*0.566} v(outb)={vdd/2-load_dc/2-load_dc/16*0.566}
 
 * hold the integrators' outputs and virtual grounds for the operating point
 * Int3's outputs are held 0.2 V apart, so the comparator's latch starts decided and the

@@ -8,7 +8,7 @@ Tone at 5 kHz and 150 mW
 .include cells/celda_core.spice
 
 * amplifier
-Xcore supply 0 supply 0 vio inp inn outa outb en t0 t1 t2 t3 t4 celda_core
+Xcore supply 0 supply 0 vio inp inn outa outb en en t0 t1 t2 t3 t4 celda_core
 
 
 .save v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(supply) i(Vbattery)

@@ -429,3 +429,168 @@ proc measure::interpolate {abscissae values at} {
     }
     return [lindex $values end]
 }
+
+# times at which a waveform rises through a threshold inside a window
+proc measure::rising_times {caller times values threshold tstart tstop} {
+    check_window $caller $times $values $tstart $tstop
+    if {![string is double -strict $threshold]} {
+        error "$caller: threshold '$threshold' is not a number"
+    }
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+    set marks {}
+    set previous {}
+    foreach t $window_times x $window_values {
+        if {$previous ne "" && $previous < $threshold && $x >= $threshold} {
+            lappend marks $t
+        }
+        set previous $x
+    }
+    return $marks
+}
+
+# follower edges in each period of a reference
+#
+# A period runs from one rising crossing of the reference to the next. Returns a list of
+# {start count} pairs, count being the follower's crossings in both directions after the
+# period's start, up to and including its end.
+proc measure::edges_each_period {times reference reference_threshold follower follower_threshold tstart tstop} {
+    set marks [rising_times measure::edges_each_period $times $reference $reference_threshold $tstart $tstop]
+    set answers [crossing_times measure::edges_each_period $times $follower $follower_threshold $tstart $tstop]
+    if {[llength $marks] < 2} {
+        error "measure::edges_each_period: the reference rises [llength $marks] times in the window, fewer than 2"
+    }
+    set result {}
+    foreach first [lrange $marks 0 end-1] last [lrange $marks 1 end] {
+        set count 0
+        foreach t $answers {
+            if {$t > $first && $t <= $last} {
+                incr count
+            }
+        }
+        lappend result [list $first $count]
+    }
+    return $result
+}
+
+# start of the tracking that holds to the end of a window
+#
+# Returns {time periods}: the start of the first reference period from which every period
+# up to the window's end has exactly two follower edges, and how many periods of the window
+# came before it. A window whose last period does not have two edges fails.
+proc measure::tracking_start {times reference reference_threshold follower follower_threshold tstart tstop} {
+    set periods [edges_each_period $times $reference $reference_threshold $follower $follower_threshold $tstart $tstop]
+    if {[lindex $periods end 1] != 2} {
+        error "measure::tracking_start: the last period has [lindex $periods end 1] follower edges, not 2"
+    }
+    set index [llength $periods]
+    while {$index > 0 && [lindex $periods [expr {$index - 1}] 1] == 2} {
+        incr index -1
+    }
+    return [list [lindex $periods $index 0] $index]
+}
+
+# largest mean over a sliding window of one period
+#
+# Returns the signed mean, over [t, t + period] inside the window, that lies farthest from
+# zero, with t at every sample. The running integral makes it one pass.
+proc measure::period_mean_peak {times values period tstart tstop} {
+    check_window measure::period_mean_peak $times $values $tstart $tstop
+    if {![string is double -strict $period] || $period <= 0 || $period > $tstop - $tstart} {
+        error "measure::period_mean_peak: period '$period' does not fit the window $tstart to $tstop"
+    }
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+
+    # running integral by trapezoids
+    set integral [list 0.0]
+    set total 0.0
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            x0 [lrange $window_values 0 end-1] x1 [lrange $window_values 1 end] {
+        set total [expr {$total + 0.5 * ($t1 - $t0) * ($x0 + $x1)}]
+        lappend integral $total
+    }
+
+    # slide the window end along the samples
+    set result 0.0
+    set count [llength $window_times]
+    set j 0
+    for {set i 0} {$i < $count} {incr i} {
+        set start [lindex $window_times $i]
+        set end [expr {$start + $period}]
+        if {$end > $tstop * (1 + 1e-12)} {
+            break
+        }
+        while {$j < $count - 1 && [lindex $window_times [expr {$j + 1}]] < $end} {
+            incr j
+        }
+        set tj [lindex $window_times $j]
+        set xj [lindex $window_values $j]
+        if {$j < $count - 1} {
+            set tk [lindex $window_times [expr {$j + 1}]]
+            set xk [lindex $window_values [expr {$j + 1}]]
+            set xend [expr {$tk > $tj ? $xj + ($end - $tj) / ($tk - $tj) * ($xk - $xj) : $xk}]
+        } else {
+            set xend $xj
+        }
+        set area [expr {[lindex $integral $j] + 0.5 * ($end - $tj) * ($xj + $xend) - [lindex $integral $i]}]
+        set mean [expr {$area / $period}]
+        if {abs($mean) > abs($result)} {
+            set result $mean
+        }
+    }
+    return $result
+}
+
+# last crossing of a threshold, in either direction, inside a window
+proc measure::last_crossing {times values threshold tstart tstop} {
+    set marks [crossing_times measure::last_crossing $times $values $threshold $tstart $tstop]
+    if {[llength $marks] == 0} {
+        error "measure::last_crossing: no crossing of $threshold in the window $tstart to $tstop"
+    }
+    return [lindex $marks end]
+}
+
+# time from which a waveform stays below a threshold to the window's end
+proc measure::settled_below {times values threshold tstart tstop} {
+    check_window measure::settled_below $times $values $tstart $tstop
+    lassign [clip $times $values $tstart $tstop] window_times window_values
+    if {[lindex $window_values end] >= $threshold} {
+        error "measure::settled_below: the waveform ends at [lindex $window_values end], not below $threshold"
+    }
+    set result [lindex $window_times 0]
+    foreach t $window_times x $window_values {
+        if {$x >= $threshold} {
+            set result {}
+        } elseif {$result eq ""} {
+            set result $t
+        }
+    }
+    return $result
+}
+
+# longest interval between two crossings of a threshold inside a window
+#
+# Returns {start end}, the crossings that bound it. Fewer than two crossings fail.
+proc measure::longest_gap {times values threshold tstart tstop} {
+    set marks [crossing_times measure::longest_gap $times $values $threshold $tstart $tstop]
+    if {[llength $marks] < 2} {
+        error "measure::longest_gap: [llength $marks] crossings of $threshold in the window, fewer than 2"
+    }
+    set result {}
+    set longest -1.0
+    foreach first [lrange $marks 0 end-1] last [lrange $marks 1 end] {
+        if {$last - $first > $longest} {
+            set longest [expr {$last - $first}]
+            set result [list $first $last]
+        }
+    }
+    return $result
+}
+
+# mutes of an active-high enable inside a window
+#
+# Counts a window that starts with the enable low, and every fall through the threshold.
+proc measure::mutes {times enable threshold tstart tstop} {
+    set falls [rising_times measure::mutes $times [lmap x $enable {expr {-$x}}] [expr {-$threshold}] $tstart $tstop]
+    lassign [clip $times $enable $tstart $tstop] window_times window_values
+    return [expr {[llength $falls] + ([lindex $window_values 0] < $threshold)}]
+}

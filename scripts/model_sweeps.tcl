@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Model sweeps
 
-# usage: tclsh scripts/model_sweeps.tcl thdn_power|psrr_freq|psrr_duty|step_check PARAMS FOLDER
+# usage: tclsh scripts/model_sweeps.tcl thdn_power|psrr_freq|psrr_duty|tracking|step_check PARAMS FOLDER
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 # write a table with a header
@@ -44,6 +44,25 @@ proc sweep_psrr_duty {params folder} {
     return [list "duty psrr_db" $rows]
 }
 
+# bridge edges per stream period against duty at three supplies
+#
+# The loop tracks the stream while the bridge can deliver G VIO (2 duty - 1) at the load, so
+# the top of the tracking range falls with the supply.
+proc sweep_tracking {params folder} {
+    set rows {}
+    foreach vdd {3.0 3.3 3.6} {
+        foreach duty {0.02 0.05 0.08 0.1 0.12 0.15 0.85 0.88 0.9 0.92 0.95 0.98} {
+            set p [dict replace [model::read_params $params] vdd $vdd]
+            set name [format "tracking_%g_%g" $vdd $duty]
+            set table [model::run $p $folder $name [dict create step_s $model::tone_step_s \
+                stop_s [expr {$model::settle_s + 25e-6}] duty $duty]]
+            set edges [model::mean [model::window $table edges $model::settle_s 25e-6]]
+            lappend rows [format "%4.2f %5.2f %7.3f" $vdd $duty $edges]
+        }
+    }
+    return [list "vdd duty edges_per_period" $rows]
+}
+
 # every figure at the step and at half the step
 proc sweep_step_check {params folder} {
     set rows {}
@@ -71,7 +90,7 @@ proc sweep_step_check {params folder} {
 
 lassign $argv sweep params folder
 if {[llength $argv] != 3 || [info commands sweep_$sweep] eq ""} {
-    puts stderr "usage: tclsh scripts/model_sweeps.tcl thdn_power|psrr_freq|psrr_duty|step_check PARAMS FOLDER"
+    puts stderr "usage: tclsh scripts/model_sweeps.tcl thdn_power|psrr_freq|psrr_duty|tracking|step_check PARAMS FOLDER"
     exit 2
 }
 if {[catch {

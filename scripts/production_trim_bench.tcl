@@ -181,7 +181,7 @@ puts $deck "Whole loop in a production trim at 50% duty
 .include $root/cells/celda_core.spice
 
 * amplifier with its trim pins on the tester
-Xcore supply 0 supply 0 vio inp inn outa outb en c0 c1 c2 c3 c4 celda_core
+Xcore supply 0 supply 0 vio inp inn outa outb en en c0 c1 c2 c3 c4 celda_core
 
 * stream at 50% duty
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n 1.2495u 2.5u)

@@ -38,3 +38,15 @@ check::fails "odd step list fails" {stream_steps {0.5 2 0.9}}
 check::fails "zero periods fail" {stream_steps {0.5 0}}
 check::fails "duty of one fails" {stream_pulses {0.5 1.0} 400e3 0.5e-9}
 check::fails "garbled duty fails" {stream_pulses {0.5 x} 400e3 0.5e-9}
+
+# check a held pulse
+set points [stream_pulses [stream_steps {0.5 6}] 400e3 0.5e-9]
+set held [stream_hold $points 2 4]
+check::result "held pulse replaces three" [expr {[llength $held] == 4}] "(got [llength $held])"
+lassign [lindex $held 2] rise rise_end fall fall_end
+check::near "held pulse rises in its first period" $rise 5.625e-6 1e-15
+check::near "held pulse falls in its last period" $fall 11.875e-6 1e-15
+check::near "pulse after the hold unchanged" [lindex $held 3 0] 13.125e-6 1e-15
+check::fails "hold past the end fails" {stream_hold $points 4 6}
+check::fails "hold of one period fails" {stream_hold $points 3 3}
+check::fails "garbled hold fails" {stream_hold $points x 4}
