@@ -7,11 +7,13 @@ TRIM_JOBS := 2
 PSRR_SAMPLES := 8
 PSRR_JOBS := 4
 
-.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch plot clean
+.PHONY: all build test signoff tt tt-tone tt-psrr tt-idle compare psrr-mismatch plot clean logic flow
 
 all: build test
 
-build: $(STIMULUS) build/stimulus/clipping.inc build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+
+build: $(STIMULUS) build/stimulus/clipping.inc build/celda_trim_dac.spice build/gds/celda_int1.gds build/extracted/celda_int1.spice build/cosim/celda_seq.so
 
 $(STIMULUS): scripts/stream.tcl Makefile
 	mkdir -p $(dir $@)
@@ -36,6 +38,16 @@ build/gds/celda_int1.gds: layout/celda_int1.tcl layout/rows.tcl
 build/extracted/celda_int1.spice: build/gds/celda_int1.gds layout/extract_int1.tcl layout/read_int1.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract_int1.tcl
 
+# compile the sequencer for ngspice's d_cosim
+# Vlnggen names its library after the first .v file it is given, so with only .sv sources it
+# writes .so, which is renamed here.
+build/cosim/celda_seq.so: logic/celda_seq.sv logic/celda_seq_cosim.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -b $(VLNGGEN) -- --build-jobs 1 --top-module celda_seq_cosim \
+		../../logic/celda_seq_cosim.sv ../../logic/celda_seq.sv > vlnggen.log 2>&1
+	mv build/cosim/.so $@
+
 test:
 	tclsh tests/run.tcl
 
@@ -49,6 +61,10 @@ tt:
 
 tt-tone tt-psrr tt-idle:
 	signoff sim $(CONFIG) $(@:tt-%=%) --corner tt
+
+# the sequencer's testbench with its reset test, and its OpenROAD flow
+logic flow:
+	signoff sim $(CONFIG) $@ --corner tt --out build/$@_run
 
 # compare the short whole-loop records with long ones at tt and ss_hot
 compare: build

@@ -27,6 +27,7 @@ module celda_amplifier (
     input  real    ron_p_ohm,
     input  real    ron_n_ohm,
     input  logic   start_high,
+    input  logic   enable,
     output real    outa,
     output real    outb,
     output real    supply_current,
@@ -38,16 +39,16 @@ module celda_amplifier (
     logic decision;
     longint decisions, edges_b;
 
-    // loop filter
+    // loop filter, held at its start state while the drivers are disabled
     celda_int1 int1 (
-        .tick, .reset, .h, .stream, .bridge(outa - outb),
+        .tick, .reset, .hold(!enable), .h, .stream, .bridge(outa - outb),
         .in_hz(int1_in_hz), .fb_hz(int1_fb_hz), .gain(ota1_gain), .gbw_hz(ota1_gbw_hz),
         .y(y1), .vg(vg1));
     celda_int_zero int2 (
-        .tick, .reset, .h, .x(y1),
+        .tick, .reset, .hold(!enable), .h, .x(y1),
         .int_hz(int2_hz), .zero_hz(int2_zero_hz), .gain(ota2_gain), .gbw_hz(ota2_gbw_hz), .y(y2));
     celda_int_zero int3 (
-        .tick, .reset, .h, .x(y2),
+        .tick, .reset, .hold(!enable), .h, .x(y2),
         .int_hz(int3_hz), .zero_hz(int3_zero_hz), .gain(ota3_gain), .gbw_hz(ota3_gbw_hz), .y(y3));
 
     // comparator, inputs crossed
@@ -60,12 +61,12 @@ module celda_amplifier (
 
     // gate drivers and bridge
     celda_leg leg_a (
-        .tick, .reset, .t, .h, .start_high,
+        .tick, .reset, .t, .h, .start_high, .enable,
         .command(decision), .command_time(edge_time), .commands(decisions),
         .driver_delay_s, .dead_time_s, .ron_p_ohm, .ron_n_ohm,
         .pvdd, .inductor(inductor_a), .out(outa), .supply_current(supply_a), .edges);
     celda_leg leg_b (
-        .tick, .reset, .t, .h, .start_high(!start_high),
+        .tick, .reset, .t, .h, .start_high(!start_high), .enable,
         .command(!decision), .command_time(edge_time), .commands(decisions),
         .driver_delay_s, .dead_time_s, .ron_p_ohm, .ron_n_ohm,
         .pvdd, .inductor(inductor_b), .out(outb), .supply_current(supply_b), .edges(edges_b));

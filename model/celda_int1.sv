@@ -7,6 +7,7 @@
 module celda_int1 (
     input  logic tick,
     input  logic reset,
+    input  logic hold,
     input  real  h,
     input  real  stream,
     input  real  bridge,
@@ -36,7 +37,7 @@ module celda_int1 (
     assign decay = $exp(-w_pole * (gain + 1.0) * h);
 
     always @(negedge tick) begin
-        if (reset) begin
+        if (reset || hold) begin
             u <= 0.0;
             y <= 0.0;
             vg <= 0.0;

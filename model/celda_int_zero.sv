@@ -7,6 +7,7 @@
 module celda_int_zero (
     input  logic tick,
     input  logic reset,
+    input  logic hold,
     input  real  h,
     input  real  x,
     input  real  int_hz,
@@ -31,7 +32,7 @@ module celda_int_zero (
     assign decay = $exp(-w_pole * (1.0 + gain / (1.0 + k)) * h);
 
     always @(negedge tick) begin
-        if (reset) begin
+        if (reset || hold) begin
             u <= 0.0;
             y <= 0.0;
         end else begin

@@ -3,13 +3,15 @@
 // A command edge turns the conducting switch off after the driver delay and the other switch on
 // after the dead time. In the dead time the inductor current carries the output to a rail, where
 // the Schottky clamps hold it 0.7 V beyond. Each step reports the fraction of the step spent in
-// each state, so edges fall at their exact times whatever the step.
+// each state, so edges fall at their exact times whatever the step. A disabled driver holds its
+// leg low and drops every command, and on enable the leg follows the present command.
 module celda_leg (
     input  logic   tick,
     input  logic   reset,
     input  real    t,
     input  real    h,
     input  logic   start_high,
+    input  logic   enable,
     input  logic   command,
     input  real    command_time,
     input  longint commands,
@@ -37,6 +39,7 @@ module celda_leg (
     real fraction [3];
     real now, stop;
     int on_state;
+    logic enabled;
 
     // output averaged over the step
     assign out = fraction[HIGH] * (pvdd - inductor * ron_p_ohm)
@@ -57,7 +60,30 @@ module celda_leg (
             fraction[LOW] = start_high ? 0.0 : 1.0;
             fraction[HIGH] = start_high ? 1.0 : 0.0;
             fraction[DEAD] = 0.0;
+            enabled = 1'b1;
+        end else if (!enable) begin
+            // hold the leg low
+            state = LOW;
+            on_state = LOW;
+            seen = commands;
+            count = 0;
+            fraction[LOW] = 1.0;
+            fraction[HIGH] = 0.0;
+            fraction[DEAD] = 0.0;
+            enabled = 1'b0;
         end else begin
+            // follow the present command on release
+            if (!enabled) begin
+                enabled = 1'b1;
+                if (command) begin
+                    queue_time[0] = t + driver_delay_s;
+                    queue_state[0] = DEAD;
+                    queue_time[1] = t + driver_delay_s + dead_time_s;
+                    queue_state[1] = HIGH;
+                    count = 2;
+                end
+            end
+
             // schedule a new command: off after the driver delay, on after the dead time
             if (commands != seen) begin
                 seen = commands;

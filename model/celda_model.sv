@@ -45,7 +45,7 @@ module celda_model;
         .ota1_gain, .ota2_gain, .ota3_gain, .ota1_gbw_hz, .ota2_gbw_hz, .ota3_gbw_hz,
         .int1_in_hz, .int1_fb_hz, .int2_hz, .int3_hz, .int2_zero_hz, .int3_zero_hz,
         .comparator_delay_s, .comparator_hysteresis_v, .driver_delay_s, .dead_time_s,
-        .ron_p_ohm, .ron_n_ohm, .start_high,
+        .ron_p_ohm, .ron_n_ohm, .start_high, .enable(1'b1),
         .outa, .outb, .supply_current, .y1, .vg1, .edges);
 
     celda_filter filter (
