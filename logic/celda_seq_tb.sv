@@ -17,7 +17,7 @@ module celda_seq_tb;
     logic reset = 1'b1;
     real t = 0.0;
     real h = STEP_S;
-    real vdd, vio, duty, start_load;
+    real vdd, vio, duty;
     real ota1_gain, ota2_gain, ota3_gain, ota1_gbw_hz, ota2_gbw_hz, ota3_gbw_hz;
     real int1_in_hz, int1_fb_hz, int2_hz, int3_hz, int2_zero_hz, int3_zero_hz;
     real comparator_delay_s, comparator_hysteresis_v, driver_delay_s, dead_time_s;
@@ -34,7 +34,7 @@ module celda_seq_tb;
     logic bias_en, drive_en;
 
     // edge history
-    realtime en_rose, en_fell, bias_rose, bias_fell, drive_rose, drive_fell;
+    realtime bias_rose, bias_fell, drive_rose, drive_fell;
     longint en_edges = 0;
     longint reset_edges = 0;
     int drive_rises = 0;
@@ -99,12 +99,10 @@ module celda_seq_tb;
 
     // record the edges
     always @(posedge en) begin
-        en_rose = $realtime;
         en_edges++;
         fork check_steady(en_edges, reset_edges, 1'b1); join_none
     end
     always @(negedge en) begin
-        en_fell = $realtime;
         en_edges++;
         fork check_steady(en_edges, reset_edges, 1'b0); join_none
     end
