@@ -77,7 +77,7 @@ Flow
 Results
 -------
 
-From ``signoff sim signoff/celda.toml logic --corner tt`` and ``signoff sim signoff/celda.toml flow --corner tt`` on the working tree of commit 975c3e7 (2026-12-24). The logic figures come from the RTL around the model, and the flow figures from the routed layout with its extracted parasitics.
+From ``signoff sim signoff/celda.toml logic --corner tt`` on commit 939cf07 and ``signoff sim signoff/celda.toml flow --corner tt`` on commit 975c3e7, whose sequencer and flow script are the same (2026-12-24). The logic figures come from the RTL around the model, and the flow figures from the routed layout with its extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +103,9 @@ From ``signoff sim signoff/celda.toml logic --corner tt`` and ``signoff sim sign
 
 In the testbench, bias_en rose 2.01 to 3.00 periods after EN, the drivers were released 5.37 to 5.45 µs after EN and 3.58 µs after the model's bias had settled, drive_en fell 2.02 to 2.59 periods after EN, and bias_en fell exactly 4 periods after drive_en. The synthesised design has 77 cells (1294 µm²), 18% of its core. The flow took about 95 s.
 
-The model bench (``signoff sim signoff/celda.toml model --corner tt``, int1 extracted, 2026-12-24) gave THD+N of 0.0015% at 50 mW, 275.7189 mW at 1% THD+N and 91.8065 dB of ripple rejection at 1 kHz, both with the model of commit d7d3685 and with the enable and bias start-up added, and its 17 model records were identical. It was run at tt only.
+The model bench (``signoff sim signoff/celda.toml model --corner tt``, int1 extracted, 2026-12-24) gave THD+N of 0.0015% at 50 mW, 275.7189 mW at 1% THD+N and 91.8065 dB of ripple rejection at 1 kHz, both with the model of commit d7d3685 and with that of commit 975c3e7, which adds the enable and the bias start-up, and its 17 model records were identical. It was run at tt only.
 
-The planted fault ``seq_release_early`` sets the count to 16 periods (1.30 µs), sized from the typical start. On a patched copy of commit 975c3e7, ``signoff sim signoff/celda.toml logic --corner tt`` printed ``failures = 98`` (the first: drivers released with the model's bias at 0.80 of its level), so logic_bench fails.
+The planted fault ``seq_release_early`` sets the count to 16 periods (1.30 µs), sized from the typical start. On a patched copy of commit 939cf07, ``signoff sim signoff/celda.toml logic --corner tt`` printed ``failures = 98`` (the first: drivers released with the model's bias at 0.80 of its level), so logic_bench fails.
 
 In ngspice
 ----------
@@ -115,6 +115,6 @@ In ngspice
     .include cells/celda_seq.spice
     Xseq en clk rst_n bias_en drive_en vio agnd celda_seq
 
-Its deck ``benches/seq_cosim.sp`` drives a 12.288 MHz clock with 0.5 ns edges behind 200 Ω, releases RST_N at 0.3 µs and steps EN at 1 µs, and loads bias_en with the bias generator and drive_en with the enable gates of both gate drivers. ``signoff sim signoff/celda.toml seq_cosim --corner tt`` (same tree and date) printed ``bias_delay_ns = 242.98``, ``release_us = 5.4513`` and ``drive_edge_ps = 278`` (10 to 90%), schematic with the bias generator's transistors.
+Its deck ``benches/seq_cosim.sp`` drives a 12.288 MHz clock with 0.5 ns edges behind 200 Ω, releases RST_N at 0.3 µs and steps EN at 1 µs, and loads bias_en with the bias generator and drive_en with the enable gates of both gate drivers. ``signoff sim signoff/celda.toml seq_cosim --corner tt`` (commit 975c3e7, 2026-12-24) printed ``bias_delay_ns = 242.98``, ``release_us = 5.4513`` and ``drive_edge_ps = 278`` (10 to 90%), schematic with the bias generator's transistors.
 
 The cost comes from the clock edges, not from d_cosim. The same deck run by hand to 40 µs (ngspice directly on the sign-off's deck, with seven other runs on the machine) took 9.99 CPU-s and 28,707 time points with the sequencer, 9.29 CPU-s and 28,577 points with its outputs from sources instead, and 5.66 CPU-s and 20,028 points with the clock held low. The d_cosim instance itself costs about 0.02 CPU-s per µs, and the clock's 0.5 ns edges add about 215 time points per µs. In a whole-loop run each point costs the loop's price, so a wake-up run with CLK will take more time per µs than the loop alone. That was not run.
