@@ -97,6 +97,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(enable) v(hold) v(holdb) v(outa) v(outb) i(vwatchdog_vio) i(vwatchdog_avdd)
+save v(xwatchdog.timer_inp_high) v(xwatchdog.timer_inp_low) v(xwatchdog.timer_inn_high) v(xwatchdog.timer_inn_low)
 
 * stop INP high
 alterparam duty=0.5
@@ -121,6 +122,7 @@ alterparam duty=0.02
 reset
 tran 2n 28u
 wrdata watchdog_duty_2.txt v(inp) v(inn) v(enable) v(hold) v(holdb) v(outa) v(outb) i(vwatchdog_vio) i(vwatchdog_avdd)
++ v(xwatchdog.timer_inp_high) v(xwatchdog.timer_inp_low) v(xwatchdog.timer_inn_high) v(xwatchdog.timer_inn_low)
 destroy all
 
 * run the stream at 98% duty
@@ -128,5 +130,6 @@ alterparam duty=0.98
 reset
 tran 2n 28u
 wrdata watchdog_duty_98.txt v(inp) v(inn) v(enable) v(hold) v(holdb) v(outa) v(outb) i(vwatchdog_vio) i(vwatchdog_avdd)
++ v(xwatchdog.timer_inp_high) v(xwatchdog.timer_inp_low) v(xwatchdog.timer_inn_high) v(xwatchdog.timer_inn_low)
 .endc
 .end

@@ -1,9 +1,7 @@
 * CELDA stream watchdog
 .subckt celda_watchdog inp inn arm enable hold holdb vio avdd agnd
-* Each stream line has two RC timers, one for each level. A timer charges while its line holds
-* its level and is reset while the line holds the other one, so a line that has had no edge for
-* the timeout leaves one timer above its detector's threshold. The detectors sit near 0.45 VIO at
-* every corner, which puts the timeout at 0.61 RC.
+* Each line has one RC timer per level, charged while the line holds that level and reset while
+* it holds the other, so a line with no edge for 0.61 RC leaves one timer above its detector.
 
 * buffer INP
 XMIP1 inp_b inp agnd agnd sg13_lv_nmos w=0.5u l=0.13u

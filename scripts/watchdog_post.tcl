@@ -209,6 +209,22 @@ proc watchdog::duty_run {table vio} {
         [column $table v(outa)] [column $table v(outb)] $leg_low [lindex $marks 0 0] $mute_least]
 }
 
+# highest level of the four timers after a time
+proc watchdog::timer_peak {table after} {
+    set times [column $table time]
+    set peak {}
+    foreach line {inp inn} {
+        foreach level {high low} {
+            set values [column $table v(xwatchdog.timer_${line}_$level)]
+            set highest [measure::largest -1e9 [lindex [measure::clip $times $values $after [lindex $times end]] 1]]
+            if {$peak eq "" || $highest > $peak} {
+                set peak $highest
+            }
+        }
+    }
+    return $peak
+}
+
 # mean supply currents of the watchdog in a window, as {vio_a avdd_a}
 proc watchdog::supply {table start stop} {
     set times [column $table time]
@@ -242,8 +258,11 @@ proc watchdog::main {} {
 
     # measure the duty runs
     foreach duty {2 98} {
-        set count($duty) [duty_run [measure::record watchdog_duty_$duty.txt] $vio]
-        puts "duty $duty%: $count($duty) mutes"
+        set record [measure::record watchdog_duty_$duty.txt]
+        set count($duty) [duty_run $record $vio]
+        set first [lindex [crossings [column $record time] [column $record v(inp)] [expr {$vio / 2.0}]] 0 0]
+        set peak($duty) [timer_peak $record $first]
+        puts [format "duty %s%%: %d mutes, timers up to %.3f V" $duty $count($duty) $peak($duty)]
     }
 
     # take the supply over the normal periods and the muted stretch of the INP run
@@ -259,6 +278,7 @@ proc watchdog::main {} {
     puts [format "hold_lag_ns = %.2f" [expr {max($lag(inp), $lag(inn)) * 1e9}]]
     puts [format "mutes_2pct = %d" $count(2)]
     puts [format "mutes_98pct = %d" $count(98)]
+    puts [format "timer_peak_v = %.4f" [expr {max($peak(2), $peak(98))}]]
     puts [format "vio_run_ua = %.3f" [expr {$vio_run * 1e6}]]
     puts [format "vio_muted_ua = %.3f" [expr {$vio_muted * 1e6}]]
     puts [format "avdd_run_na = %.3f" [expr {$avdd_run * 1e9}]]

@@ -42,6 +42,16 @@ set table [measure::read_table tests/cases/watchdog_run/watchdog_duty_2.txt]
 check::result "clean duty run has no mute" [expr {[watchdog::duty_run $table 1.2] == 0}] \
     "(got [watchdog::duty_run $table 1.2])"
 
+# take the highest timer after the first edge, in both orders
+set table [measure::read_table tests/cases/watchdog_run/watchdog_duty_2.txt]
+check::near "timer peak after the first edge" [watchdog::timer_peak $table 0.5e-6] 0.3 1e-9
+foreach {first second} {0.2 0.3 0.3 0.2} {
+    set fake [dict create time {0 1 2} v(xwatchdog.timer_inp_high) [list 0 $first 0] \
+        v(xwatchdog.timer_inp_low) {0 0 0} v(xwatchdog.timer_inn_high) {0 0 0} \
+        v(xwatchdog.timer_inn_low) [list 0 $second 0]]
+    check::near "timer peak of $first and $second" [watchdog::timer_peak $fake 0] 0.3 1e-9
+}
+
 # check hold moving with enable fails
 set times {0 1 2 3}
 set fake [dict create time $times v(enable) {1.2 1.2 0 0} v(hold) {3.3 3.3 0 0}]
@@ -64,7 +74,7 @@ lassign [watchdog_post tests/cases/watchdog_run] code output
 check::result "post script runs" [expr {$code == 0}] "($output)"
 foreach {name want tol} {mute_inp_us 4.001 1e-4 mute_inn_us 5.001 1e-4 release_inp_ns 19.42 0.01
         hold_lag_ns 10.0 0.01 mutes_2pct 0 0 mutes_98pct 1 0 vio_run_ua 2.0 1e-3
-        vio_muted_ua 3.0 1e-3 avdd_run_na 0.1 1e-3} {
+        vio_muted_ua 3.0 1e-3 avdd_run_na 0.1 1e-3 timer_peak_v 0.3 1e-4} {
     if {[regexp "$name = (\\S+)" $output -> got]} {
         check::near "post prints $name" $got $want $tol
     } else {
@@ -78,6 +88,8 @@ check::fails "garbled file fails" { measure::read_table tests/cases/watchdog_gar
 set table [measure::read_table tests/cases/watchdog_no_enable.txt]
 check::fails "missing enable column fails" { watchdog::duty_run $table 1.2 }
 check::fails "line with no edges fails" { watchdog::gap {0 1 2} {0 0 0} 0.6 }
+set table [measure::read_table tests/cases/watchdog_run/watchdog_inp_stuck.txt]
+check::fails "record without timers fails the timer peak" { watchdog::timer_peak $table 0 }
 lassign [watchdog_post tests/cases/no_such_run] code output
 check::result "post fails without its records" [expr {$code != 0}] "($output)"
 lassign [watchdog_post tests/cases/watchdog_run SIGNOFF_VIO] code output
