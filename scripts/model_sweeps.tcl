@@ -51,7 +51,7 @@ proc sweep_psrr_duty {params folder} {
 proc sweep_tracking {params folder} {
     set rows {}
     foreach vdd {3.0 3.3 3.6} {
-        foreach duty {0.02 0.05 0.08 0.1 0.12 0.15 0.85 0.88 0.9 0.92 0.95 0.98} {
+        foreach duty {0.02 0.05 0.08 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.18 0.2 0.8 0.82 0.84 0.85 0.86 0.87 0.88 0.89 0.9 0.91 0.92 0.95 0.98} {
             set p [dict replace [model::read_params $params] vdd $vdd]
             set name [format "tracking_%g_%g" $vdd $duty]
             set table [model::run $p $folder $name [dict create step_s $model::tone_step_s \
