@@ -10,9 +10,9 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
 
 * amplifier as in celda_core, opened between int1 and int2
 Xbias supply 0 en ib_int1 ib_int2 ib_int3 ib_comparator 0 celda_bias
-Xint1 inp inn outa outb y1p y1n y1p y1n vio supply 0 ib_int1 t0 t1 t2 t3 t4 celda_int1
-Xint2 x1p x1n y2p y2n y2p y2n vio supply 0 ib_int2 celda_int2
-Xint3 y2p y2n y3p y3n y3p y3n vio supply 0 ib_int3 celda_int3
+Xint1 inp inn outa outb y1p y1n y1p y1n vio supply 0 ib_int1 t0 t1 t2 t3 t4 0 supply celda_int1
+Xint2 x1p x1n y2p y2n y2p y2n vio supply 0 ib_int2 0 supply celda_int2
+Xint3 y2p y2n y3p y3n y3p y3n vio supply 0 ib_int3 0 supply celda_int3
 Xcomparator y3n y3p drive_a drive_b supply 0 ib_comparator celda_comparator
 Xdriver_a drive_a en gpa gna supply 0 celda_gate_driver
 Xdriver_b drive_b en gpb gnb supply 0 celda_gate_driver

@@ -23,7 +23,7 @@ Rt3 trim_low t3 1k
 
 * first integrator in its DC servo
 Xbias supply 0 en ib_int1 ib_spare2 ib_spare3 ib_spare4 0 celda_bias
-Xint1 inp inn outa outb y1p y1n y1p y1n vio supply 0 ib_int1 t0 t1 t2 t3 t4 celda_int1
+Xint1 inp inn outa outb y1p y1n y1p y1n vio supply 0 ib_int1 t0 t1 t2 t3 t4 0 supply celda_int1
 Eservo_a outa 0 vol='vdd/2 - 5*v(y1p,y1n)'
 Eservo_b outb 0 vol='vdd/2 + 5*v(y1p,y1n)'
 

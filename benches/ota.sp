@@ -53,7 +53,7 @@ Vt1 t1 0 {vio}
 Vt2 t2 0 {vio}
 Vt3 t3 0 {vio}
 Vt4 t4 0 0
-Xint1 s1p s1n outa outb o1p o1n x1p x1n vio1 avdd1 0 ib1 t0 t1 t2 t3 t4 celda_int1
+Xint1 s1p s1n outa outb o1p o1n x1p x1n vio1 avdd1 0 ib1 t0 t1 t2 t3 t4 0 avdd1 celda_int1
 XW1p o1p 0 cparasitic c=20f
 XW1n o1n 0 cparasitic c=20f
 
@@ -74,7 +74,7 @@ C2p h2p 0 1
 C2n h2n 0 1
 R2q h2p f2p 10meg
 R2r h2n f2n 10meg
-Xint2 f2p f2n o2p o2n x2p x2n vio2 avdd 0 ib2 celda_int2
+Xint2 f2p f2n o2p o2n x2p x2n vio2 avdd 0 ib2 0 avdd celda_int2
 XW2p o2p 0 cparasitic c=20f
 XW2n o2n 0 cparasitic c=20f
 
@@ -94,7 +94,7 @@ C3p h3p 0 1
 C3n h3n 0 1
 R3q h3p f3p 10meg
 R3r h3n f3n 10meg
-Xint3 f3p f3n o3p o3n x3p x3n vio3 avdd 0 ib3 celda_int3
+Xint3 f3p f3n o3p o3n x3p x3n vio3 avdd 0 ib3 0 avdd celda_int3
 XW3p o3p 0 cparasitic c=20f
 XW3n o3n 0 cparasitic c=20f
 Xcomparator o3n o3p drva drvb avdd 0 ib4 celda_comparator
@@ -122,7 +122,8 @@ Isink1 o1p 0 dc 0
 
 * resistor units at the corner, for int1's current budget
 Vunit_in unit_in 0 1
-XRunit_in unit_in 0 0 rppd w=2u l=177.02u
+XRunit_in unit_in unit_half 0 rppd w=4u l=176.5u
+XRunit_in2 unit_half 0 0 rppd w=4u l=176.5u
 Vunit_int2 unit_int2 0 1
 XRunit_int2 unit_int2 0 0 rppd w=1u l=74.54u
 Vunit_sense unit_sense 0 1

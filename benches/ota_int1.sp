@@ -30,7 +30,7 @@ Vt1 t1 0 {vio}
 Vt2 t2 0 {vio}
 Vt3 t3 0 {vio}
 Vt4 t4 0 0
-Xint1 sp sn outa outb outp outn platep platen vio avdd 0 ib t0 t1 t2 t3 t4 celda_int1
+Xint1 sp sn outa outb outp outn platep platen vio avdd 0 ib t0 t1 t2 t3 t4 0 avdd celda_int1
 
 * int2 input resistors as load
 * Their far ends are int2's virtual grounds, which sit at VIO and are quiet in AC.

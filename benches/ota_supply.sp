@@ -34,7 +34,7 @@ Vt1 t1 0 {vio}
 Vt2 t2 0 {vio}
 Vt3 t3 0 {vio}
 Vt4 t4 0 0
-Xint1 s1p s1n outa outb o1p o1n o1p o1n vio avdd 0 ib1 t0 t1 t2 t3 t4 celda_int1
+Xint1 s1p s1n outa outb o1p o1n o1p o1n vio avdd 0 ib1 t0 t1 t2 t3 t4 0 avdd celda_int1
 XW1p o1p 0 cparasitic c=20f
 XW1n o1n 0 cparasitic c=20f
 
@@ -52,7 +52,7 @@ C2p h2p 0 1
 C2n h2n 0 1
 R2q h2p f2p 10meg
 R2r h2n f2n 10meg
-Xint2 f2p f2n o2p o2n o2p o2n vio avdd 0 ib2 celda_int2
+Xint2 f2p f2n o2p o2n o2p o2n vio avdd 0 ib2 0 avdd celda_int2
 XW2p o2p 0 cparasitic c=20f
 XW2n o2n 0 cparasitic c=20f
 

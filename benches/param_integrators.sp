@@ -56,7 +56,7 @@ Vs1p s1p s1pi 0
 Vs1n s1n s1ni 0
 Vf1a outa outai 0
 Vf1b outb outbi 0
-Xint1 s1pi s1ni outai outbi o1p o1n o1p o1n vio avdd 0 ib1 t0 t1 t2 t3 t4 celda_int1
+Xint1 s1pi s1ni outai outbi o1p o1n o1p o1n vio avdd 0 ib1 t0 t1 t2 t3 t4 0 avdd celda_int1
 XW1p o1p 0 cparasitic c=20f
 XW1n o1n 0 cparasitic c=20f
 
@@ -75,7 +75,7 @@ R2q h2p f2p 10meg
 R2r h2n f2n 10meg
 Vs2p f2p f2pi 0
 Vs2n f2n f2ni 0
-Xint2 f2pi f2ni o2p o2n o2p o2n vio avdd 0 ib2 celda_int2
+Xint2 f2pi f2ni o2p o2n o2p o2n vio avdd 0 ib2 0 avdd celda_int2
 XW2p o2p 0 cparasitic c=20f
 XW2n o2n 0 cparasitic c=20f
 
@@ -95,7 +95,7 @@ R3q h3p f3p 10meg
 R3r h3n f3n 10meg
 Vs3p f3p f3pi 0
 Vs3n f3n f3ni 0
-Xint3 f3pi f3ni o3p o3n o3p o3n vio avdd 0 ib3 celda_int3
+Xint3 f3pi f3ni o3p o3n o3p o3n vio avdd 0 ib3 0 avdd celda_int3
 XW3p o3p 0 cparasitic c=20f
 XW3n o3n 0 cparasitic c=20f
 Xcomparator o3n o3p drva drvb avdd 0 ib4 celda_comparator

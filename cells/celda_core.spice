@@ -5,9 +5,10 @@ Xbias avdd agnd en ib_int1 ib_int2 ib_int3 ib_comparator agnd celda_bias
 
 * loop filter
 * Each integrator brings its OTA output and its capacitor's plate out apart, so benches can open the OTA loop.
-Xint1 inp inn outa outb y1p y1n y1p y1n vio avdd agnd ib_int1 t0 t1 t2 t3 t4 celda_int1
-Xint2 y1p y1n y2p y2n y2p y2n vio avdd agnd ib_int2 celda_int2
-Xint3 y2p y2n y3p y3n y3p y3n vio avdd agnd ib_int3 celda_int3
+* The hold switches are tied released (hold low, holdb high) until the stream watchdog drives them.
+Xint1 inp inn outa outb y1p y1n y1p y1n vio avdd agnd ib_int1 t0 t1 t2 t3 t4 agnd avdd celda_int1
+Xint2 y1p y1n y2p y2n y2p y2n vio avdd agnd ib_int2 agnd avdd celda_int2
+Xint3 y2p y2n y3p y3n y3p y3n vio avdd agnd ib_int3 agnd avdd celda_int3
 
 * comparator, inputs crossed
 * Three inverting integrators leave the loop inverted, so y3n drives the positive input.

@@ -1,32 +1,58 @@
 * First integrator with trim DAC
-.subckt celda_int1 inp inn outa outb outp outn platep platen vio avdd agnd ibias t0 t1 t2 t3 t4
+.subckt celda_int1 inp inn outa outb outp outn platep platen vio avdd agnd ibias t0 t1 t2 t3 t4 hold holdb
 
 * stream resistors
 * R_in and R_fb are built from one 22.9 k unit, two and six in series, so G = 3.0 is a unit count.
-* The unit is 2 um wide: the bridge common mode reaches the virtual grounds through R_fb, and
-* a 1 um unit's width mismatch let it through at 54 dB under mismatch (Ripple rejection under mismatch).
-XRIN1 inp in1 agnd rppd w=2u l=177.02u          ; 2 units, 45.8 k
-XRIN2 in1 vgn agnd rppd w=2u l=177.02u
-XRIN3 inn in3 agnd rppd w=2u l=177.02u
-XRIN4 in3 vgp agnd rppd w=2u l=177.02u
+* The bridge common mode reaches the virtual grounds through mismatched R_fb strings (Ripple
+* rejection under mismatch), so each unit is two 4 um segments in series, four times the area of
+* the 2 um unit that spread ripple rejection over 3.3 dB under mismatch. Two segments keep the
+* resistor row as tall as before, because one 353 um segment lengthened every riser across it.
+XRINP1a inp in1 agnd rppd w=4u l=176.5u         ; 2 units of two segments, 45.8 k, heads included
+XRINP1b in1 in2 agnd rppd w=4u l=176.5u
+XRINP2a in2 in3 agnd rppd w=4u l=176.5u
+XRINP2b in3 vgn agnd rppd w=4u l=176.5u
+XRINN1a inn ip1 agnd rppd w=4u l=176.5u
+XRINN1b ip1 ip2 agnd rppd w=4u l=176.5u
+XRINN2a ip2 ip3 agnd rppd w=4u l=176.5u
+XRINN2b ip3 vgp agnd rppd w=4u l=176.5u
 
 * bridge feedback resistors
-XRFA1 outb fa1 agnd rppd w=2u l=177.02u         ; 6 units, 137.5 k
-XRFA2 fa1 fa2 agnd rppd w=2u l=177.02u
-XRFA3 fa2 fa3 agnd rppd w=2u l=177.02u
-XRFA4 fa3 fa4 agnd rppd w=2u l=177.02u
-XRFA5 fa4 fa5 agnd rppd w=2u l=177.02u
-XRFA6 fa5 vgn agnd rppd w=2u l=177.02u
-XRFB1 outa fb1 agnd rppd w=2u l=177.02u
-XRFB2 fb1 fb2 agnd rppd w=2u l=177.02u
-XRFB3 fb2 fb3 agnd rppd w=2u l=177.02u
-XRFB4 fb3 fb4 agnd rppd w=2u l=177.02u
-XRFB5 fb4 fb5 agnd rppd w=2u l=177.02u
-XRFB6 fb5 vgp agnd rppd w=2u l=177.02u
+XRFA1a outb fa1 agnd rppd w=4u l=176.5u         ; 6 units, 137.5 k
+XRFA1b fa1 fa2 agnd rppd w=4u l=176.5u
+XRFA2a fa2 fa3 agnd rppd w=4u l=176.5u
+XRFA2b fa3 fa4 agnd rppd w=4u l=176.5u
+XRFA3a fa4 fa5 agnd rppd w=4u l=176.5u
+XRFA3b fa5 fa6 agnd rppd w=4u l=176.5u
+XRFA4a fa6 fa7 agnd rppd w=4u l=176.5u
+XRFA4b fa7 fa8 agnd rppd w=4u l=176.5u
+XRFA5a fa8 fa9 agnd rppd w=4u l=176.5u
+XRFA5b fa9 fa10 agnd rppd w=4u l=176.5u
+XRFA6a fa10 fa11 agnd rppd w=4u l=176.5u
+XRFA6b fa11 vgn agnd rppd w=4u l=176.5u
+XRFB1a outa fb1 agnd rppd w=4u l=176.5u
+XRFB1b fb1 fb2 agnd rppd w=4u l=176.5u
+XRFB2a fb2 fb3 agnd rppd w=4u l=176.5u
+XRFB2b fb3 fb4 agnd rppd w=4u l=176.5u
+XRFB3a fb4 fb5 agnd rppd w=4u l=176.5u
+XRFB3b fb5 fb6 agnd rppd w=4u l=176.5u
+XRFB4a fb6 fb7 agnd rppd w=4u l=176.5u
+XRFB4b fb7 fb8 agnd rppd w=4u l=176.5u
+XRFB5a fb8 fb9 agnd rppd w=4u l=176.5u
+XRFB5b fb9 fb10 agnd rppd w=4u l=176.5u
+XRFB6a fb10 fb11 agnd rppd w=4u l=176.5u
+XRFB6b fb11 vgp agnd rppd w=4u l=176.5u
 
 * integrating capacitors
 XCP vgn platep cap_cmim w=99.95u l=99.95u       ; 15 pF keeps the OTA out of slewing, top plate joined to outp by the level above
 XCN vgp platen cap_cmim w=99.95u l=99.95u
+
+* hold switches
+* While muted, each virtual ground is tied to its capacitor's plate, so the OTA follows with zero
+* differential output at VIO and C1 starts empty at release.
+XSNP vgn hold platep agnd sg13_hv_nmos w=20u l=0.6u ng=4    ; about 290 ohm at ss_hot, 26 uA of stream gives under 10 mV held
+XSPP vgn holdb platep avdd sg13_hv_pmos w=10u l=0.5u ng=2   ; conducts only above about 1.8 V, where the NMOS runs out of drive
+XSNN vgp hold platen agnd sg13_hv_nmos w=20u l=0.6u ng=4
+XSPN vgp holdb platen avdd sg13_hv_pmos w=10u l=0.5u ng=2
 
 * offset trim
 Xtrim vgp vgn vio avdd agnd t0 t1 t2 t3 t4 celda_trim_dac

@@ -1,5 +1,5 @@
 * Integrator 2 with series-RC zero
-.subckt celda_int2 inp inn outp outn platep platen vio avdd agnd ibias
+.subckt celda_int2 inp inn outp outn platep platen vio avdd agnd ibias hold holdb
 
 * input resistors
 * Int1 integrates into 15 pF, so its outputs swing a third as far and int2 takes them through a third of the resistance.
@@ -19,6 +19,14 @@ XD1 outp outp vgn agnd sg13_hv_nmos w=1u l=1u      ; conducts only beyond about 
 XD2 vgn vgn outp agnd sg13_hv_nmos w=1u l=1u
 XD3 outn outn vgp agnd sg13_hv_nmos w=1u l=1u
 XD4 vgp vgp outn agnd sg13_hv_nmos w=1u l=1u
+
+* hold switches
+* Each switch spans the capacitor and its zero resistor, so the network discharges through
+* the 58 k with a 2.9 us time constant once hold is asserted.
+XSNP vgn hold outp agnd sg13_hv_nmos w=4u l=0.6u     ; carries int1's held output over the input resistors, well under 1 uA
+XSPP vgn holdb outp avdd sg13_hv_pmos w=4u l=0.5u    ; conducts at the top of the swing, where the NMOS gate drive falls
+XSNN vgp hold outn agnd sg13_hv_nmos w=4u l=0.6u
+XSPN vgp holdb outn avdd sg13_hv_pmos w=4u l=0.5u
 
 * amplifier
 Xota vgp vgn outp outn vio avdd agnd ibias celda_ota

@@ -140,17 +140,22 @@ if {[catch {
     rows::row 2.0 $pmos 9 9
 
     # resistors, each side the mirror of the other
-    set ina [chain inp vgn 2 2 177.02 in]
-    set fba [chain outb vgn 6 2 177.02 fa]
-    set inb [chain inn vgp 2 2 177.02 ip]
-    set fbb [chain outa vgp 6 2 177.02 fb]
-    set dummy [rows::res 2 177.02 agnd agnd]
+    # A unit is two segments side by side, so the picks below count units.
+    set ina [chain inp vgn 4 4 176.5 in]
+    set fba [chain outb vgn 12 4 176.5 fa]
+    set inb [chain inn vgp 4 4 176.5 ip]
+    set fbb [chain outa vgp 12 4 176.5 fb]
+    set dummy [rows::res 4 176.5 agnd agnd]
     set network [list $dummy]
     foreach pick {0 1 i0 2 3 i1 4 5} {
-        lappend network [expr {[string match i* $pick] ? [lindex $ina [string range $pick 1 end]] : [lindex $fba $pick]}]
+        set unit [string trimleft $pick i]
+        set segments [expr {[string match i* $pick] ? $ina : $fba}]
+        lappend network {*}[lrange $segments [expr {2 * $unit}] [expr {2 * $unit + 1}]]
     }
     foreach pick {5 4 i1 3 2 i0 1 0} {
-        lappend network [expr {[string match i* $pick] ? [lindex $inb [string range $pick 1 end]] : [lindex $fbb $pick]}]
+        set unit [string trimleft $pick i]
+        set segments [expr {[string match i* $pick] ? $inb : $fbb}]
+        lappend network {*}[lreverse [lrange $segments [expr {2 * $unit}] [expr {2 * $unit + 1}]]]
     }
     lappend network $dummy
     set tall [chain vio tap31 4 5 86.5 rt]
@@ -162,7 +167,7 @@ if {[catch {
     lappend tall {*}[lreverse [chain ref vgp 32 1 103.59 ib]]
     lappend tall {*}[lreverse [chain outn vcs 8 1 95 sn]]
     lappend tall [rows::res 1 30 ccn outn]
-    rows::row 1.0 $tall $first [expr {$first + 17}]
+    rows::row 1.0 $tall $first [expr {$first + 33}]
 
     # integrating capacitors in common centroid, with the Miller and sense capacitors
     # Each side's 15 pF is twelve 28.85 um units, because the generator draws no cmim
@@ -174,13 +179,24 @@ if {[catch {
     set inner [list $capb $capa $capa $capb $capb $capa $capa $capb]
     rows::row 2.0 [list [rows::cap 20 x1n ccp] {*}$outer [rows::cap 20 x1p ccn]]
     rows::row 2.0 [list [rows::cap 12 outp vcs] {*}$inner [rows::cap 12 outn vcs]]
+
     rows::row 2.0 $outer
+
+    # hold switches in a row of their own above the capacitors, one side the mirror of the other
+    # Placed in the existing rows, they moved the tracks of the OTA's sense node vcs and cost
+    # the common-mode loop about 4 deg, and beside the OTA their plate nets ran up the resistor
+    # row as neighbouring risers.
+    set holdn [rows::mos nmos 5 0.6 [alternate vgn platep 4] [lrepeat 4 hold] agnd]
+    set holdp [rows::mos pmos 5 0.5 [alternate vgn platep 2] [lrepeat 2 holdb] avdd]
+    set holdbn [rows::mos nmos 5 0.6 [alternate vgp platen 4] [lrepeat 4 hold] agnd]
+    set holdbp [rows::mos pmos 5 0.5 [alternate vgp platen 2] [lrepeat 2 holdb] avdd]
+    rows::row 2.0 [list $holdn $holdp $holdbp $holdbn]
 
     puts "celda_int1: wiring"
     set height [rows::finish]
 
     # label the ports
-    foreach port {inp inn outa outb outp outn platep platen vio avdd agnd ibias t0 t1 t2 t3 t4} {
+    foreach port {inp inn outa outb outp outn platep platen vio avdd agnd ibias t0 t1 t2 t3 t4 hold holdb} {
         rows::label $port
     }
 

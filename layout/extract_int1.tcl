@@ -27,7 +27,7 @@ if {[catch {
     ext2spice -o celda_int1_flat.spice
 
     # name the subcircuit and its ports in the schematic's order
-    set ports {inp inn outa outb outp outn platep platen vio avdd agnd ibias t0 t1 t2 t3 t4}
+    set ports {inp inn outa outb outp outn platep platen vio avdd agnd ibias t0 t1 t2 t3 t4 hold holdb}
     set handle [open celda_int1_flat.spice]
     set text [read $handle]
     close $handle

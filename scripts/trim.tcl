@@ -50,7 +50,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     puts $deck "Rt$bit b$bit t$bit 1k"
 }
 puts $deck "
-Xdut inp inn outa outb outp outn outp outn vio avdd 0 ibias t0 t1 t2 t3 t4 celda_int1
+Xdut inp inn outa outb outp outn outp outn vio avdd 0 ibias t0 t1 t2 t3 t4 0 avdd celda_int1
 
 .control
 set num_threads=1
