@@ -5,8 +5,7 @@
 * R_in and R_fb are built from one 22.9 k unit, two and six in series, so G = 3.0 is a unit count.
 * The bridge common mode reaches the virtual grounds through mismatched R_fb strings (Ripple
 * rejection under mismatch), so each unit is two 4 um segments in series, four times the area of
-* the 2 um unit that spread ripple rejection over 3.3 dB under mismatch. Two segments keep the
-* resistor row as tall as before, because one 353 um segment lengthened every riser across it.
+* the earlier 2 um unit. Two segments keep the drawn resistor row as low as before.
 XRINP1a inp in1 agnd rppd w=4u l=176.5u         ; 2 units of two segments, 45.8 k, heads included
 XRINP1b in1 in2 agnd rppd w=4u l=176.5u
 XRINP2a in2 in3 agnd rppd w=4u l=176.5u

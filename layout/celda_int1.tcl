@@ -179,18 +179,16 @@ if {[catch {
     set inner [list $capb $capa $capa $capb $capb $capa $capa $capb]
     rows::row 2.0 [list [rows::cap 20 x1n ccp] {*}$outer [rows::cap 20 x1p ccn]]
     rows::row 2.0 [list [rows::cap 12 outp vcs] {*}$inner [rows::cap 12 outn vcs]]
-
     rows::row 2.0 $outer
 
     # hold switches in a row of their own above the capacitors, one side the mirror of the other
-    # Placed in the existing rows, they moved the tracks of the OTA's sense node vcs and cost
-    # the common-mode loop about 4 deg, and beside the OTA their plate nets ran up the resistor
-    # row as neighbouring risers.
-    set holdn [rows::mos nmos 5 0.6 [alternate vgn platep 4] [lrepeat 4 hold] agnd]
-    set holdp [rows::mos pmos 5 0.5 [alternate vgn platep 2] [lrepeat 2 holdb] avdd]
-    set holdbn [rows::mos nmos 5 0.6 [alternate vgp platen 4] [lrepeat 4 hold] agnd]
-    set holdbp [rows::mos pmos 5 0.5 [alternate vgp platen 2] [lrepeat 2 holdb] avdd]
-    rows::row 2.0 [list $holdn $holdp $holdbp $holdbn]
+    # Their drains meet the plates in the channel below. Placed beside the OTA, the two plate
+    # nets ran up the resistor row as neighbouring risers and cost int1 about 5 deg of margin.
+    set nmos_a [rows::mos nmos 5 0.6 [alternate vgn platep 4] [lrepeat 4 hold] agnd]
+    set pmos_a [rows::mos pmos 5 0.5 [alternate vgn platep 2] [lrepeat 2 holdb] avdd]
+    set nmos_b [rows::mos nmos 5 0.6 [alternate vgp platen 4] [lrepeat 4 hold] agnd]
+    set pmos_b [rows::mos pmos 5 0.5 [alternate vgp platen 2] [lrepeat 2 holdb] avdd]
+    rows::row 2.0 [list $nmos_a $pmos_a $pmos_b $nmos_b]
 
     puts "celda_int1: wiring"
     set height [rows::finish]
