@@ -190,6 +190,11 @@ if {[catch {
     set pmos_b [rows::mos pmos 5 0.5 [alternate vgp platen 2] [lrepeat 2 holdb] avdd]
     rows::row 2.0 [list $nmos_a $pmos_a $pmos_b $nmos_b]
 
+    # run AVDD up to the switch row at the right edge
+    # At its free place its riser ran beside vgn's from the PMOS row to the switch row, and
+    # 38 fF from AVDD to that one virtual ground cut int1's supply rejection to 79 dB.
+    rows::lane avdd 170
+
     puts "celda_int1: wiring"
     set height [rows::finish]
 

@@ -14,6 +14,7 @@ namespace eval rows {
     variable tracks
     variable risers
     variable vias
+    variable lanes {}
 }
 
 proc rows::snap {value} {
@@ -184,6 +185,12 @@ proc rows::cap {side upper lower} {
     return [list $def $bbox $terminals $extras [list 0]]
 }
 
+# give a net its riser at a fixed x instead of the free place nearest its centre
+proc rows::lane {net x} {
+    variable lanes
+    dict set lanes $net [snap $x]
+}
+
 # place every row, give each net its tracks and risers, and draw it all
 proc rows::finish {} {
     variable rows
@@ -193,6 +200,7 @@ proc rows::finish {} {
     variable tracks
     variable risers
     variable vias
+    variable lanes
 
     # lay out each row about x = 0
     set placed {}
@@ -265,6 +273,18 @@ proc rows::finish {} {
         set centre [snap [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
         set low [lindex $used 0]
         set high [lindex $used end]
+        if {[dict exists $lanes $net]} {
+            set x [dict get $lanes $net]
+            foreach other $obstacles {
+                lassign $other ox olow ohigh
+                if {abs($ox - $x) < $pitch - 1e-6 && $olow <= $high && $low <= $ohigh} {
+                    error "the lane of $net at $x um is taken"
+                }
+            }
+            set risers($net) [list $x $low $high]
+            lappend obstacles [list $x $low $high]
+            continue
+        }
         for {set step 0} {1} {incr step} {
             set offset [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * $pitch}]
             set x [snap [expr {$centre + $offset}]]
