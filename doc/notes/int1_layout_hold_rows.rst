@@ -88,4 +88,4 @@ Each unit is now two segments of 4 by 176.5 µm in series, side by side in the r
      - 64.00
      - 56.87
 
-Every figure was run on 2026-12-24, the kept layout on the working tree that was committed after commit bf76017, with ``signoff run signoff/celda_int1.toml`` and ``signoff sim signoff/celda.toml ota --corner tt,ss_hot,ss_cold,ff_cold``. The other layouts were working trees of that day. The kept layout leaves 4 to 5° of the common-mode estimate and 3° of the differential margin below the earlier cell, and int1's margins still stand at least 12° above the 45° of their rows. The vcs coupling is set by where the placer puts the risers, so after any change of the rows you should compare ota_cm_pm with the table above and check that ota_psrr still spreads with the samples.
+Every figure was run on 2026-12-24, the kept layout on commit 3fb8ad5, with ``signoff run signoff/celda_int1.toml`` and ``signoff sim signoff/celda.toml ota --corner tt,ss_hot,ss_cold,ff_cold``. The other layouts were working trees of that day. The kept layout leaves 4 to 5° of the common-mode estimate and 3° of the differential margin below the earlier cell, and int1's margins still stand at least 12° above the 45° of their rows. The vcs coupling is set by where the placer puts the risers, so after any change of the rows you should compare ota_cm_pm with the table above and check that ota_psrr still spreads with the samples.

@@ -46,7 +46,7 @@ In this commit celda_core and every testbench that instantiates an integrator ti
 Block check
 -----------
 
-A scratch testbench (not in CI) holds int1, int2 and int3 as they are connected in celda_core, with int1 extracted, the bias generator, and the comparator as int3's load. INP is stuck at VIO and INN at 0 V behind 200 Ω, both bridge outputs are held low through 2 Ω as a muted bridge holds them, and the trim code is 16. The integrators first run free for 3 µs. Then hold rises in 10 ns and stays asserted up to 25 µs. The held outputs are averaged from 20 to 25 µs. Settling is the time after hold rises until the differential output is within 20 mV of zero. It was run on 2026-12-24 on commit bc74d93 with ``signoff sim`` at each locked corner. That commit's int1 differs from the final one only in the riser lane of AVDD (Int1 hold switches and resistor row), which moves no held figure.
+A scratch testbench (not in CI) holds int1, int2 and int3 as they are connected in celda_core, with int1 extracted, the bias generator, and the comparator as int3's load. INP is stuck at VIO and INN at 0 V behind 200 Ω, both bridge outputs are held low through 2 Ω as a muted bridge holds them, and the trim code is 16. The integrators first run free for 3 µs. Then hold rises in 10 ns and stays asserted up to 25 µs. The held outputs are averaged from 20 to 25 µs. Settling is the time after hold rises until the differential output is within 20 mV of zero. It was run on 2026-12-24 on commit 3fb8ad5 with ``signoff sim`` at each locked corner, and an earlier run on commit bc74d93, whose int1 had AVDD's riser beside vgn (Int1 hold switches and resistor row), gave the same figures.
 
 .. list-table::
    :header-rows: 1
