@@ -10,12 +10,13 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n 1.2495u 2.5u)
 
 * amplifier as in celda_core, opened between int1 and int2
 Xbias supply 0 en ib_int1 ib_int2 ib_int3 ib_comparator 0 celda_bias
-Xint1 inp inn outa outb y1p y1n y1p y1n vio supply 0 ib_int1 t0 t1 t2 t3 t4 0 supply celda_int1
-Xint2 x1p x1n y2p y2n y2p y2n vio supply 0 ib_int2 0 supply celda_int2
-Xint3 y2p y2n y3p y3n y3p y3n vio supply 0 ib_int3 0 supply celda_int3
+Xwatchdog inp inn en enable hold holdb vio supply 0 celda_watchdog
+Xint1 inp inn outa outb y1p y1n y1p y1n vio supply 0 ib_int1 t0 t1 t2 t3 t4 hold holdb celda_int1
+Xint2 x1p x1n y2p y2n y2p y2n vio supply 0 ib_int2 hold holdb celda_int2
+Xint3 y2p y2n y3p y3n y3p y3n vio supply 0 ib_int3 hold holdb celda_int3
 Xcomparator y3n y3p drive_a drive_b supply 0 ib_comparator celda_comparator
-Xdriver_a drive_a en gpa gna supply 0 celda_gate_driver
-Xdriver_b drive_b en gpb gnb supply 0 celda_gate_driver
+Xdriver_a drive_a enable gpa gna supply 0 celda_gate_driver
+Xdriver_b drive_b enable gpb gnb supply 0 celda_gate_driver
 Xbridge gpa gna gpb gnb outa outb supply 0 celda_hbridge
 XCy1p y1p 0 cparasitic c=20f
 XCy1n y1n 0 cparasitic c=20f
@@ -48,6 +49,9 @@ Vinject_n4 i3n x1n sin(0 -10m 340k)
 .ic v(y1p)={vio} v(y1n)={vio} v(y2p)={vio} v(y2n)={vio} v(y3p)={vio+0.1} v(y3n)={vio-0.1}
 + v(xint2.zp)={vio} v(xint2.zn)={vio} v(xint3.zp)={vio} v(xint3.zn)={vio}
 + v(xint2.vgp)={vio} v(xint2.vgn)={vio} v(xint3.vgp)={vio} v(xint3.vgn)={vio}
+
+* start the watchdog's timers just retriggered
+.ic v(xwatchdog.timer_inp_high)=0 v(xwatchdog.timer_inp_low)=0 v(xwatchdog.timer_inn_high)=0 v(xwatchdog.timer_inn_low)=0
 
 
 .save v(y1p) v(y1n) v(x1p) v(x1n)

@@ -1,4 +1,4 @@
-* Board and loop filter at their working point
+* Board, loop filter and watchdog at their working point
 
 * hold the battery, filter and bridge outputs at their working points for the operating point
 * The filter's common mode rings at 40 kHz with a Q near 10 and the receiver does not damp it.
@@ -21,3 +21,9 @@
 + v(xcore.y3p)={vio+0.1*start_side} v(xcore.y3n)={vio-0.1*start_side}
 + v(xcore.xint2.zp)={vio} v(xcore.xint2.zn)={vio} v(xcore.xint3.zp)={vio} v(xcore.xint3.zn)={vio}
 + v(xcore.xint2.vgp)={vio} v(xcore.xint2.vgn)={vio} v(xcore.xint3.vgp)={vio} v(xcore.xint3.vgn)={vio}
+
+* start the watchdog's timers empty
+* An operating point has seen no stream edge, so it would start every timer charged and the
+* bridge muted against the working point's inductor currents.
+.ic v(xcore.xwatchdog.timer_inp_high)=0 v(xcore.xwatchdog.timer_inp_low)=0
++ v(xcore.xwatchdog.timer_inn_high)=0 v(xcore.xwatchdog.timer_inn_low)=0

@@ -27,7 +27,11 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 * EN is low, so the bias is off and both legs are low; the filter capacitors start discharged
 * and the inductors carry no current.
 .ic v(supply)={vdd} v(decouple)=0 v(loadp)=0 v(loadn)=0 v(outa)=0 v(outb)=0
-.include benches/watchdog_start.inc
+
+* start the watchdog's timers empty
+* An operating point has seen no stream edge, so it would start every timer charged.
+.ic v(xcore.xwatchdog.timer_inp_high)=0 v(xcore.xwatchdog.timer_inp_low)=0
++ v(xcore.xwatchdog.timer_inn_high)=0 v(xcore.xwatchdog.timer_inn_low)=0
 
 .save v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(bias_en) v(drive_en) v(xcore.enable)
 .control
