@@ -28,6 +28,15 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 * and the inductors carry no current.
 .ic v(supply)={vdd} v(decouple)=0 v(loadp)=0 v(loadn)=0 v(outa)=0 v(outb)=0
 
+* hold the loop filter at its start state for the operating point
+* The hold switches keep it there while muted. With the bias off and nothing held, the
+* operating point and its transient fallback stopped on a singular matrix (Wake-up operating
+* point note).
+.ic v(xcore.y1p)={vio} v(xcore.y1n)={vio} v(xcore.y2p)={vio} v(xcore.y2n)={vio}
++ v(xcore.y3p)={vio} v(xcore.y3n)={vio}
++ v(xcore.xint2.zp)={vio} v(xcore.xint2.zn)={vio} v(xcore.xint3.zp)={vio} v(xcore.xint3.zn)={vio}
++ v(xcore.xint2.vgp)={vio} v(xcore.xint2.vgn)={vio} v(xcore.xint3.vgp)={vio} v(xcore.xint3.vgn)={vio}
+
 * start the watchdog's timers empty
 * An operating point has seen no stream edge, so it would start every timer charged.
 .ic v(xcore.xwatchdog.timer_inp_high)=0 v(xcore.xwatchdog.timer_inp_low)=0

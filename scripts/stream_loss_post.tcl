@@ -33,6 +33,11 @@ lassign [measure::tracking_start $time $stream 0.0 [dict get $data v(outa)] $thr
 puts "resume_periods = $periods"
 puts [format "resume_us = %.3f" [expr {($tracking - $return_edge) * 1e6}]]
 
-# largest load swing after the release, averaged over each carrier period
+# load before the release, and its largest swing after it, averaged over each carrier period
+set before [measure::mean $time $load [expr {$return_edge - 2.5e-6}] $return_edge]
 set peak [measure::period_mean_peak $time $load 2.5e-6 $return_edge $stop]
+puts [format "load_release_mv = %.2f" [expr {abs($before) * 1e3}]]
 puts [format "load_peak_mv = %.2f" [expr {abs($peak) * 1e3}]]
+
+# swing that the release adds to the load, beyond where it stood
+puts [format "click_mv = %.2f" [expr {max(0.0, abs($peak) - abs($before)) * 1e3}]]

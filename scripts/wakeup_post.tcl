@@ -31,6 +31,11 @@ puts "track_periods = $periods"
 set edges_per_period [measure::edges_per_period $time $stream 0.0 [dict get $data v(outa)] $threshold [expr {$stop - 5e-6}] $stop]
 puts [format "edges_per_period = %.3f" $edges_per_period]
 
-# largest load swing after the release, averaged over each carrier period
+# load before the release, and its largest swing after it, averaged over each carrier period
+set before [measure::mean $time $load [expr {$release - 2.5e-6}] $release]
 set peak [measure::period_mean_peak $time $load 2.5e-6 $release $stop]
+puts [format "load_release_mv = %.2f" [expr {abs($before) * 1e3}]]
 puts [format "load_peak_mv = %.2f" [expr {abs($peak) * 1e3}]]
+
+# swing that the release adds to the load, beyond where it stood
+puts [format "click_mv = %.2f" [expr {max(0.0, abs($peak) - abs($before)) * 1e3}]]
