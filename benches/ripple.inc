@@ -1,6 +1,8 @@
 * Stream at fixed duty with battery ripple
-* The receiver carries G VIO (2 duty - 1) through the filter's divider, with G = 3.
-.param load_dc={3*vio*(2*duty-1)*16/(16+2*0.566)}
+* The receiver carries G VIO (2 duty - 1) through the filter's divider, with G = 3, up to the
+* 97% of the supply that the bridge can give. Beyond the tracking range the loop clips there,
+* and a start from the unclipped value held OUTA above PVDD (Whole-loop start at high duty note).
+.param load_dc={max(-0.97*vdd, min(0.97*vdd, 3*vio*(2*duty-1)))*16/(16+2*0.566)}
 .csparam tstop={tstop}
 .include benches/board.inc
 .include benches/start.inc
