@@ -1,0 +1,164 @@
+CELDA datasheet
+===============
+
+CELDA is a closed-loop class-D driver for a 16 Ω earpiece receiver, built as analog IP in IHP SG13G2. You feed it your chip's 1.2 V differential PWM audio stream at a 400 kHz carrier, and it drives the receiver in bridge-tied load from a 3.0 to 3.6 V battery. The stream and both bridge outputs are summed through resistors at the virtual grounds of the first of three cascaded integrators, so the gain is set by a resistor ratio (G = 3.0) and by the stream rail VIO, and battery ripple is suppressed by the loop gain. A sequencer powers the amplifier up and down from EN, and a stream watchdog mutes the bridge when the stream stops.
+
+Block diagram
+-------------
+
+::
+
+    INP,INN ─R_in─┐                       ┌─ int2 ─ int3 ─ comparator ─┬─ driver A ─ leg A ─ OUTA ─ L,C ─┐
+    (1.2 V PWM)   ├─ int1 (OTA, 15 pF) ───┘  (series-RC zeros)          └─ driver B ─ leg B ─ OUTB ─ L,C ─┤ 16 Ω
+    OUTA,OUTB ─R_fb┤        ▲ hold                                              ▲ enable                  │
+    trim DAC ─────┘        │                                                   │                          ┘
+                   stream watchdog (INP, INN) ─────────────────────────────────┘
+    EN,CLK,RST_N ─ sequencer ─ bias_en ─ bias generator (every block)
+                              └ drive_en ─ stream watchdog
+
+The loop follows the stream edge for edge: each stream edge is answered by one bridge edge, so the bridge switches twice per stream period and its average difference is G times the stream's. Int2 and int3 each carry a series-RC zero at 55 kHz, and the comparator's hysteresis keeps one edge per stream state up to the ripple crest. The bridge outputs drive the receiver through the LC filter on your board.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Domain
+     - Function
+   * - PVDD, PGND
+     - 3.0 to 3.6 V
+     - H-bridge and gate drivers
+   * - AVDD, AGND
+     - 3.0 to 3.6 V
+     - loop filter, comparator, bias, trim DAC and watchdog level shift; tie them to PVDD and PGND at the battery
+   * - VIO
+     - 1.2 V
+     - stream rail, gain and trim reference, loop-filter common mode, sequencer and watchdog supply
+   * - INP, INN
+     - VIO logic
+     - complementary PWM stream at 400 kHz, 50% duty is silence
+   * - OUTA, OUTB
+     - PVDD
+     - bridge outputs to the LC filter
+   * - T0 to T4
+     - VIO logic
+     - offset trim code k = 0 to 31, T0 is the LSB
+   * - EN
+     - VIO logic
+     - enable, asynchronous; high powers the amplifier up, low mutes it and powers it down
+   * - CLK
+     - VIO logic
+     - 12.288 MHz sequencer clock, needed only while EN changes
+   * - RST_N
+     - VIO logic
+     - asynchronous reset of the sequencer, active low; both enables fall at once
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Battery (PVDD = AVDD)
+     - 3.0 to 3.6 V, with up to 200 mV peak to peak of ripple behind 0.1 Ω
+   * - Temperature
+     - −20 to 85 °C
+   * - VIO
+     - 1.2 V; two bridge edges per stream period were shown down to 1.14 V
+   * - Stream
+     - 400 kHz carrier, 2 to 98% duty, behind up to 200 Ω, tracked over the duty range below
+   * - Receiver and filter
+     - 16 Ω between two LC sections of 45 µH (0.566 Ω, Q = 20 at 40 kHz) and 351.7 nF to ground
+   * - CLK
+     - 12.288 MHz
+
+VIO is the gain reference, so the gain and the trim step scale with it. Every figure below holds VIO at 1.2 V. A lower VIO lowers the boundary G·VIO below which the stream outweighs the bridge at int1, so the low end matters most at 3.6 V: at ff_cold with VIO at 1.14 V the ripple testbench gave 65.55 dB with 2.000 bridge edges per stream period (Corner crossings). VIO above 1.2 V was not simulated.
+
+Tracking range
+~~~~~~~~~~~~~~
+
+The loop follows the stream only while the bridge can deliver G·VIO·(2d − 1) at the load for duty d. Beyond that duty the loop clips: int1 reaches its clamp, the comparator stops switching and the output holds at the rail. The range of two bridge edges per stream period narrows as the supply falls.
+
+TRACKING_TABLE
+
+The stream may still run from 2 to 98% duty. Outside the tracking range the output clips, the watchdog does not mute, and the loop recovers within a few carrier periods when the duty returns (Whole-loop runs outside CI, Clipping recovery).
+
+Reliability exceptions
+~~~~~~~~~~~~~~~~~~~~~~
+
+The kit rates HV gates to 3.3 V at the lengths used here. The battery range reaches 3.6 V, and 3.7 V at the ripple crest, so operation from 3.3 to 3.7 V is a reliability exception. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within 0.7 V of its rail, and their leakage adds about 0.16 mA to the idle current at tt.
+
+Performance
+-----------
+
+RESULTS_PARAGRAPH
+
+.. include:: datasheet_results.rst
+
+The view column says where each figure comes from. "int1 extracted" is a transistor testbench in which the first integrator is simulated from the extraction of its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads. "model" is the real-number SystemVerilog model with block parameters extracted from those same netlists at the corner (Real-number model). "RTL" is the sequencer's testbench around the model, and "routed layout" the sequencer after the OpenROAD flow. A row with mismatch samples ran fixed-seed samples at tt and gives their range. The rows marked stretch gate nothing, and a missed one is listed under Open items.
+
+Offset trim
+-----------
+
+Trim each part once, as a tester would. Hold the stream at 50% duty, read the differential DC between OUTA and OUTB through an RC filter on each output, and set T4 to T0 by a binary search from the MSB, keeping each bit while the offset is at or below zero. Then compare the result with the code above it and keep the one nearer zero. Code k shifts the output by (k − 15.5) steps, rising with k. The procedure is ``production::trim`` in ``scripts/production_trim.tcl`` (Production trim).
+
+TRIM_PARAGRAPH
+
+Start-up, mute and stream loss
+------------------------------
+
+The sequencer (``logic/celda_seq.sv``) runs from CLK and acts only while EN changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - What happens
+     - When
+   * - EN rises
+     - bias generator enabled
+     - 2 to 3 CLK periods (163 to 244 ns), the synchroniser
+   * - bias settled
+     - drivers armed, integrators released
+     - 64 CLK periods (5.21 µs) after the bias enable, about three times the bias's slowest start (1.63 µs at ss_hot)
+   * - EN falls
+     - bridge muted, both legs low, integrators held
+     - 2 to 3 CLK periods
+   * - bridge muted
+     - bias generator powered down
+     - 4 CLK periods (326 ns) later
+   * - RST_N low
+     - both enables low at once
+     - asynchronous
+
+WAKEUP_PARAGRAPH
+
+The stream watchdog (``cells/celda_watchdog.spice``) needs no clock. It holds an RC timer for each level of each stream line, so it mutes the bridge (both legs low) and holds the three integrators once INP or INN has had no edge for its timeout, and it releases them at the next edges. Its timer is shown at every corner on its own testbench with the drivers and bridge it feeds.
+
+WATCHDOG_TABLE
+
+STREAM_LOSS_PARAGRAPH
+
+Curves
+------
+
+CURVES_PARAGRAPH
+
+.. image:: plot_efficiency_thdn.png
+
+.. image:: plot_psrr_frequency.png
+
+.. image:: plot_psrr_duty.png
+
+The first integrator as drawn in Magic, 361 × 540 µm (``layout/celda_int1.tcl``, picture by ``make plot``):
+
+.. image:: celda_int1_layout.png
+
+Open items
+----------
+
+OPEN_ITEMS
