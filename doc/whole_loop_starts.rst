@@ -73,7 +73,7 @@ The earlier start, with int3's outputs split in one fixed direction whatever the
 With the watchdog in the core
 -----------------------------
 
-The table below comes from ``make starts STARTS_JOBS=3`` on 2026-12-24 (commit 4672599, int1 extracted with its hold switches, the stream watchdog and the integrators' hold in the core, every other block from its schematic, 200 mV of ripple at 10 kHz). The watchdog's timers start just retriggered (``benches/start.inc``). Every one of the 36 runs reached 10 µs, no run log holds "timestep too small", and the watchdog muted in none of them (``mutes`` is 0 in every run). The 36 runs took 34 minutes of wall time, three side by side on a machine shared with other runs. The figure is again the count of bridge edges per stream period over 5 to 10 µs.
+The table below comes from ``make starts STARTS_JOBS=3`` on 2026-12-24 (commit 4672599, int1 extracted with its hold switches, the stream watchdog and the integrators' hold in the core, every other block from its schematic, 200 mV of ripple at 10 kHz). The watchdog's timers start just retriggered (``benches/start.inc``). Every one of the 36 runs reached 10 µs, no run log holds "timestep too small", and the watchdog muted in none of them (``mutes`` is 0 in every run). The 36 runs took 11.5 minutes of wall time, three side by side on a machine shared with other runs. The figure is again the count of bridge edges per stream period over 5 to 10 µs.
 
 .. list-table::
    :header-rows: 1
