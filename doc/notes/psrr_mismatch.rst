@@ -20,3 +20,44 @@ The ota_supply bench now ripples the bridge common mode with AVDD and prints int
 ``make psrr-mismatch`` run again after the change (2026-12-22, the same five seeds): 56.62 dB without mismatch and 55.17 to 57.73 dB over the samples (sigma 1.09 dB), every sample at 55 dB or more and 2.000 edges per period. The worst sample has only 0.17 dB to spare, so ss_hot under mismatch stays the corner with the least PSRR margin.
 
 ``make psrr-mismatch`` run again on 2026-12-23 on commit 4763889 (int1 extracted, C1 = 15 pF, the whole loop by the trapezoidal rule with KLU, the inductors started at the receiver's current, the rail clamps as one instance with m=6 each, which was later taken back because it stopped the psrr run at ff_cold at its start (Whole-loop cost note); the same five seeds): 57.66 dB without mismatch and 55.11 to 58.32 dB over the samples (58.21, 55.11, 58.32, 57.91, 58.31; sigma 1.39 dB), every sample at 55 dB or more with 2.000 edges per period. Sample 2 is again the worst, with 0.11 dB to spare. The earlier runs of 2026-12-23 (54.79 dB for sample 2) were made while the inductors started with no current, which made the 50 to 150 us window read low at ss_hot (Inductor start current note). Under mismatch the mean difference between int1's virtual grounds is -1.95 to 3.28 mV, int1's own input offset; the int1_vg_mean row holds it within 1 mV only without mismatch, where slewing is what would move it. The run exits with an error because model_match has no figure until the model is built.
+
+Units of four times the area
+----------------------------
+
+Eight fixed-seed samples at ss_hot still spread from 55.10 to 58.43 dB with the 2 µm units, so each 22.9 k unit is now two rppd segments of 4 by 176.5 µm in series, four times the area of the 2 µm unit for the same resistance, interdigitated with dummies as before (Int1 hold switches and resistor row). ``make psrr-mismatch`` was run on commit 3fb8ad5 on 2026-12-24 (int1 extracted, with its hold switches released, and ``PSRR_JOBS=3``). The figures are in the table.
+
+.. list-table:: psrr bench at ss_hot, commit 3fb8ad5, int1 extracted
+   :header-rows: 1
+
+   * - Sample
+     - psrr_db
+     - int1_swing_v
+   * - no mismatch
+     - 57.452
+     - 0.8091
+   * - 1
+     - 57.541
+     - 0.8097
+   * - 2
+     - 57.560
+     - 0.8170
+   * - 3
+     - 57.245
+     - 0.8098
+   * - 4
+     - 57.791
+     - 0.8128
+   * - 5
+     - 57.905
+     - 0.8134
+   * - 6
+     - 57.314
+     - 0.7971
+   * - 7
+     - 57.964
+     - 0.7975
+   * - 8
+     - 57.685
+     - 0.8049
+
+The samples spread from 57.245 to 57.964 dB, 0.72 dB (sigma 0.26 dB) against the 3.33 dB of the 2 µm units, and the worst sample keeps 2.2 dB above the 55 dB of psrr_10k. Every sample kept 2.000 bridge edges per stream period. The run exits with an error because int1's swing misses its 0.8 V budget at ss_hot on this commit, with and without mismatch (Int1 swing after the redraw). On the same commit the own row int1_battery_rejection of the ota_supply testbench reads 80.1 to 101.7 dB over its 30 samples at tt, against 71.3 to 98.1 dB in the CI run of commit d76ccad.
