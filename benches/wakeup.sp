@@ -6,6 +6,7 @@ Whole-loop wake-up
 .include cells/celda_int3.spice
 .include cells/celda_core.spice
 .include cells/celda_seq.spice
+.include cells/celda.spice
 
 * host pins: reset released at 0.2 us, enable at 1 us, 12.288 MHz clock
 Vhost_reset host_reset 0 pwl(0 0 0.2u 0 0.2005u {vio})
@@ -15,9 +16,8 @@ Rhost_enable host_enable enable_pin 200
 Vclock clock_source 0 pulse(0 {vio} 0 0.5n 0.5n 40.19n 81.38n)
 Rclock clock_source clk 200
 
-* sequencer and amplifier
-Xseq enable_pin clk rst_n bias_en drive_en vio 0 celda_seq
-Xcore supply 0 supply 0 vio inp inn outa outb bias_en drive_en t0 t1 t2 t3 t4 celda_core
+* amplifier with its sequencer
+Xcelda supply 0 supply 0 vio inp inn outa outb enable_pin clk rst_n t0 t1 t2 t3 t4 celda
 
 * stream at the deck's duty
 Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
@@ -32,21 +32,21 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 * The hold switches keep it there while muted. With the bias off and nothing held, the
 * operating point and its transient fallback stopped on a singular matrix (Wake-up operating
 * point note).
-.ic v(xcore.y1p)={vio} v(xcore.y1n)={vio} v(xcore.y2p)={vio} v(xcore.y2n)={vio}
-+ v(xcore.y3p)={vio} v(xcore.y3n)={vio}
-+ v(xcore.xint2.zp)={vio} v(xcore.xint2.zn)={vio} v(xcore.xint3.zp)={vio} v(xcore.xint3.zn)={vio}
-+ v(xcore.xint2.vgp)={vio} v(xcore.xint2.vgn)={vio} v(xcore.xint3.vgp)={vio} v(xcore.xint3.vgn)={vio}
+.ic v(xcelda.xcore.y1p)={vio} v(xcelda.xcore.y1n)={vio} v(xcelda.xcore.y2p)={vio} v(xcelda.xcore.y2n)={vio}
++ v(xcelda.xcore.y3p)={vio} v(xcelda.xcore.y3n)={vio}
++ v(xcelda.xcore.xint2.zp)={vio} v(xcelda.xcore.xint2.zn)={vio} v(xcelda.xcore.xint3.zp)={vio} v(xcelda.xcore.xint3.zn)={vio}
++ v(xcelda.xcore.xint2.vgp)={vio} v(xcelda.xcore.xint2.vgn)={vio} v(xcelda.xcore.xint3.vgp)={vio} v(xcelda.xcore.xint3.vgn)={vio}
 
 * start the watchdog's timers empty
 * An operating point has seen no stream edge, so it would start every timer charged.
-.ic v(xcore.xwatchdog.timer_inp_high)=0 v(xcore.xwatchdog.timer_inp_low)=0
-+ v(xcore.xwatchdog.timer_inn_high)=0 v(xcore.xwatchdog.timer_inn_low)=0
+.ic v(xcelda.xcore.xwatchdog.timer_inp_high)=0 v(xcelda.xcore.xwatchdog.timer_inp_low)=0
++ v(xcelda.xcore.xwatchdog.timer_inn_high)=0 v(xcelda.xcore.xwatchdog.timer_inn_low)=0
 
-.save v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(bias_en) v(drive_en) v(xcore.enable)
+.save v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(xcelda.bias_en) v(xcelda.drive_en) v(xcelda.xcore.enable)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2n $&tstop 0 2n
-wrdata wakeup.txt v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(bias_en) v(drive_en) v(xcore.enable)
+wrdata wakeup.txt v(outa) v(outb) v(loadp) v(loadn) v(inp) v(inn) v(xcelda.bias_en) v(xcelda.drive_en) v(xcelda.xcore.enable)
 .endc
 .end

@@ -13,8 +13,8 @@ set load [measure::difference [dict get $data v(loadp)] [dict get $data v(loadn)
 set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
 
 # find the bias enable and the drivers' release
-set bias_on [lindex [measure::rising_times wakeup_post $time [dict get $data v(bias_en)] [expr {$vio / 2.0}] 0.0 $stop] 0]
-set release [lindex [measure::rising_times wakeup_post $time [dict get $data v(drive_en)] [expr {$vio / 2.0}] 0.0 $stop] 0]
+set bias_on [lindex [measure::rising_times wakeup_post $time [dict get $data v(xcelda.bias_en)] [expr {$vio / 2.0}] 0.0 $stop] 0]
+set release [lindex [measure::rising_times wakeup_post $time [dict get $data v(xcelda.drive_en)] [expr {$vio / 2.0}] 0.0 $stop] 0]
 if {$bias_on eq "" || $release eq ""} {
     puts stderr "error: the sequencer raised bias_en at '$bias_on' and drive_en at '$release'"
     exit 1
