@@ -26,38 +26,48 @@ Units of four times the area
 
 Eight fixed-seed samples at ss_hot still spread from 55.10 to 58.43 dB with the 2 µm units, so each 22.9 k unit is now two rppd segments of 4 by 176.5 µm in series, four times the area of the 2 µm unit for the same resistance, interdigitated with dummies as before (Int1 hold switches and resistor row). ``make psrr-mismatch`` was run on commit 3fb8ad5 on 2026-12-24 (int1 extracted, with its hold switches released, and ``PSRR_JOBS=3``). The figures are in the table.
 
-.. list-table:: psrr bench at ss_hot, commit 3fb8ad5, int1 extracted
+.. list-table:: psrr bench at ss_hot, int1 extracted, 2 µm units (commit d7d3685) and four-times units (commit 3fb8ad5)
    :header-rows: 1
 
    * - Sample
-     - psrr_db
-     - int1_swing_v
+     - psrr_db, 2 µm units
+     - psrr_db, four-times units
+     - int1_swing_v, four-times units
    * - no mismatch
+     - 57.762
      - 57.452
      - 0.8091
    * - 1
+     - 58.294
      - 57.541
      - 0.8097
    * - 2
+     - 55.108
      - 57.560
      - 0.8170
    * - 3
+     - 58.403
      - 57.245
      - 0.8098
    * - 4
+     - 57.883
      - 57.791
      - 0.8128
    * - 5
+     - 58.269
      - 57.905
      - 0.8134
    * - 6
+     - 56.376
      - 57.314
      - 0.7971
    * - 7
+     - 58.427
      - 57.964
      - 0.7975
    * - 8
+     - 55.755
      - 57.685
      - 0.8049
 
-The samples spread from 57.245 to 57.964 dB, 0.72 dB (sigma 0.26 dB) against the 3.33 dB of the 2 µm units, and the worst sample keeps 2.2 dB above the 55 dB of psrr_10k. Every sample kept 2.000 bridge edges per stream period. The run exits with an error because int1's swing misses its 0.8 V budget at ss_hot on this commit, with and without mismatch (Int1 swing after the redraw). On the same commit the own row int1_battery_rejection of the ota_supply testbench reads 80.1 to 101.7 dB over its 30 samples at tt, against 71.3 to 98.1 dB in the CI run of commit d76ccad.
+The column for the 2 µm units comes from ``make psrr-mismatch`` on commit d7d3685 on 2026-12-24 in a folder of its own (``PSRR_JOBS=4``), with the same eight seeds: 55.108 to 58.427 dB (sigma 1.35 dB), 57.762 dB without mismatch. With the four-times units the samples spread from 57.245 to 57.964 dB, 0.72 dB (sigma 0.26 dB) against the 3.33 dB of the 2 µm units, and the worst sample keeps 2.2 dB above the 55 dB of psrr_10k. Every sample kept 2.000 bridge edges per stream period. The run exits with an error because int1's swing misses its 0.8 V budget at ss_hot on this commit, with and without mismatch (Int1 swing after the redraw). On the same commit the own row int1_battery_rejection of the ota_supply testbench reads 80.1 to 101.7 dB over its 30 samples at tt, against 71.3 to 98.1 dB in the CI run of commit d76ccad.
