@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A model with nominal integrator RC misses the transistors' 10 kHz loop gain by about 3 dB at ff_cold, because the zeros move by −18% and +24% with the passives.
      - high
      - The model takes each integrator's RC and the comparator's delay and hysteresis from block benches at the same corner.
-     - not covered yet: the model is not built (``signoff/pending``)
+     - the model bench and the psrr bench extract each integrator's RC, the OTAs' gain and bandwidth, the comparator's delay and hysteresis, R_on and dead time at the corner (Block parameters of the model), and own row ``model_match`` holds the model within 3 dB of the transistors at every corner in every CI run.
    * - R4
      - Zeros at 50 kHz fall to 41 kHz at wcs, and PSRR at ss_hot lands at 55.3 to 56.8 dB against 55 dB.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A full-scale passage at 100% duty has no INP edge for 20.8 µs, and a 10 µs watchdog mutes the output at the top of the peak.
      - medium
      - The stream's duty is stated as 2 to 98% in the port table and datasheet, and the watchdog is tested at both ends of that range.
-     - not covered yet: the watchdog is not built (``signoff/pending``)
+     - the datasheet and the README's pin table state 2 to 98%; the watchdog testbench holds no mute at 2% and 98% at every corner (own rows ``watchdog_duty_2``, ``watchdog_duty_98``) and the whole loop at tt (own row ``duty_ends_mutes``), in every CI run.
    * - S3
      - A start-up circuit that arms only as AVDD rises stays disarmed after a power-down, so the bias never restarts from EN.
      - medium
@@ -141,12 +141,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A one-shot watchdog starts timed out at a DC operating point, and a wake-up bench with the filter held at mid-rail drives amperes through the inductors.
      - high
      - The watchdog's timing node starts at its retriggered level, the stuck-stream run measures the mute from the last edge, and the wake-up run starts muted from zero.
-     - not covered yet: the watchdog and sequencer are not built (``celda_watchdog``, ``celda_seq`` on ``signoff/pending``)
+     - ``benches/start.inc`` and the wake-up testbench start the watchdog's four timers empty. The start table with the watchdog in the core (``make starts``, 2026-12-24, commit 4672599) reached 10 µs in all 36 runs with no mute (Whole-loop starts). The stream-loss testbench runs two stream periods before INP sticks and measures the mute from the last edge (own row ``stream_loss_mute``, at most 10 µs, at tt and ff_cold in every CI run). The wake-up testbench starts muted with EN low and the filter empty, and its own row ``wakeup_edges`` holds two edges per stream period at every corner in every CI run.
    * - R23
      - At 2% and 98% duty the bridge cannot give the DC that the loop asks for, so int1 clips and two edges per stream period cannot hold there.
      - high
      - The 2% and 98% runs are judged on no mute only, and the datasheet states the clip-limited duty range as the tracking range.
-     - not covered yet: the start table shows the clip (no edges at 2% and 98%), but the watchdog's runs and the datasheet are not built (``celda_watchdog``, ``datasheet``)
+     - own row ``duty_ends_mutes`` (no mute in 20 µs of whole loop at 2% and 98% duty, tt, every CI run) and the watchdog testbench's rows ``watchdog_duty_2`` and ``watchdog_duty_98`` at every corner. The datasheet states the tracking range against the supply from the model's tracking sweep at tt and ss_hot parameters (``make plots``) and transistor runs at tt (Datasheet, Tracking range).
    * - R24
      - Model_match compares two ripple figures, and at ff_cold the load carries only about 47 µV at 10 kHz, while the floor of the measurement was shown at tt only, with a 20 µV limit.
      - medium
@@ -156,9 +156,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A watchdog that listens to INP only misses INN stuck low, which holds about 105 mA of DC in the receiver.
      - medium
      - The watchdog retriggers from both stream lines.
-     - not covered yet: the watchdog is not built (``celda_watchdog``)
+     - the watchdog testbench with INP stuck and with INN stuck at every corner (own rows ``watchdog_mute_inp`` and ``watchdog_mute_inn``, 4 to 10 µs), and the whole loop with INN stuck low at tt (own row ``stream_loss_inn_mute``, at most 10 µs), in every CI run.
    * - R26
      - While the bridge is muted int1 integrates the stream with no feedback, so the integrators sit at their clamps at release and the load clicks.
      - medium
      - The integrators are held at their start state while muted and released with the drivers.
-     - not covered yet: the mute and the stuck-stream run are not built (``celda_watchdog``)
+     - hold switches across each integrator's network, driven from the watchdog (Integrator hold switches, under ``doc/notes``). The stream-loss testbench releases the bridge when the stream returns and prints the periods until two edges per period return (own row ``stream_loss_resume``, at most 2, at tt and ff_cold) and the swing that the release adds at the load (stretch row ``stream_loss_click``); the wake-up testbench prints the same for the sequencer's release (stretch row ``wakeup_click``, missed, on ``signoff/pending``).

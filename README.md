@@ -5,11 +5,12 @@ CELDA is a closed-loop class-D earpiece driver for hearing-aid and earbud chips 
 ```
  INP,INN ─R_in─┐                        ┌─ int2 ─ int3 ─ comparator ─┬─ driver A ─ leg A ─ OUTA ─ L,C ─┐
  (1.2 V PWM)   ├─ int1 (OTA, 15 pF) ────┘  (series-RC zeros)          └─ driver B ─ leg B ─ OUTB ─ L,C ─┤ 16 Ω
- OUTA,OUTB ─R_fb┤                                                                                       │
- trim DAC ─────┘   bias (beta multiplier) feeds every block                                             ┘
+ OUTA,OUTB ─R_fb┤        ▲ hold                                            ▲ enable                     │
+ trim DAC ─────┘        └──────────── stream watchdog (INP, INN) ─────────┘                             ┘
+ EN,CLK,RST_N ─ sequencer ─ bias_en ─ bias generator (every block), drive_en ─ stream watchdog
 ```
 
-Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The loop gain G is 3.0, and the loop filter is scaled for dynamic range, so the first integrator's OTA never slews. The comparator has 99 to 130 mV of hysteresis for the ripple crest at ff_cold and real capacitance on its latch, so ngspice follows every regeneration. Schottky clamps hold the bridge outputs within 0.7 V of the rails in the dead time. The first integrator is drawn in Magic and simulated from its extraction, and every whole-loop run reaches its end at every corner (Results). A timed real-number SystemVerilog model under `model/`, with its block parameters extracted from the transistors at each corner, gives THD+N, output power and ripple rejection at 1 kHz, and tracks the transistors' ripple rejection at 10 kHz (Real-number model). The offset is trimmed as a tester would, on the whole loop (Production trim).
+Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The loop gain G is 3.0, and the loop filter is scaled for dynamic range, so the first integrator's OTA never slews. The comparator has 99 to 130 mV of hysteresis for the ripple crest at ff_cold and real capacitance on its latch, so ngspice follows every regeneration. Schottky clamps hold the bridge outputs within 0.7 V of the rails in the dead time. The first integrator is drawn in Magic and simulated from its extraction, and every whole-loop run reaches its end at every corner (Results). A timed real-number SystemVerilog model under `model/`, with its block parameters extracted from the transistors at each corner, gives THD+N, output power and ripple rejection at 1 kHz, and tracks the transistors' ripple rejection at 10 kHz (Real-number model). The offset is trimmed as a tester would, on the whole loop (Production trim). A SystemVerilog sequencer powers the amplifier up and down from EN, releasing the bridge only after the bias has settled, and a clock-free stream watchdog mutes the bridge and holds the three integrators when either stream line stops. The datasheet (`doc/datasheet.rst`) gives every figure with its corner, view and run.
 
 ## Results
 
@@ -91,7 +92,10 @@ Run the tests of the project's own measurements:
 | celda_gate_driver | cells/celda_gate_driver.spice | enable level shift, NOR dead time sensing the power gates, tapered chains |
 | celda_hbridge | cells/celda_hbridge.spice | two legs, 12 mm PMOS over 6.4 mm NMOS, two instances per switch, six schottky_nbl1 arrays of 10 by 10 from each output to each rail |
 | celda_bias | cells/celda_bias.spice | beta multiplier with start-up and power-down, five 10 µA outputs |
-| celda_core | cells/celda_core.spice | the whole amplifier |
+| celda_watchdog | cells/celda_watchdog.spice | four RC timers (one per level of each stream line) with detectors, the drivers' enable, and a level shift to AVDD for the integrators' hold |
+| celda_core | cells/celda_core.spice | the whole amplifier, its bias and drive enables driven statically by the analog testbenches |
+| celda_seq | logic/celda_seq.sv, cells/celda_seq.spice | power-up sequencer on the kit's 1.2 V cells, EN synchroniser and a 64-period release count; in ngspice through d_cosim |
+| celda | cells/celda.spice | the IP's top level: celda_seq and celda_core |
 | celda_model | model/*.sv | timed real-number SystemVerilog model of the whole amplifier, one module a block, read by `scripts/model.tcl` |
 
 ## Pins
@@ -104,12 +108,17 @@ Run the tests of the project's own measurements:
 | INP, INN | VIO logic | complementary PWM stream at 400 kHz, duty 2 to 98%, 50% is silence |
 | OUTA, OUTB | PVDD | bridge outputs to the LC filter |
 | T0 to T4 | VIO logic | offset trim code k = 0 to 31, T0 is the LSB |
-| EN | VIO logic | enable, low powers the bias down and holds both legs low |
+| EN | VIO logic | enable, asynchronous; high powers the amplifier up, low mutes it and powers it down |
+| CLK | VIO logic | 12.288 MHz sequencer clock |
+| RST_N | VIO logic | asynchronous reset of the sequencer, active low |
 
 The kit rates HV gates to 3.3 V at the lengths used here. The battery range reaches 3.6 V, and 3.7 V at the ripple crest, so operation from 3.3 to 3.7 V is a reliability exception of this design. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within 0.7 V of its rail (own row `bridge_overshoot`, at most 1.5 V). Their leakage adds about 0.16 mA to the idle current at tt (Bridge transient stopped at the first dead time, under `doc/notes`).
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with every row at each corner, the operating conditions, the trim, the start-up and stream-loss sequence and the main curves.
+- `doc/sequencer.rst`: the sequencer, its testbenches and its OpenROAD flow.
+- `doc/watchdog.rst`: the stream watchdog and its block testbench.
 - `doc/model.rst`: the real-number model, its figures at the locked corners, its sweeps and its error against the transistors.
 - `doc/block_parameters.rst`: how the model's block parameters are extracted at a corner, with their values.
 - `doc/production_trim.rst`: the production trim on the whole loop, its read timing and its 30-sample spread.
