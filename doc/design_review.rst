@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - G = 3.0 lowers the open-loop rejection at 65% duty, and ripple that enters at int1's input is not suppressed by the loop, which can cost 1 to 3 dB under mismatch.
      - medium
      - Int1's OTA needs at least 72 dB of differential supply rejection at 10 kHz, held by an own row under mismatch samples.
-     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted). The psrr run at ss_hot under five mismatch samples (``make psrr-mismatch``, outside CI) gave 54.07 to 57.68 dB with 1 µm resistor units, two samples below 55 dB: the bridge common mode reaches int1 through mismatched R_fb strings (Ripple rejection under mismatch, under ``doc/notes``). R_in and R_fb are now 2 µm wide units, and own row ``int1_battery_rejection`` (at least 70 dB under 30 samples) holds int1's rejection of the battery ripple through AVDD and the bridge common mode: 71.52 dB worst at tt. The psrr run under the same five samples then gave 55.17 to 57.73 dB, with C1 = 15 pF, the regeneration capacitance and the rail clamps 54.79 to 57.64 dB (sample 2 below 55 dB, in records whose inductors started with no current), and after the inductor start fix 55.11 to 58.32 dB, every sample at 55 dB or more.
+     - ``psrr`` bench at every corner (row ``psrr_10k``) and own row ``ota_psrr`` (94.1 dB worst of 30 samples at tt, int1 extracted). The psrr run at ss_hot under five mismatch samples (``make psrr-mismatch``, outside CI) gave 54.07 to 57.68 dB with 1 µm resistor units, two samples below 55 dB: the bridge common mode reaches int1 through mismatched R_fb strings (Ripple rejection under mismatch, under ``doc/notes``). R_in and R_fb are now 2 µm wide units, and own row ``int1_battery_rejection`` (at least 70 dB under 30 samples) holds int1's rejection of the battery ripple through AVDD and the bridge common mode: 71.52 dB worst at tt. The psrr run under the same five samples then gave 55.17 to 57.73 dB, with C1 = 15 pF, the regeneration capacitance and the rail clamps 54.79 to 57.64 dB (sample 2 below 55 dB, in records whose inductors started with no current), and after the inductor start fix 55.11 to 58.32 dB, every sample at 55 dB or more. Eight samples on the same seeds (``make psrr-mismatch``, 2026-12-24) gave 55.11 to 58.43 dB with the 2 µm units (commit d7d3685) and 57.25 to 57.96 dB after R_in and R_fb became units of four times the area (commit 3fb8ad5), a spread of 0.72 dB against 3.33 dB (Ripple rejection under mismatch, under ``doc/notes``).
    * - R16
      - At ff_cold the stream's 200 Ω source lowers the effective G·VIO to 3.585 V, so the ripple crest drives int1 back toward the threshold, and a VIO below 1.19 V is not covered.
      - medium
