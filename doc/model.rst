@@ -26,13 +26,15 @@ The model reads its block parameters from a parameter file of ``name value`` lin
      - on-resistance of one leg's PMOS and NMOS
 
 
+The model also holds what the sequencer acts on. ``model/celda_bias.sv`` is the bias start-up: its current ramps to its level over a start time after the bias enable rises and drops at once when it falls. celda_amplifier has an enable: while it is low, both legs are held low and the three integrators are held at their start state, and they are released together. The model's own top level ties the enable high and starts the bias, so every figure below is unchanged by them (the model bench gave the same figures and byte-identical records before and after, at tt, 2026-12-24). The sequencer's testbench uses both (Sequencer).
+
 ``scripts/model.tcl`` builds the model in a folder, runs it and returns its figures. From the command line::
 
     tclsh scripts/model.tcl psrr PARAMS FOLDER FREQ DUTY RIPPLE    # psrr_db, ripple amplitude in V
     tclsh scripts/model.tcl thdn PARAMS FOLDER TONE_HZ POWER_W     # thdn_pct, 20 Hz to 20 kHz
     tclsh scripts/model.tcl pout PARAMS FOLDER TONE_HZ             # pout_mw at 1% THD+N
 
-Ripple rejection is the pin ripple over the differential load ripple, by Fourier over whole ripple periods after 250 µs of settling. THD+N scales the modulation depth until the tone's power is within 0.3% of its target (at most four tries on 2 ms records), then measures ten tone periods. Where that record's power is more than 1% off its target, as in a loop that oscillates, THD+N is taken at the power reached and the power is printed. More than 10% off, the amplifier holds no 50 mW tone, and the model bench prints that in place of ``thdn_pct``, so the row fails for want of its figure. The output power at 1% THD+N bisects the depth over four tone periods, between the depth of about 50 mW and 0.96 (the stream's 2 to 98% duty), or between 0.02 and the depth of 50 mW where THD+N is already above 1% there. Each exits non-zero when the model fails to build or run, or writes a short or garbled record. ``make model-sweeps`` writes THD+N and efficiency against output power at 1 kHz, and ripple rejection against ripple frequency and duty, under ``build/model_sweeps/`` (set ``MODEL_PARAMS`` for another parameter file). ``make model-step-check`` runs every figure at its step and at half of it (Model step check, under ``doc/notes``).
+Ripple rejection is the pin ripple over the differential load ripple, by Fourier over whole ripple periods after 250 µs of settling. THD+N scales the modulation depth until the tone's power is within 0.3% of its target (at most four tries on 2 ms records), then measures ten tone periods. Where that record's power is more than 1% off its target, as in a loop that oscillates, THD+N is taken at the power reached and the power is printed. More than 10% off, the amplifier holds no 50 mW tone, and the model bench prints that in place of ``thdn_pct``, so the row fails for want of its figure. The output power at 1% THD+N bisects the depth over four tone periods, between the depth of about 50 mW and 0.96 (the stream's 2 to 98% duty), or between 0.02 and the depth of 50 mW where THD+N is already above 1% there. Each exits non-zero when the model fails to build or run, or writes a short or garbled record. ``make model-sweeps`` writes THD+N and efficiency against output power at 1 kHz, ripple rejection against ripple frequency and duty, and the bridge edges per stream period against duty at 3.0, 3.3 and 3.6 V (``make model-tracking``), under ``build/model_sweeps/`` (set ``MODEL_PARAMS`` for another parameter file). ``make model-step-check`` runs every figure at its step and at half of it (Model step check, under ``doc/notes``).
 
 Block parameters
 ----------------
