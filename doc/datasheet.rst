@@ -107,7 +107,7 @@ The loop follows the stream only while the bridge can deliver G·VIO·(2d − 1)
      - not run
      - 12 to 88%
 
-The model figures come from ``make plots`` on 2026-12-24 (commit 15cf5c1, the model tracking sweep with the block parameters that the model bench extracted at tt and ss_hot, each duty run for 250 µs of settling and read over the next 25 µs, on a grid of 1 to 3 points of duty). The transistor points come from the duty-end testbench at tt, 3.3 V (``signoff sim signoff/celda.toml duty_ends --corner tt --at duty=...``, 20 µs records with int1 extracted, read over the last 5 µs, same day, commits 4672599 to 15cf5c1): 2.000 edges per period at 14, 84 and 86%, 0.667 at 12%, 2.667 at 88% (an extra pulse near the clip) and none at 92%. The transistors clip about 4 points of duty earlier than the model, so the last column takes 4 points off the model's wider range at 3.0 and 3.6 V. The ripple trough narrows the range further: at ss_hot and 80% duty, 200 mV of ripple at 3.0 V clipped the whole loop (Whole-loop starts).
+The model figures come from ``make plots`` on 2026-12-24 (commit 15cf5c1, the model tracking sweep with the block parameters that the model bench extracted at tt and ss_hot, each duty run for 250 µs of settling and read over the next 25 µs, on a grid of 1 to 3 points of duty). The transistor points come from the duty-end testbench at tt, 3.3 V (``signoff sim signoff/celda.toml duty_ends --corner tt --at duty=...``, 20 µs records with int1 extracted, read over the last 5 µs, same day, commits 4672599 to 4a34b19, which differ only in files these runs do not read): 2.000 edges per period at 14, 84 and 86%, 0.667 at 12%, 2.667 at 88% (an extra pulse near the clip) and none at 92%. The transistors clip about 4 points of duty earlier than the model, so the last column takes 4 points off the model's wider range at 3.0 and 3.6 V. The ripple trough narrows the range further: at ss_hot and 80% duty, 200 mV of ripple at 3.0 V clipped the whole loop (Whole-loop starts).
 
 The stream may still run from 2 to 98% duty. Outside the tracking range the output clips, the watchdog does not mute, and the loop recovers within a few carrier periods when the duty returns (Whole-loop runs outside CI, Clipping recovery).
 
