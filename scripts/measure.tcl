@@ -300,7 +300,9 @@ proc measure::crossings {times values threshold tstart tstop} {
 }
 
 # times of the samples at which a waveform has crossed a threshold inside a window
-proc measure::crossing_times {caller times values threshold tstart tstop} {
+#
+# The direction is both, rise or fall.
+proc measure::crossing_times {caller times values threshold tstart tstop {direction both}} {
     check_window $caller $times $values $tstart $tstop
     if {![string is double -strict $threshold]} {
         error "$caller: threshold '$threshold' is not a number"
@@ -310,7 +312,7 @@ proc measure::crossing_times {caller times values threshold tstart tstop} {
     set state {}
     foreach t $window_times x $window_values {
         set above [expr {$x >= $threshold}]
-        if {$state ne "" && $above != $state} {
+        if {$state ne "" && $above != $state && ($direction eq "both" || ($direction eq "rise") == $above)} {
             lappend marks $t
         }
         set state $above
@@ -432,20 +434,7 @@ proc measure::interpolate {abscissae values at} {
 
 # times at which a waveform rises through a threshold inside a window
 proc measure::rising_times {caller times values threshold tstart tstop} {
-    check_window $caller $times $values $tstart $tstop
-    if {![string is double -strict $threshold]} {
-        error "$caller: threshold '$threshold' is not a number"
-    }
-    lassign [clip $times $values $tstart $tstop] window_times window_values
-    set marks {}
-    set previous {}
-    foreach t $window_times x $window_values {
-        if {$previous ne "" && $previous < $threshold && $x >= $threshold} {
-            lappend marks $t
-        }
-        set previous $x
-    }
-    return $marks
+    return [crossing_times $caller $times $values $threshold $tstart $tstop rise]
 }
 
 # follower edges in each period of a reference
@@ -590,7 +579,7 @@ proc measure::longest_gap {times values threshold tstart tstop} {
 #
 # Counts a window that starts with the enable low, and every fall through the threshold.
 proc measure::mutes {times enable threshold tstart tstop} {
-    set falls [rising_times measure::mutes $times [lmap x $enable {expr {-$x}}] [expr {-$threshold}] $tstart $tstop]
+    set falls [crossing_times measure::mutes $times $enable $threshold $tstart $tstop fall]
     lassign [clip $times $enable $tstart $tstop] window_times window_values
     return [expr {[llength $falls] + ([lindex $window_values 0] < $threshold)}]
 }
