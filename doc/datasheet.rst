@@ -130,7 +130,9 @@ Offset trim
 
 Trim each part once, as a tester would. Hold the stream at 50% duty, read the differential DC between OUTA and OUTB through an RC filter on each output, and set T4 to T0 by a binary search from the MSB, keeping each bit while the offset is at or below zero. Then compare the result with the code above it and keep the one nearer zero. Code k shifts the output by (k − 15.5) steps, rising with k. The procedure is ``production::trim`` in ``scripts/production_trim.tcl`` (Production trim).
 
-TRIM_PARAGRAPH
+One step is about 1.58 mV at VIO = 1.2 V, and the spans from the mean of codes 15 and 16 reach about −24.5 mV at code 0 and +24.4 mV at code 31 (trim rows in the table above). The DAC injects from voltages derived from VIO through resistor ratios, so its step and spans scale with VIO, about ±20.3 mV per volt of VIO at each end: at VIO = 1.14 V the spans were −23.33 and +23.19 mV (trim testbench at ff_cold with VIO at 1.14 V, ``signoff sim``, 2026-12-23, commit 6ccc0be, int1 extracted). If your VIO runs low, expect the span to shrink with it.
+
+The pre-trim offset of 30 mismatch samples lies within the span (stretch row offset_pretrim), and after the servo trim every sample lies within ±2 mV (row offset_trimmed). On the whole loop, the production trim left all 30 mismatch samples of ``make trim-production`` within −0.55 to +0.82 mV (2026-12-24, commit d76ccad, the int1 drawn before its hold switches and larger resistor units), and CI runs it on two samples (own row production_trim_offset).
 
 Start-up, mute and stream loss
 ------------------------------
