@@ -172,7 +172,7 @@ STREAM_LOSS_PARAGRAPH
 Curves
 ------
 
-The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, PLOTS_RUN), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.4 dB, row model_match), so read the low-frequency part as an estimate. Beyond the tracking range (about 20 and 80% duty at 3.0 V) the loop clips and rejects little ripple.
+The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, PLOTS_RUN), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.4 dB, row model_match), so read the low-frequency part as an estimate. The 55 dB of psrr_10k is specified at 65% duty. Further from 50% duty the open-loop rejection falls, and at ss_hot (3.0 V) the model gives about 53 dB at 20% and 52 dB at 80% duty; beyond the tracking range the loop clips and rejects little ripple.
 
 .. image:: plot_efficiency_thdn.png
 
