@@ -125,7 +125,7 @@ Vunit_in unit_in 0 1
 XRunit_in unit_in unit_half 0 rppd w=4u l=176.5u
 XRunit_in2 unit_half 0 0 rppd w=4u l=176.5u
 Vunit_int2 unit_int2 0 1
-XRunit_int2 unit_int2 0 0 rppd w=1u l=74.54u
+XRunit_int2 unit_int2 0 0 rppd w=1u l=62.07u
 Vunit_sense unit_sense 0 1
 XRunit_sense unit_sense 0 0 rppd w=1u l=190u
 

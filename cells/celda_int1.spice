@@ -42,8 +42,11 @@ XRFB6a fb10 fb11 agnd rppd w=4u l=176.5u
 XRFB6b fb11 vgp agnd rppd w=4u l=176.5u
 
 * integrating capacitors
-XCP vgn platep cap_cmim w=99.95u l=99.95u       ; 15 pF keeps the OTA out of slewing, top plate joined to outp by the level above
-XCN vgp platen cap_cmim w=99.95u l=99.95u
+* C1 is 18 pF, not 15, because the larger R_fb units delay the bridge's feedback by about 21 ns
+* and int1 ramps that much longer before each bridge edge. Int2's input resistors are scaled by
+* 15/18 to keep the loop's transfer.
+XCP vgn platep cap_cmim w=109.49u l=109.49u     ; 18 pF keeps the OTA out of slewing, top plate joined to outp by the level above
+XCN vgp platen cap_cmim w=109.49u l=109.49u
 
 * hold switches
 * While muted, each virtual ground is tied to its capacitor's plate, so the OTA follows with zero

@@ -2,11 +2,12 @@
 .subckt celda_int2 inp inn outp outn platep platen vio avdd agnd ibias hold holdb
 
 * input resistors
-* Int1 integrates into 15 pF, so its outputs swing a third as far and int2 takes them through a third of the resistance.
-XRA1 inp a1 agnd rppd w=1u l=74.54u                 ; 2 x 19.335 k = 38.67 k
-XRA2 a1 vgn agnd rppd w=1u l=74.54u
-XRB1 inn b1 agnd rppd w=1u l=74.54u
-XRB2 b1 vgp agnd rppd w=1u l=74.54u
+* Int1 integrates into 18 pF, so int2 takes its outputs through 15/18 of the 38.44 k that went with
+* 15 pF, and R_fb C1 R_in2 C2 and the loop's transfer stay as they were.
+XRA1 inp a1 agnd rppd w=1u l=62.07u                 ; 2 x 16.02 k = 32.03 k, heads of 35 ohm included
+XRA2 a1 vgn agnd rppd w=1u l=62.07u
+XRB1 inn b1 agnd rppd w=1u l=62.07u
+XRB2 b1 vgp agnd rppd w=1u l=62.07u
 
 * integrating networks
 XCP vgn zp cap_cmim w=182.5u l=182.5u              ; 50 pF

@@ -170,9 +170,9 @@ if {[catch {
     rows::row 1.0 $tall $first [expr {$first + 33}]
 
     # integrating capacitors in common centroid, with the Miller and sense capacitors
-    # Each side's 15 pF is twelve 28.85 um units, because the generator draws no cmim
-    # wider than 30 um. Twelve units match the schematic's area within 0.02%.
-    set unit 28.85
+    # Each side's 18 pF is sixteen 27.37 um units in four rows, because the generator draws
+    # no cmim wider than 30 um. Sixteen units match the schematic's area within 0.02%.
+    set unit 27.37
     set capa [rows::cap $unit vgn platep]
     set capb [rows::cap $unit vgp platen]
     set outer [list $capa $capb $capb $capa $capa $capb $capb $capa]
@@ -180,6 +180,7 @@ if {[catch {
     rows::row 2.0 [list [rows::cap 20 x1n ccp] {*}$outer [rows::cap 20 x1p ccn]]
     rows::row 2.0 [list [rows::cap 12 outp vcs] {*}$inner [rows::cap 12 outn vcs]]
     rows::row 2.0 $outer
+    rows::row 2.0 $inner
 
     # hold switches in a row of their own above the capacitors, one side the mirror of the other
     # Their drains meet the plates in the channel below. Placed beside the OTA, the two plate

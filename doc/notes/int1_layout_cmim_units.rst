@@ -11,4 +11,6 @@ Each side is now twelve units of 28.85 um, the unit of the earlier 5 pF layout. 
     B A A B B A A B
     A B B A A B B A
 
-Each side has four units in every row, and every row reads the same from both ends, so both centroids fall on the middle of the block. The Miller capacitors end the lowest row and the output sense capacitors the middle one. The kit's KLayout PCell allows a cmim of up to 8 pF, so the 30 um limit belongs to the Magic generator and not to the design rules. After you change a unit, check the cap_cmim sizes in ``build/extracted/celda_int1.spice``.
+Each side has four units in every row, and every row reads the same from both ends, so both centroids fall on the middle of the block. The Miller capacitors end the lowest row and the output sense capacitors the middle one. When C1 grew to 18 pF (109.49 um square in the schematic), each side became sixteen units of 27.37 um in four rows of eight, the fourth row repeating the second. The units hold 11986 um2 against the schematic's 11988 um2, and the model gives 18.05 pF for them against 18.00 pF. The extra row makes the cell 31 um taller.
+
+The kit's KLayout PCell allows a cmim of up to 8 pF, so the 30 um limit belongs to the Magic generator and not to the design rules. After you change a unit, check the cap_cmim sizes in ``build/extracted/celda_int1.spice``.
