@@ -9,7 +9,7 @@ Block diagram
 ::
 
     INP,INN ─R_in─┐                       ┌─ int2 ─ int3 ─ comparator ─┬─ driver A ─ leg A ─ OUTA ─ L,C ─┐
-    (1.2 V PWM)   ├─ int1 (OTA, 15 pF) ───┘  (series-RC zeros)          └─ driver B ─ leg B ─ OUTB ─ L,C ─┤ 16 Ω
+    (1.2 V PWM)   ├─ int1 (OTA, 18 pF) ───┘  (series-RC zeros)          └─ driver B ─ leg B ─ OUTB ─ L,C ─┤ 16 Ω
     OUTA,OUTB ─R_fb┤        ▲ hold                                              ▲ enable                  │
     trim DAC ─────┘        │                                                   │                          ┘
                    stream watchdog (INP, INN) ─────────────────────────────────┘
@@ -180,7 +180,7 @@ The curves come from the real-number model with the block parameters that the mo
 
 .. image:: plot_psrr_duty.png
 
-The first integrator as drawn in Magic, 361 × 540 µm (``layout/celda_int1.tcl``, picture by ``make plot``):
+The first integrator as drawn in Magic, 361 × 571 µm (``layout/celda_int1.tcl``, picture by ``make plot``):
 
 .. image:: celda_int1_layout.png
 
