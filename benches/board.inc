@@ -11,8 +11,7 @@
 * testbenches keep Gear.
 .option method=trap klu
 
-* battery behind 0.1 ohm, ripple optional
-Vbattery battery 0 dc {vdd} sin({vdd} {ripple} {ripple_hz})
+* battery behind 0.1 ohm, from the deck's supplies include
 Rbattery battery supply 0.1
 
 * supply pin decoupling
@@ -20,7 +19,6 @@ Cdecouple supply decouple 1u
 Rdecouple decouple 0 20m
 
 * stream rail and stream behind 200 ohm
-Vvio vio_source 0 {vio}
 Rvio vio_source vio 1
 Rstream_p stream_p inp 200
 Rstream_n stream_n inn 200

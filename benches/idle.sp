@@ -1,5 +1,6 @@
 Idle battery current
 .param ripple=0 ripple_hz=10k load_dc=0
+.include benches/supplies.inc
 .include benches/board.inc
 .include benches/start.inc
 .include cells/celda_int2.spice

@@ -1,5 +1,6 @@
 Class-D loop margin
 .param ripple=0 ripple_hz=10k
+.include benches/supplies.inc
 .include benches/board.inc
 .include cells/celda_int2.spice
 .include cells/celda_int3.spice

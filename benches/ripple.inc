@@ -4,6 +4,7 @@
 * and a start from the unclipped value held OUTA above PVDD (Whole-loop start at high duty note).
 .param load_dc={max(-0.97*vdd, min(0.97*vdd, 3*vio*(2*duty-1)))*16/(16+2*0.566)}
 .csparam tstop={tstop}
+.include benches/supplies.inc
 .include benches/board.inc
 .include benches/start.inc
 .include cells/celda_int2.spice

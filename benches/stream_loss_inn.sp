@@ -1,5 +1,6 @@
 Stream loss with INN stuck low
 .param ripple=0 ripple_hz=10k load_dc=0
+.include benches/supplies.inc
 .include benches/board.inc
 .include benches/start.inc
 .include build/stimulus/stuck_inn.inc

@@ -1,6 +1,7 @@
 Whole-loop wake-up
 .param ripple=0 ripple_hz=10k duty=0.5 tstop=20u
 .csparam tstop={tstop}
+.include benches/supplies_ramp.inc
 .include benches/board.inc
 .include cells/celda_int2.spice
 .include cells/celda_int3.spice
@@ -24,18 +25,9 @@ Vstream_p stream_p 0 pulse(0 {vio} 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 
 * start muted with the filter empty
-* EN is low, so the bias is off and both legs are low; the filter capacitors start discharged
-* and the inductors carry no current.
-.ic v(supply)={vdd} v(decouple)=0 v(loadp)=0 v(loadn)=0 v(outa)=0 v(outb)=0
-
-* hold the loop filter at its start state for the operating point
-* The hold switches keep it there while muted. With the bias off and nothing held, the
-* operating point and its transient fallback stopped on a singular matrix (Wake-up operating
-* point note).
-.ic v(xcelda.xcore.y1p)={vio} v(xcelda.xcore.y1n)={vio} v(xcelda.xcore.y2p)={vio} v(xcelda.xcore.y2n)={vio}
-+ v(xcelda.xcore.y3p)={vio} v(xcelda.xcore.y3n)={vio}
-+ v(xcelda.xcore.xint2.zp)={vio} v(xcelda.xcore.xint2.zn)={vio} v(xcelda.xcore.xint3.zp)={vio} v(xcelda.xcore.xint3.zn)={vio}
-+ v(xcelda.xcore.xint2.vgp)={vio} v(xcelda.xcore.xint2.vgn)={vio} v(xcelda.xcore.xint3.vgp)={vio} v(xcelda.xcore.xint3.vgn)={vio}
+* The rails rise from zero with EN low, so the bias is off, both legs are low, the filter
+* capacitors are empty and the inductors carry no current. A start at the full rails with the
+* bias off stopped in its operating point (Wake-up operating point note).
 
 * start the watchdog's timers empty
 * An operating point has seen no stream edge, so it would start every timer charged.

@@ -170,6 +170,7 @@ puts $deck "Whole loop in a production trim at 50% duty
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .param ripple=0 ripple_hz=10k load_dc=0
+.include $root/benches/supplies.inc
 .include $root/benches/board.inc
 * The sparse solver in place of KLU, because a resume with KLU stopped at its first step
 * on one sample, where the same pause with the sparse solver went through (Paused transient
