@@ -119,7 +119,7 @@ The kit rates HV gates to 3.3 V at the lengths used here. The battery range reac
 Performance
 -----------
 
-RESULTS_PARAGRAPH
+The table below is written by ``scripts/datasheet_table.tcl`` from the CI run on commit aef7d08 (2026-12-24). Every binding row of the specification is met at every corner, and every own row but the stretch rows listed under Open items.
 
 .. include:: datasheet_results.rst
 
@@ -161,18 +161,35 @@ The sequencer (``logic/celda_seq.sv``) runs from CLK and acts only while EN chan
      - both enables low at once
      - asynchronous
 
-WAKEUP_PARAGRAPH
+The wake-up testbench (``benches/wakeup.sp``) runs the whole amplifier with its sequencer, which ngspice runs through d_cosim. The battery and VIO rise from zero in 0.5 µs with EN low, so the amplifier starts muted with the filter empty, and EN rises at 1 µs with CLK running and the stream at 50% duty. In the CI run the loop had two bridge edges per stream period over the last two stream periods at every corner (row wakeup_edges), and it tracked from the first stream period after the release. The load swing that the release adds, averaged over each carrier period, was 175.0 mV at tt, 181.3 at ss_hot, 181.8 at ss_cold and 166.4 at ff_cold, against an aim of 10 mV (stretch row wakeup_click, missed). The release falls at whatever phase of the stream the sequencer's count ends, and the comparator starts from its held decision, so the first carrier periods after the release are unbalanced and the loop's integrators pay that area back over about 10 µs. The integrators' hold keeps the swing to that, where without it they would start from their clamps.
 
 The stream watchdog (``cells/celda_watchdog.spice``) needs no clock. It holds an RC timer for each level of each stream line, so it mutes the bridge (both legs low) and holds the three integrators once INP or INN has had no edge for its timeout, and it releases them at the next edges. Its timer is shown at every corner on its own testbench with the drivers and bridge it feeds.
 
-WATCHDOG_TABLE
+.. list-table:: Watchdog mute time from the stuck line's last edge (block testbench, schematic, CI run on commit aef7d08 (2026-12-24))
+   :header-rows: 1
 
-STREAM_LOSS_PARAGRAPH
+   * - Line stuck
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - INP high
+     - 6.51 µs
+     - 8.14 µs
+     - 7.84 µs
+     - 5.17 µs
+   * - INN low
+     - 6.52 µs
+     - 8.15 µs
+     - 7.85 µs
+     - 5.18 µs
+
+On the whole loop, with INP stuck high after two normal stream periods (the host's clock stopped, INN stuck low with it), both legs were low 6.51 µs after the last edge at tt and 5.17 µs at ff_cold (row stream_loss_mute, at most 10 µs). Until the mute, the loop follows the stuck stream, so the load carries full-scale DC for the mute time (about 1.7 V at tt), and it decays while muted. When the stream returned, the loop had two edges per stream period from stream period 0 at tt and 0 at ff_cold after the return (row stream_loss_resume), and the release added 0.0 and 0.0 mV to the load beyond where it stood (stretch row stream_loss_click). With INN stuck low and INP still running, both legs were low 6.52 µs after INN's last edge at tt (row stream_loss_inn_mute). With the stream at 2% and 98% duty the watchdog never muted (rows duty_ends_mutes, watchdog_duty_2 and watchdog_duty_98), although the loop clips there.
 
 Curves
 ------
 
-The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, PLOTS_RUN), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.4 dB, row model_match), so read the low-frequency part as an estimate. The 55 dB of psrr_10k is specified at 65% duty. Further from 50% duty the open-loop rejection falls, and at ss_hot (3.0 V) the model gives about 53 dB at 20% and 52 dB at 80% duty; beyond the tracking range the loop clips and rejects little ripple.
+The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, 2026-12-24, commit 15cf5c1, when C1 was still 15 pF with int2 at 38.67 k; the scaling to 18 pF keeps the loop transfer, and the curves were not drawn again after it), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.4 dB, row model_match), so read the low-frequency part as an estimate. The 55 dB of psrr_10k is specified at 65% duty. Further from 50% duty the open-loop rejection falls, and at ss_hot (3.0 V) the model gives about 53 dB at 20% and 52 dB at 80% duty; beyond the tracking range the loop clips and rejects little ripple.
 
 .. image:: plot_efficiency_thdn.png
 
@@ -187,4 +204,11 @@ The first integrator as drawn in Magic, 361 × 571 µm (``layout/celda_int1.tcl`
 Open items
 ----------
 
-OPEN_ITEMS
+These items stand on ``signoff/pending``, which CI prints:
+
+- A-weighted noise (stretch row noise_a): 39.3 µV at tt against 25 µV, set by the flicker noise of the OTA's input pair.
+- Comparator delay (stretch row comparator_delay): up to 17.2 ns at ss_hot against a 15 ns budget, because its latch carries real capacitance that the simulator's steps resolve.
+- Wake-up click (stretch row wakeup_click): the release adds about 170 to 180 mV at the load, against an aim of 10 mV.
+- Trim span at low VIO: the span scales with VIO (Offset trim).
+- Int1's swing at two corner crossings that pair bcs passives with a supply below 3.6 V was above its budget before C1 went to 18 pF, and the crossings were not run again.
+- CPU time of CI and of a whole-loop run, above the plan's budgets.

@@ -243,7 +243,18 @@ Every CI run below was made on a clean clone with an empty HOME on this kind of 
      - 46.4 min
      - 194.4 CPU min (11,579 s user, 84 s system)
      - SIGNOFF OPEN; the production trim on the sparse solver, 0.57 and 0.73 mV; every other figure as on 4ae1464
-
+   * - e0d3e94, 2026-12-24
+     - 8
+     - up to four hand ngspice runs for part of the time
+     - 35.6 min
+     - 227.0 CPU min (13,529 s user, 91 s system)
+     - the sequencer with its flow, the watchdog testbench and the wake-up, stream-loss and duty-end whole-loop runs added; SIGNOFF FAIL, because the production trim's netlist lacked the watchdog and the wake-up run at tt stopped in its operating point (Wake-up operating point note)
+   * - aef7d08, 2026-12-24
+     - 8
+     - nothing else running
+     - 40.0 min
+     - 277.1 CPU min (16,518 s user, 110 s system)
+     - SIGNOFF PASS for celda and celda_int1; the wake-up run starts from zero rails, and the production trim's netlist holds the watchdog
 The two-core run is not a two-core machine, whose cache and memory may differ. A whole-loop run costs about 1.45 times as much with eight runs at once as with two (Second pass, above), so on an idle machine a two-core run should need less CPU in all than an eight-core run.
 
 The run on commit 4ae1464 is within the plan's 30 minutes on eight cores and 200 CPU minutes. No two-core run was made on it. Since a whole-loop run costs less CPU with two runs at a time than with eight, its 160 CPU minutes should fit two cores in about 80 minutes of wall time, against the 120-minute limit. A larger maximum step on every whole-loop run, now that the starts agree with themselves, was not tried in this step.

@@ -14,57 +14,40 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the CI run on commit d76ccad (2026-12-24, a clean clone with an empty HOME, eight cores shared with six to seven other ngspice runs), which took 46.4 minutes of wall time and 194 CPU minutes and ended SIGNOFF OPEN. With nothing else running, the CI run on commit 4ae1464 gave the same figures, but for the production trim's, in 23.5 minutes and 160 CPU minutes (Whole-loop cost note).
+The figures below come from the CI run on commit aef7d08 (2026-12-24, a clean clone with an empty HOME, eight cores with nothing else running), which took 40.0 minutes of wall time and 277 CPU minutes and ended SIGNOFF PASS for both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
-| psrr_10k | ≥ 55 dB | int1 extracted | 62.21 | 57.76 | 58.23 | 66.66 | psrr |
-| efficiency | ≥ 80% | int1 extracted | 88.16 | 86.21 | 88.20 | 89.05 | tone |
-| dead_time_min | ≥ 1 ns | schematic | 2.25 | 3.26 | 2.53 | 1.60 | deadtime |
-| dead_time_max | ≤ 5 ns | schematic | 2.49 | 3.80 | 3.00 | 1.72 | deadtime |
-| offset_trimmed | ±2 mV, 30 samples | int1 extracted | −0.78 to 0.77 | | | | trim |
-| idle_current | ≤ 2 mA | int1 extracted | 1.188 |  |  |  | idle |
-| thdn_1k | ≤ 0.1% | model, parameters from int1 extracted | 0.0015 | 0.0022 | 0.0019 | 0.0011 | model |
-| pout_1pct | ≥ 160 mW at 3.0 V | model, parameters from int1 extracted | | 218.0 | | | model |
-| model_match | ±3 dB | model against int1 extracted | +1.84 | +0.06 | +0.30 | +2.39 | psrr |
-| psrr_1k (stretch) | ≥ 75 dB | model, parameters from int1 extracted | 91.8 | 123.0 | 102.3 | 85.0 | model |
-| noise_a (stretch) | ≤ 25 µV | int1 extracted | 39.3 (missed) |  |  |  | noise |
-| offset_pretrim (stretch) | ±24 mV, 30 samples | int1 extracted | −22.1 to 13.5 | | | | trim |
-| function_tt, function | 7.2 to 9.2 dB | int1 extracted | 8.943 | 8.944 | 8.944 | 8.943 | tone |
-| ota_pm | ≥ 45° | int1 extracted | 53.1 | 56.2 | 56.4 | 49.4 | ota |
-| ota_cm_pm | ≥ 45° | int1 extracted | 65.3 | 68.5 | 68.3 | 61.4 | ota |
-| bias_startup | ≤ 20 µs | schematic | 1.12 | 1.63 | 1.34 | 0.79 | startup |
-| loop_pm | ≥ 30° | int1 extracted | 44.5 | 50.1 | 49.6 | 36.2 | loop |
-| trim_span_neg | ≤ −24 mV | int1 extracted | −24.50 | −24.46 | −24.48 | −24.54 | trim |
-| trim_span_pos | ≥ 24 mV | int1 extracted | 24.36 | 24.34 | 24.38 | 24.39 | trim |
-| trim_step | ≤ 1.6 mV | int1 extracted | 1.584 | 1.581 | 1.582 | 1.587 | trim |
-| trim_monotonic | ≥ 0.05 mV, 30 samples | int1 extracted | 1.564 to 1.569 | | | | trim |
-| logic rows (5) | see limits | | open: sequencer not built | | | | logic, flow |
-| quiet_load_10k (own) | ≤ 4.7 µV | int1 extracted | 0.38 |  |  | 0.71 | quiet |
-| production_trim_offset (own) | ±2 mV, 2 samples | int1 extracted | 0.57 to 0.73 | | | | trim_production |
-| mismatch_edges (own) | 2.0, 5 samples | int1 extracted | 2.000 on every sample | | | | mismatch |
-| mismatch_offset (own) | ±24 mV, 5 samples | int1 extracted | −7.58 to 15.04 | | | | mismatch |
-| tone_edges (own) | 2.0 | int1 extracted | 2.000 | 2.000 | 2.000 | 2.000 | tone |
-| psrr_edges (own) | 2.0 | int1 extracted | 2.000 | 2.000 | 2.000 | 2.000 | psrr |
-| int1_swing (own) | ≤ 0.8 V | int1 extracted | 0.741 | 0.763 | 0.729 | 0.664 | psrr |
-| int1_vg_10k (own) | ≤ 20 µV | int1 extracted | 0.57 | 0.62 | 0.65 | 0.63 | psrr |
-| int1_vg_mean (own) | ±1 mV | int1 extracted | 0.002 | 0.002 | 0.003 | 0.001 | psrr |
-| int1_source (own) | ≥ 1.5 | int1 extracted | 2.21 | 2.57 | 1.91 | 1.99 | ota |
-| comparator_hysteresis (own) | ≥ 94 mV | schematic | 113.0 | 130.3 | 104.4 | 98.8 | comparator |
-| comparator_delay (own, stretch) | ≤ 15 ns | schematic | 14.98 | 17.19 (missed) | 15.42 (missed) | 13.27 | comparator |
-| ota_psrr (own) | ≥ 72 dB, 30 samples | int1 extracted | 93.8 to 99.0 | | | | ota_supply |
-| int1_battery_rejection (own) | ≥ 70 dB, 30 samples | int1 extracted | 71.3 to 98.1 | | | | ota_supply |
-| bridge_overshoot (own) | ≤ 1.5 V | int1 extracted | 0.675 | 0.692 | 0.685 | 0.672 | tone |
-| segment_phase (own) | ≤ 3° | schematic | 0.14 | 0.16 | 0.15 | 0.13 | segments |
-| trim_step_mismatch (own) | ≤ 1.6 mV, 30 samples | int1 extracted | 1.582 to 1.586 | | | | trim |
-| trim_span_neg_mismatch (own) | ≤ −24 mV, 30 samples | int1 extracted | −24.53 to −24.46 | | | | trim |
-| trim_span_pos_mismatch (own) | ≥ 24 mV, 30 samples | int1 extracted | 24.33 to 24.40 | | | | trim |
+| psrr_10k | ≥ 55 dB | int1 extracted | 61.90 | 57.49 | 58.02 | 66.15 | psrr |
+| efficiency | ≥ 80% | int1 extracted | 88.19 | 86.20 | 88.19 | 89.13 | tone |
+| dead_time_min | ≥ 1 ns | schematic | 2.25 | 3.26 | 2.53 | 1.6 | deadtime |
+| dead_time_max | ≤ 5 ns | schematic | 2.49 | 3.8 | 3 | 1.72 | deadtime |
+| offset_trimmed | ±2 mV, 30 samples | int1 extracted | -0.723 to 0.77 |  |  |  | trim |
+| idle_current | ≤ 2 mA | int1 extracted | 1.19 |  |  |  | idle |
+| thdn_1k | ≤ 0.1% | model | 0.0015 | 0.0022 | 0.0019 | 0.0011 | model |
+| pout_1pct | ≥ 160 mW at 3.0 V | model |  | 211.6 |  |  | model |
+| model_match | ±3 dB | model against int1 extracted | 2.11 | 0.305 | 0.492 | 2.98 | psrr |
+| function | 7.2 to 9.2 dB | int1 extracted | 8.94 | 8.94 | 8.94 | 8.94 | tone |
+| loop_pm | ≥ 30° | int1 extracted | 44.00 | 49.02 | 48.59 | 36.19 | loop |
+| ota_pm | ≥ 45° | int1 extracted | 52.70 | 55.75 | 56.01 | 49.08 | ota |
+| bias_startup | ≤ 20 µs | schematic | 1.12 | 1.63 | 1.34 | 0.794 | startup |
+| trim_step | ≤ 1.6 mV | int1 extracted | 1.58 | 1.58 | 1.58 | 1.59 | trim |
+| logic_bench | 0 failures | RTL on the model | 0 |  |  |  | logic |
+| logic_reset | 0 unknowns | RTL, Icarus | 0 |  |  |  | logic |
+| logic_slack_slow | ≥ 0 ns | routed layout | 0.604 |  |  |  | flow |
+| logic_slack_fast | ≥ 0 ns | routed layout | 0.108 |  |  |  | flow |
+| logic_routed | 0 violations | routed layout | 0 |  |  |  | flow |
+| wakeup_edges (own) | 2.0 | int1 extracted, sequencer in d_cosim | 2 | 2 | 2 | 2 | wakeup |
+| stream_loss_mute (own) | ≤ 10 µs | int1 extracted | 6.51 |  |  | 5.17 | stream_loss_inp |
+| watchdog_mute_inp (own) | 4 to 10 µs | schematic | 6.51 | 8.14 | 7.84 | 5.17 | watchdog |
+| duty_ends_mutes (own) | 0 at 2% and 98% | int1 extracted | 0 to 0 |  |  |  | duty_ends |
+| int1_swing (own) | ≤ 0.8 V | int1 extracted | 0.684 | 0.685 | 0.656 | 0.65 | psrr |
 
 Whole-loop testbenches integrate by the trapezoidal rule with KLU at a 2 ns maximum step and reltol 1e-4, and block testbenches use Gear. Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model rows use block parameters extracted at the corner from those same netlists (Block parameters of the model). A row with samples ran fixed-seed mismatch samples at typical, and its column gives the range. A row marked open or missed is on `signoff/pending`.
 
-The planted circuit faults are caught: no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min, and int2's zero resistors at a tenth of their length fail thdn_1k on the model. The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same run (zero DRC errors in the kit's KLayout deck, an LVS match, ota_pm on the extraction at every corner, 75.5° worst at ss_cold); its planted layout fault is caught by LVS. The cell measures 301 × 527 µm (`doc/celda_int1_layout.png`).
+The planted faults are caught: no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min, int2's zero resistors at a tenth of their length fail thdn_1k on the model, and a sequencer that releases the drivers after 16 clock periods fails logic_bench. The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same run (zero DRC errors in the kit's KLayout deck, an LVS match, ota_pm on the extraction at every corner, 73.98° worst at ff_cold); its planted layout fault is caught by LVS. The cell measures 361 × 571 µm (`doc/celda_int1_layout.png`).
 
-Outside CI, the production trim left all 30 mismatch samples within −0.55 to +0.82 mV, each at the servo trim bench's code (Production trim), the whole loop started at 2 to 98% duty at every locked corner and crossing (Whole-loop starts), every row was judged at five corner crossings, where int1's swing missed its budget at two (Corner crossings), and the model's sweeps of THD+N, efficiency and ripple rejection are in the Real-number model document.
+Outside CI, the production trim left all 30 mismatch samples within −0.55 to +0.82 mV, each at the servo trim bench's code (Production trim, on the int1 drawn before its hold switches), the whole loop started at 2 to 98% duty at every locked corner and crossing with the watchdog in the core and never muted (Whole-loop starts), eight mismatch samples of the ripple run at ss_hot spread over 0.72 dB with R_in and R_fb units of four times the area, against 3.33 dB before (Ripple rejection under mismatch note), every row was judged at five corner crossings, where int1's swing missed its budget at two (Corner crossings), and the model's sweeps of THD+N, efficiency and ripple rejection are in the Real-number model document.
 
 ## Running it
 
