@@ -20,10 +20,14 @@ Vstream_n stream_n 0 pulse({vio} 0 0 0.5n 0.5n {duty*2.5u-0.5n} 2.5u)
 
 .save v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn) v(xcore.enable)
 .save v(xcore.y1p) v(xcore.y1n) v(xcore.xint1.vgp) v(xcore.xint1.vgn)
+.save v(xcore.y2p) v(xcore.y2n) v(xcore.xint2.vgp) v(xcore.xint2.vgn)
+.save v(xcore.y3p) v(xcore.y3n) v(xcore.xint3.vgp) v(xcore.xint3.vgn)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2n $&tstop 0 2n
 wrdata ripple.txt v(outa) v(outb) v(loadp) v(loadn) v(supply) v(inp) v(inn) v(xcore.enable)
 + v(xcore.y1p) v(xcore.y1n) v(xcore.xint1.vgp) v(xcore.xint1.vgn)
++ v(xcore.y2p) v(xcore.y2n) v(xcore.xint2.vgp) v(xcore.xint2.vgn)
++ v(xcore.y3p) v(xcore.y3n) v(xcore.xint3.vgp) v(xcore.xint3.vgn)
 .endc

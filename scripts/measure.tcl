@@ -294,6 +294,14 @@ proc measure::peak {times values tstart tstop} {
     return $result
 }
 
+# largest voltage across either network of a differential integrator
+# Each network spans one output and the opposite virtual ground.
+proc measure::network_peak {times out_p out_n ground_p ground_n tstart tstop} {
+    set across_p [peak $times [difference $out_p $ground_n] $tstart $tstop]
+    set across_n [peak $times [difference $out_n $ground_p] $tstart $tstop]
+    return [expr {max(abs($across_p), abs($across_n))}]
+}
+
 # count threshold crossings in both directions
 proc measure::crossings {times values threshold tstart tstop} {
     return [llength [crossing_times measure::crossings $times $values $threshold $tstart $tstop]]

@@ -96,6 +96,19 @@ check::fails "peak of an empty window fails" {measure::peak {0 1 2} {0 1 2} 1 1}
 check::fails "peak of a garbled sample fails" {measure::peak {0 1 2} {0 x 2} 0 2}
 check::fails "peak of missing values fails" {measure::peak {0 1 2} {} 0 2}
 
+puts "  integrator network peak"
+set network_times {0 1 2 3}
+check::near "network peak on the p side" [measure::network_peak $network_times \
+    {1.2 1.9 1.3 1.2} {1.2 0.8 1.1 1.2} {1.0 1.0 1.0 1.0} {1.2 1.2 1.2 1.2} 0 3] 0.7 1e-12
+check::near "network peak on the n side" [measure::network_peak $network_times \
+    {1.2 0.8 1.1 1.2} {1.2 1.9 1.3 1.2} {1.2 1.2 1.2 1.2} {1.0 1.0 1.0 1.0} 0 3] 0.7 1e-12
+check::near "network peak below the virtual ground" [measure::network_peak $network_times \
+    {1.2 1.9 1.3 1.2} {1.2 0.3 1.1 1.2} {1.2 1.2 1.2 1.2} {1.2 1.2 1.2 1.2} 0 3] 0.9 1e-12
+check::fails "network peak of unequal lengths fails" {measure::network_peak {0 1 2} \
+    {1 2 1} {1 0 1} {1 1} {1 1 1} 0 2}
+check::fails "network peak of a garbled sample fails" {measure::network_peak {0 1 2} \
+    {1 x 1} {1 0 1} {1 1 1} {1 1 1} 0 2}
+
 puts "  crossings"
 lassign [sample_tones {1.0 1000.0 0.0} 2.1e-3] times values
 check::result "four crossings of zero" [expr {[measure::crossings $times $values 0.0 0.0 2e-3] == 4}]
