@@ -35,7 +35,7 @@ XCob outb 0 cparasitic c=200f
 * differences miss the set, and no tone meets 400 kHz minus another or three times another.
 * The crossover lies near 210 kHz at ss_hot and just above 220 kHz at tt, so the top tone is
 * 340 kHz.
-* The OTA output drives int2's 32.03 k input, so a series source here sees a low impedance behind it.
+* The OTA output drives int2's 48.05 k input, so a series source here sees a low impedance behind it.
 Vinject_p1 y1p i1p sin(0 10m 100k)
 Vinject_p2 i1p i2p sin(0 10m 140k)
 Vinject_p3 i2p i3p sin(0 10m 220k)

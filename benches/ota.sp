@@ -181,14 +181,14 @@ set idd_ua = "$&idd"
 * budget int1's output current
 * A stream edge that the bridge has not answered yet pulls the virtual ground through
 * R_in (two units) and R_fb (six units) to ground, and that current comes from the OTA
-* output through C1. Int2's input (two units of its own) and the sense divider (four
+* output through C1. Int2's input (three units of its own) and the sense divider (four
 * units) add their share at 0.4 V, the end of the output swing. The source capability is
 * the extra sink current at outp that pulls it 0.1 V below its operating point.
 let vg1 = (v(xint1.vgp)+v(xint1.vgn))/2
 let unit_in = -1/i(vunit_in)
 let unit_int2 = -1/i(vunit_int2)
 let unit_sense = -1/i(vunit_sense)
-let demand = vg1/(2*unit_in)+vg1/(6*unit_in)+0.4/(2*unit_int2)+0.4/(4*unit_sense)
+let demand = vg1/(2*unit_in)+vg1/(6*unit_in)+0.4/(3*unit_int2)+0.4/(4*unit_sense)
 set demand_ua = "$&demand"
 let out_rest = v(o1p)
 set out_rest = "$&out_rest"

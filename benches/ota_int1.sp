@@ -35,9 +35,11 @@ Xint1 sp sn outa outb outp outn platep platen vio avdd 0 ib t0 t1 t2 t3 t4 0 avd
 * int2 input resistors as load
 * Their far ends are int2's virtual grounds, which sit at VIO and are quiet in AC.
 XL1a outp l1a 0 rppd w=1u l=62.07u
-XL2a l1a vio 0 rppd w=1u l=62.07u
+XL2a l1a l2a 0 rppd w=1u l=62.07u
+XL3a l2a vio 0 rppd w=1u l=62.07u
 XL1b outn l1b 0 rppd w=1u l=62.07u
-XL2b l1b vio 0 rppd w=1u l=62.07u
+XL2b l1b l2b 0 rppd w=1u l=62.07u
+XL3b l2b vio 0 rppd w=1u l=62.07u
 
 * differential break between the OTA outputs and the capacitor plates
 Vip platep outp dc 0 ac 1

@@ -66,8 +66,8 @@ Rreceiver loadp loadn 16
 
 * hold switches across the three integrators' networks
 * Six transmission gates of a few um each, between nodes held at VIO by int2's input resistance.
-Rnetwork_p vio network_p 32.03k
-Rnetwork_n vio network_n 32.03k
+Rnetwork_p vio network_p 48.05k
+Rnetwork_n vio network_n 48.05k
 XSN1 network_p hold network_n 0 sg13_hv_nmos w=4u l=0.6u
 XSN2 network_p hold network_n 0 sg13_hv_nmos w=4u l=0.6u
 XSN3 network_p hold network_n 0 sg13_hv_nmos w=4u l=0.6u

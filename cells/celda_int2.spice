@@ -2,12 +2,14 @@
 .subckt celda_int2 inp inn outp outn platep platen vio avdd agnd ibias hold holdb
 
 * input resistors
-* Int1 integrates into 18 pF, so int2 takes its outputs through 15/18 of the 38.44 k that went with
-* 15 pF, and R_fb C1 R_in2 C2 and the loop's transfer stay as they were.
-XRA1 inp a1 agnd rppd w=1u l=62.07u                 ; 2 x 16.02 k = 32.03 k, heads of 35 ohm included
-XRA2 a1 vgn agnd rppd w=1u l=62.07u
+* The loop's transfer sets only the product R_in2 C2 R_in3 C3. Int2's share of the gain is kept
+* small, so its networks stay near 0.6 V at the largest normal swing, clear of the clamps.
+XRA1 inp a1 agnd rppd w=1u l=62.07u                 ; 3 x 16.02 k = 48.05 k
+XRA2 a1 a2 agnd rppd w=1u l=62.07u
+XRA3 a2 vgn agnd rppd w=1u l=62.07u
 XRB1 inn b1 agnd rppd w=1u l=62.07u
-XRB2 b1 vgp agnd rppd w=1u l=62.07u
+XRB2 b1 b2 agnd rppd w=1u l=62.07u
+XRB3 b2 vgp agnd rppd w=1u l=62.07u
 
 * integrating networks
 XCP vgn zp cap_cmim w=182.5u l=182.5u              ; 50 pF
@@ -16,7 +18,7 @@ XCN vgp zn cap_cmim w=182.5u l=182.5u
 XRZN zn platen agnd rppd w=1u l=224.2u
 
 * output clamps
-XD1 outp outp vgn agnd sg13_hv_nmos w=1u l=1u      ; conducts only beyond about 0.8 V across the network, so the normal swing sees no load
+XD1 outp outp vgn agnd sg13_hv_nmos w=1u l=1u      ; holds overload near 1 V across the network, and passes about 1 nA at the 0.6 V of its largest normal swing (ff, 85 C, 3.0 V)
 XD2 vgn vgn outp agnd sg13_hv_nmos w=1u l=1u
 XD3 outn outn vgp agnd sg13_hv_nmos w=1u l=1u
 XD4 vgp vgp outn agnd sg13_hv_nmos w=1u l=1u

@@ -2,14 +2,14 @@
 .subckt celda_int3 inp inn outp outn platep platen vio avdd agnd ibias hold holdb
 
 * input resistors
-XRA1 inp a1 agnd rppd w=1u l=140.05u                  ; 4 x 36.25 k = 145 k
-XRA2 a1 a2 agnd rppd w=1u l=140.05u
-XRA3 a2 a3 agnd rppd w=1u l=140.05u
-XRA4 a3 vgn agnd rppd w=1u l=140.05u
-XRB1 inn b1 agnd rppd w=1u l=140.05u
-XRB2 b1 b2 agnd rppd w=1u l=140.05u
-XRB3 b2 b3 agnd rppd w=1u l=140.05u
-XRB4 b3 vgp agnd rppd w=1u l=140.05u
+XRA1 inp a1 agnd rppd w=1u l=93.27u                   ; 4 x 24.03 k = 96.13 k
+XRA2 a1 a2 agnd rppd w=1u l=93.27u
+XRA3 a2 a3 agnd rppd w=1u l=93.27u
+XRA4 a3 vgn agnd rppd w=1u l=93.27u
+XRB1 inn b1 agnd rppd w=1u l=93.27u
+XRB2 b1 b2 agnd rppd w=1u l=93.27u
+XRB3 b2 b3 agnd rppd w=1u l=93.27u
+XRB4 b3 vgp agnd rppd w=1u l=93.27u
 
 * integrating networks
 XCP vgn zp cap_cmim w=182.5u l=182.5u              ; 50 pF
@@ -18,7 +18,7 @@ XCN vgp zn cap_cmim w=182.5u l=182.5u
 XRZN zn platen agnd rppd w=1u l=224.2u
 
 * output clamps
-XD1 outp outp vgn agnd sg13_hv_nmos w=1u l=1u      ; conducts only beyond about 0.8 V across the network, so the normal swing sees no load
+XD1 outp outp vgn agnd sg13_hv_nmos w=1u l=1u      ; holds overload near 1 V across the network, and passes under 0.1 nA at the 0.42 V of its normal swing at ff, 85 C, 3.0 V
 XD2 vgn vgn outp agnd sg13_hv_nmos w=1u l=1u
 XD3 outn outn vgp agnd sg13_hv_nmos w=1u l=1u
 XD4 vgp vgp outn agnd sg13_hv_nmos w=1u l=1u
