@@ -432,11 +432,59 @@ with ``--corner tt_wcs,tt_bcs,ss_cold_3v6,ff_hot_3v0,ff_cold_vio_1v14`` for the 
 
 Figures in bold miss their limit or target.
 
+Ripple rejection at ff and 3.0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Fast transistors with bcs passives at 3.0 V swing the loop filter furthest, because the stream outweighs the bridge at int1 by most at the low supply and bcs passives shorten every RC. The psrr testbench was run at both ends of the temperature range there, on commit 7fe6572 (int1 extracted, every other block from its schematic, 2026-12-24)::
+
+    signoff sim signoff/celda.toml psrr --corner ff_cold --at vdd=3.0 --at temp=85
+    signoff sim signoff/celda.toml psrr --corner ff_cold --at vdd=3.0 --at temp=-20
+
+The hot case is ``ff_hot_3v0``. CI judges it in every run through own row ``psrr_10k_ff_hot_3v0``, which runs the psrr testbench (as bench ``psrr_crossing``) at ff_cold with ``vdd = 3.0`` and ``temp = 85``. The cold case is no corner of ``sweeps/crossings.toml`` and was run once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit or budget
+     - ff, 85 °C, 3.0 V, bcs
+     - ff, −20 °C, 3.0 V, bcs
+   * - ``psrr_db``
+     - at least 55 (psrr_10k)
+     - 63.99
+     - 64.66
+   * - ``edges_per_period``
+     - 2.0 (psrr_edges)
+     - 2.000
+     - 2.000
+   * - ``int1_swing_v``
+     - at most 0.8 (int1_swing)
+     - **0.955**
+     - **0.930**
+   * - ``int1_vg_10k_uv``
+     - at most 20 (int1_vg_10k)
+     - 0.39
+     - 0.39
+   * - ``int1_vg_mean_mv``
+     - ±1 (int1_vg_mean)
+     - 0.0020
+     - 0.0025
+   * - ``int2_network_v``
+     - none
+     - 0.595
+     - 0.583
+   * - ``psrr_gap_db``
+     - ±3 (model_match)
+     - 0.89
+     - 1.27
+
+Both cases meet psrr_10k. Int2's networks stay near 0.6 V, where its output clamps pass about 1 nA at ff and 85 °C, and int3's reach 0.42 V in the hot case. Int1's swing exceeds its 0.8 V budget in both, as at ``tt_bcs`` in the table above, while its virtual grounds show no slewing. The cause and the fix of int2's clamp current are in Int2's clamps at the fast, hot, low-supply crossing, under ``doc/notes``.
+
 What the crossings show
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Every whole-loop run reached the end of its record at every crossing, with two bridge edges per stream period. The low-VIO case reaches 65.55 dB with 2.000 edges, so the comparator's hysteresis (98.7 mV there) holds the edge count at the ripple crest with VIO at 1.14 V.
 
-- Int1's differential swing passes its 0.8 V budget at ``ff_hot_3v0`` (1.078 V) and ``tt_bcs`` (0.905 V), the two crossings that pair bcs passives with a supply below 3.6 V, although its virtual grounds show no slewing there (under 1 µV at 10 kHz). Ripple rejection at ``ff_hot_3v0``, 55.66 dB, has the least margin of any corner run. The cause and the size of C1 that would hold the budget are in Int1's swing at the bcs crossings, under ``doc/notes``, and the item is open on ``signoff/pending`` (``int1_swing_crossings``).
+- Int1's differential swing passes its 0.8 V budget at ``ff_hot_3v0`` (1.078 V) and ``tt_bcs`` (0.905 V), the two crossings that pair bcs passives with a supply below 3.6 V, although its virtual grounds show no slewing there (under 1 µV at 10 kHz). With C1 at 18 pF it is 0.955 V at ``ff_hot_3v0`` (Ripple rejection at ff and 3.0 V, above). The cause and the size of C1 that would hold the budget are in Int1's swing at the bcs crossings, under ``doc/notes``, and the item is open on ``signoff/pending`` (``int1_swing_crossings``). The table's ripple rejection at ``ff_hot_3v0`` is that of commit 6ccc0be, and the present figure is in the section above.
 - The trim DAC is referenced to VIO by design (Offset and trim in the architecture), so its step and spans scale with VIO: at 1.14 V the spans are −23.33 and +23.19 mV, 0.95 times those at 1.2 V. The trim rows hold at VIO = 1.2 V, where the locked corners put it, and the datasheet must state the trim span as a fraction of VIO. This is on ``signoff/pending`` as ``trim_span_low_vio``.
 - The comparator's delay misses its 15 ns budget at ``ss_cold_3v6`` and ``tt_wcs`` as it does at ss_hot and ss_cold (stretch row ``comparator_delay`` on ``signoff/pending``), and the OTA draws more than its 150 µA target at every corner, since its output stage is budgeted in current (OTA current above target, under ``doc/notes``).

@@ -210,5 +210,5 @@ These items stand on ``signoff/pending``, which CI prints:
 - Comparator delay (stretch row comparator_delay): up to 17.2 ns at ss_hot against a 15 ns budget, because its latch carries real capacitance that the simulator's steps resolve.
 - Wake-up click (stretch row wakeup_click): the release adds about 170 to 180 mV at the load, against an aim of 10 mV.
 - Trim span at low VIO: the span scales with VIO (Offset trim).
-- Int1's swing at two corner crossings that pair bcs passives with a supply below 3.6 V was above its budget before C1 went to 18 pF, and the crossings were not run again.
+- Int1's swing is 0.955 V at ff, 85 °C, 3.0 V and 0.930 V at ff, −20 °C, 3.0 V against its 0.8 V budget, at the crossings that pair bcs passives with a supply below 3.6 V. Its virtual grounds show no slewing there, and ripple rejection is met (Corner crossings).
 - CPU time of CI and of a whole-loop run, above the plan's budgets.

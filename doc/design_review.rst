@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R1
      - Int2 and int3 with 5 pF need 1.3 to 1.6 MΩ. The virtual-ground pole of about 1.4 MHz lies below the OTA crossover and leaves 14 to 26° of margin, while int1's network alone shows 66°.
      - high
-     - Int2 and int3 use 50 pF with R = 116 k and 145 k and R_z = 58 k. The OTA bench runs all three networks with their next stage as load and prints the worst.
+     - Int2 and int3 use 50 pF with R = 48.05 k and 96.13 k and R_z = 58 k. The OTA bench runs all three networks with their next stage as load and prints the worst.
      - ``ota`` bench, rows ``ota_pm`` and ``ota_cm_pm`` at every corner
    * - R2
      - An offset-binary trim code centred on zero reaches −16 and +15 steps, so the positive span and the step limit leave a window of zero width. A switch at int1's virtual ground has too little gate drive from a 1.2 V gate.
@@ -162,3 +162,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The integrators are held at their start state while muted and released with the drivers.
      - hold switches across each integrator's network, driven from the watchdog (Integrator hold switches, under ``doc/notes``). The stream-loss testbench releases the bridge when the stream returns and prints the periods until two edges per period return (own row ``stream_loss_resume``, at most 2, at tt and ff_cold) and the swing that the release adds at the load (stretch row ``stream_loss_click``); the wake-up testbench prints the same for the sequencer's release (stretch row ``wakeup_click``, missed, on ``signoff/pending``).
+   * - R27
+     - At ff, 85 °C, 3.0 V and bcs, int2's diode clamps conduct on every peak and ripple rejection falls to 54.11 dB.
+     - high
+     - Int2's input resistors 1.5 times larger, int3's 1.5 times smaller.
+     - own row ``psrr_10k_ff_hot_3v0``

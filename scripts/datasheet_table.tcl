@@ -86,7 +86,7 @@ foreach line [lrange $lines 1 end] {
     }
     lassign $fields row where value
     set corner [lindex [split $where] 0]
-    dict lappend values $row $corner $value
+    dict lappend values $row $corner [list $value [lrange [split $where] 1 end]]
 }
 
 set rows [read_rows [list [file join $root signoff celda.limits.toml] [file join $root signoff celda.toml]]]
@@ -120,11 +120,18 @@ dict for {name row} $rows {
     set found [dict get $values $name]
     foreach corner $corners {
         set at {}
-        foreach {where value} $found {
-            if {$where eq $corner} { lappend at $value }
+        set conditions {}
+        foreach {where run} $found {
+            if {$where eq $corner} {
+                lappend at [lindex $run 0]
+                set conditions [lindex $run 1]
+            }
         }
         if {[llength $at] == 0} {
             puts "     -"
+        } elseif {[llength $at] == 1 && [llength $conditions] > 0} {
+            # name the conditions of a row narrowed by them, so the figure is not read as the corner's own
+            puts "     - [figure [lindex $at 0]] ([join $conditions {, }])"
         } elseif {[llength $at] == 1} {
             puts "     - [figure [lindex $at 0]]"
         } else {
