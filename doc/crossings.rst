@@ -72,6 +72,8 @@ Each row runs at the corners below. Rows with samples run their mismatch samples
      - tt
    * - pout_1pct
      - ss_hot
+   * - psrr_10k_ff_hot_3v0
+     - ff_cold at 3.0 V and 85 °C, the same conditions as ``ff_hot_3v0``
 
 Every whole-loop run (tone, psrr, loop) must reach the end of its record at every corner. A run that ngspice stops gives no figure, and its rows fail at that corner.
 

@@ -107,7 +107,7 @@ The loop follows the stream only while the bridge can deliver G·VIO·(2d − 1)
      - not run
      - 12 to 88%
 
-The model figures come from ``make plots`` on 2026-12-24 (commit 15cf5c1, the model tracking sweep with the block parameters that the model bench extracted at tt and ss_hot, each duty run for 250 µs of settling and read over the next 25 µs, on a grid of 1 to 3 points of duty). The transistor points come from the duty-end testbench at tt, 3.3 V (``signoff sim signoff/celda.toml duty_ends --corner tt --at duty=...``, 20 µs records with int1 extracted, read over the last 5 µs, same day, commits 4672599 to 4a34b19, which differ only in files these runs do not read): 2.000 edges per period at 14, 84 and 86%, 0.667 at 12%, 2.667 at 88% (an extra pulse near the clip) and none at 92%. The transistors clip about 4 points of duty earlier than the model, so the last column takes 4 points off the model's wider range at 3.0 and 3.6 V. The ripple trough narrows the range further: at ss_hot and 80% duty, 200 mV of ripple at 3.0 V clipped the whole loop (Whole-loop starts).
+The model figures come from ``make plots`` on 2026-12-24 (on the netlists of commit 7fe6572, the model tracking sweep with the block parameters that the model bench extracted at tt and ss_hot, each duty run for 250 µs of settling and read over the next 25 µs, on a grid of 1 to 3 points of duty). The transistor points come from the duty-end testbench at tt, 3.3 V (``signoff sim signoff/celda.toml duty_ends --corner tt --at duty=...``, 20 µs records with int1 extracted, read over the last 5 µs, same day, commits 4672599 to 4a34b19, which differ only in files these runs do not read): 2.000 edges per period at 14, 84 and 86%, 0.667 at 12%, 2.667 at 88% (an extra pulse near the clip) and none at 92%. The transistors clip about 4 points of duty earlier than the model, so the last column takes 4 points off the model's wider range at 3.0 and 3.6 V. The ripple trough narrows the range further: at ss_hot and 80% duty, 200 mV of ripple at 3.0 V clipped the whole loop (Whole-loop starts).
 
 The stream may still run from 2 to 98% duty. Outside the tracking range the output clips, the watchdog does not mute, and the loop recovers within a few carrier periods when the duty returns (Whole-loop runs outside CI, Clipping recovery).
 
@@ -189,7 +189,7 @@ On the whole loop, with INP stuck high after two normal stream periods (the host
 Curves
 ------
 
-The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, 2026-12-24, commit 15cf5c1, when C1 was still 15 pF with int2 at 38.67 k; the scaling to 18 pF keeps the loop transfer, and the curves were not drawn again after it), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.4 dB, row model_match), so read the low-frequency part as an estimate. The 55 dB of psrr_10k is specified at 65% duty. Further from 50% duty the open-loop rejection falls, and at ss_hot (3.0 V) the model gives about 53 dB at 20% and 52 dB at 80% duty; beyond the tracking range the loop clips and rejects little ripple.
+The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, 2026-12-24, on the netlists of commit 7fe6572), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.4 dB, row model_match), so read the low-frequency part as an estimate. The 55 dB of psrr_10k is specified at 65% duty. Further from 50% duty the open-loop rejection falls, and at ss_hot (3.0 V) the model gives about 54 dB at 20% and 52 dB at 80% duty; beyond the tracking range the loop clips and rejects little ripple.
 
 .. image:: plot_efficiency_thdn.png
 
