@@ -49,9 +49,9 @@ Its command log lists every parameter, and the file is in ``spec/model/tt/params
 Figures
 -------
 
-The table comes from ``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold`` on 2026-12-24 (commit 302b238), with int1 extracted and every other block from its schematic. The same run's model figures are in the Real-number model document.
+The table comes from the model bench of the CI run on commit 06a5014 (2026-12-24, ``spec/model/CORNER/params/params.txt``), with int1 extracted and every other block from its schematic. The same run's model figures are in the Real-number model document.
 
-.. list-table:: Block parameters at the locked corners (model bench, 2026-12-24, commit 302b238; Hz, s, V and Ω with the prefix shown)
+.. list-table:: Block parameters at the locked corners (model bench of the CI run on commit 06a5014, 2026-12-24; Hz, s, V and Ω with the prefix shown)
    :header-rows: 1
 
    * - Parameter
@@ -60,65 +60,65 @@ The table comes from ``signoff sim signoff/celda.toml model --corner tt,ss_hot,s
      - ss_cold
      - ff_cold
    * - ota1_gain
-     - 3154
-     - 2934
-     - 3412
-     - 3286
+     - 3660
+     - 3403
+     - 3961
+     - 3811
    * - ota2_gain
-     - 7072
-     - 6683
-     - 8332
-     - 7208
+     - 5959
+     - 5626
+     - 7081
+     - 6072
    * - ota3_gain
      - 11394
      - 10812
      - 12997
      - 11614
    * - ota1_gbw_hz
-     - 42.1 M
-     - 33.3 M
-     - 35.4 M
-     - 54.3 M
+     - 41.7 M
+     - 32.9 M
+     - 35.1 M
+     - 54.0 M
    * - ota2_gbw_hz
-     - 45.5 M
-     - 35.5 M
-     - 45.5 M
-     - 57.8 M
+     - 45.3 M
+     - 35.3 M
+     - 45.3 M
+     - 57.4 M
    * - ota3_gbw_hz
      - 46.1 M
      - 36.0 M
      - 46.0 M
      - 58.5 M
    * - int1_in_hz
-     - 230.5 k
-     - 188.5 k
-     - 192.0 k
-     - 286.4 k
+     - 191.9 k
+     - 156.9 k
+     - 159.8 k
+     - 238.4 k
    * - int1_fb_hz
-     - 76.8 k
-     - 62.8 k
      - 64.0 k
-     - 95.4 k
+     - 52.3 k
+     - 53.3 k
+     - 79.4 k
    * - int2_hz
-     - 82.8 k
-     - 67.7 k
-     - 69.0 k
-     - 102.9 k
+     - 66.3 k
+     - 54.2 k
+     - 55.2 k
+     - 82.3 k
    * - int3_hz
-     - 22.1 k
-     - 18.0 k
-     - 18.4 k
-     - 27.4 k
+     - 33.1 k
+     - 27.1 k
+     - 27.6 k
+     - 41.2 k
    * - int2_zero_hz
      - 55.2 k
      - 45.1 k
      - 46.0 k
-     - 68.6 k
+     - 68.7 k
    * - int3_zero_hz
-     - 55.4 k
-     - 45.3 k
-     - 46.1 k
-     - 68.9 k
+     - 55.3 k
+     - 45.2 k
+     - 46.0 k
+     - 68.8 k
    * - comparator_delay_s
      - 14.88 n
      - 17.06 n
@@ -155,7 +155,7 @@ One extraction took 70 to 90 CPU seconds on the shared eight-core machine with s
 Limits
 ------
 
-Below about 100 Hz, int1's OTA reads up to 1.5 times more gain in this testbench than near 300 Hz (4596 at 10 Hz against 3154 at tt), while int3's OTA does not change. The 300 Hz figure is the one written. The cause of the low-frequency rise has not been traced.
+Below about 100 Hz, int1's OTA reads up to 1.5 times more gain in this testbench than near 300 Hz (4596 at 10 Hz against 3154 at tt on commit 302b238), while int3's OTA does not change. The 300 Hz figure is the one written. The cause of the low-frequency rise has not been traced.
 
 The bandwidth is a single-pole figure. The OTA's own unity crossing lies elsewhere because of the nulling zero and the second pole, which the model does not hold.
 

@@ -119,7 +119,7 @@ The kit rates HV gates to 3.3 V at the lengths used here. The battery range reac
 Performance
 -----------
 
-The table below is written by ``scripts/datasheet_table.tcl`` from the CI run on commit aef7d08 (2026-12-24). Every binding row of the specification is met at every corner, and every own row but the stretch rows listed under Open items.
+The table below is written by ``scripts/datasheet_table.tcl`` from the CI run on commit 06a5014 (2026-12-24). Every binding row of the specification is met at every corner, and every own row but the stretch rows listed under Open items.
 
 .. include:: datasheet_results.rst
 
@@ -161,11 +161,11 @@ The sequencer (``logic/celda_seq.sv``) runs from CLK and acts only while EN chan
      - both enables low at once
      - asynchronous
 
-The wake-up testbench (``benches/wakeup.sp``) runs the whole amplifier with its sequencer, which ngspice runs through d_cosim. The battery and VIO rise from zero in 0.5 µs with EN low, so the amplifier starts muted with the filter empty, and EN rises at 1 µs with CLK running and the stream at 50% duty. In the CI run the loop had two bridge edges per stream period over the last two stream periods at every corner (row wakeup_edges), and it tracked from the first stream period after the release. The load swing that the release adds, averaged over each carrier period, was 175.0 mV at tt, 181.3 at ss_hot, 181.8 at ss_cold and 166.4 at ff_cold, against an aim of 10 mV (stretch row wakeup_click, missed). The release falls at whatever phase of the stream the sequencer's count ends, and the comparator starts from its held decision, so the first carrier periods after the release are unbalanced and the loop's integrators pay that area back over about 10 µs. The integrators' hold keeps the swing to that, where without it they would start from their clamps.
+The wake-up testbench (``benches/wakeup.sp``) runs the whole amplifier with its sequencer, which ngspice runs through d_cosim. The battery and VIO rise from zero in 0.5 µs with EN low, so the amplifier starts muted with the filter empty, and EN rises at 1 µs with CLK running and the stream at 50% duty. In the CI run the loop had two bridge edges per stream period over the last two stream periods at every corner (row wakeup_edges), and it tracked from the first stream period after the release. The load swing that the release adds, averaged over each carrier period, was 174.6 mV at tt, 180.5 at ss_hot, 181.2 at ss_cold and 166.3 at ff_cold, against an aim of 10 mV (stretch row wakeup_click, missed). The release falls at whatever phase of the stream the sequencer's count ends, and the comparator starts from its held decision, so the first carrier periods after the release are unbalanced and the loop's integrators pay that area back over about 10 µs. The integrators' hold keeps the swing to that, where without it they would start from their clamps.
 
 The stream watchdog (``cells/celda_watchdog.spice``) needs no clock. It holds an RC timer for each level of each stream line, so it mutes the bridge (both legs low) and holds the three integrators once INP or INN has had no edge for its timeout, and it releases them at the next edges. Its timer is shown at every corner on its own testbench with the drivers and bridge it feeds.
 
-.. list-table:: Watchdog mute time from the stuck line's last edge (block testbench, schematic, CI run on commit aef7d08 (2026-12-24))
+.. list-table:: Watchdog mute time from the stuck line's last edge (block testbench, schematic, CI run on commit 06a5014 (2026-12-24))
    :header-rows: 1
 
    * - Line stuck
@@ -189,7 +189,7 @@ On the whole loop, with INP stuck high after two normal stream periods (the host
 Curves
 ------
 
-The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, 2026-12-24, on the netlists of commit 7fe6572), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.4 dB, row model_match), so read the low-frequency part as an estimate. The 55 dB of psrr_10k is specified at 65% duty. Further from 50% duty the open-loop rejection falls, and at ss_hot (3.0 V) the model gives about 54 dB at 20% and 52 dB at 80% duty; beyond the tracking range the loop clips and rejects little ripple.
+The curves come from the real-number model with the block parameters that the model bench extracted at tt and at ss_hot (``make plots``, 2026-12-24, on the netlists of commit 7fe6572), drawn by ``scripts/plots.tcl``. Efficiency is the load power over the battery power, with the filter's losses. At 200 mW and ss_hot (3.0 V) the output starts to clip, so THD+N rises there. The ripple curves carry 200 mV peak to peak at the pin. Below 5 kHz the model's load ripple is a few microvolts, and the model reads higher ripple rejection than the transistors at every corner at 10 kHz (up to 2.9 dB in the CI run, row model_match), so read the low-frequency part as an estimate. The 55 dB of psrr_10k is specified at 65% duty. Further from 50% duty the open-loop rejection falls, and at ss_hot (3.0 V) the model gives about 54 dB at 20% and 52 dB at 80% duty; beyond the tracking range the loop clips and rejects little ripple.
 
 .. image:: plot_efficiency_thdn.png
 

@@ -44,7 +44,7 @@ Block parameters
 Figures at the locked corners
 -----------------------------
 
-From ``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold`` on 2026-12-24 (commit 302b238's netlists and parameter testbenches), model with each corner's extracted block parameters (Block parameters of the model):
+From the model bench of the CI run on commit 06a5014 (2026-12-24), model with each corner's extracted block parameters (Block parameters of the model):
 
 .. list-table::
    :header-rows: 1
@@ -60,22 +60,22 @@ From ``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold``
      - 0.0019
      - 0.0011
    * - output power at 1% THD+N, 1 kHz (mW)
-     - 275.7
-     - 218.0
-     - 223.2
-     - no 1% point: 0.080% at 322.7 mW at the stream's full range
+     - 275.4
+     - 216.9
+     - 223.3
+     - no 1% point: 0.137% at 322.7 mW at the stream's full range
    * - ripple rejection, 1 kHz, 65% duty (dB)
-     - 91.81
-     - 123.03
-     - 102.33
-     - 85.02
+     - 91.74
+     - 121.75
+     - 102.15
+     - 84.99
 
 With int2's zero resistors planted at a tenth of their length (the fault ``int2_zero_resistor``, run on a patched copy at tt and ss_hot), int2's zero moves from 55 to 548 kHz at tt, the loop no longer follows the stream (0.47 to 0.85 bridge edges per stream period near 50 mW), THD+N at 1 kHz is 20.4% at tt and 14.6% at ss_hot, ripple rejection at 1 kHz is 6.3 and 13.7 dB, and the output power at 1% THD+N is 1.65 mW at ss_hot, with no 1% point at tt. At ff_cold the same fault holds no 50 mW tone (77 mW reached, THD+N 14.4%), so the bench prints no ``thdn_pct``, and the output power at 1% THD+N is 7.6 mW.
 
 Sweeps
 ------
 
-The sweeps below come from ``make model-sweeps`` on 2026-12-24 (commit 302b238's model and scripts), model only, with the block parameters that the model bench extracted at tt and at ss_hot (``signoff sim signoff/celda.toml model --corner tt,ss_hot,ss_cold,ff_cold``, int1 extracted, every other block from its schematic), copied to a file and given as ``MODEL_PARAMS``. Ripple runs carry 200 mV peak to peak at the pin.
+The sweeps below come from ``make plots`` on 2026-12-24 (on the netlists of commit 7fe6572), which runs the model bench at tt and ss_hot (int1 extracted, every other block from its schematic) and then the model sweeps with each corner's parameter file as ``MODEL_PARAMS``, model only. Ripple runs carry 200 mV peak to peak at the pin.
 
 THD+N and efficiency against output power, 1 kHz tone:
 
@@ -125,7 +125,7 @@ THD+N and efficiency against output power, 1 kHz tone:
      - 86.5
      - 2.000
    * - 100
-     - 0.0019
+     - 0.0018
      - 88.6
      - 0.0029
      - 86.8
@@ -139,11 +139,11 @@ THD+N and efficiency against output power, 1 kHz tone:
    * - 200
      - 0.0022
      - 88.7
-     - 0.2126
+     - 0.2300
      - 87.0
-     - 1.585
+     - 1.590
 
-At ss_hot (3.0 V) the bridge starts to clip near 200 mW: the loop then drops edges (1.585 per stream period) and THD+N rises to 0.21%. The output power at 1% THD+N is 218.0 mW at ss_hot and 275.7 mW at tt (model bench, below).
+At ss_hot (3.0 V) the bridge starts to clip near 200 mW: the loop then drops edges (1.590 per stream period) and THD+N rises to 0.23%. The output power at 1% THD+N is 216.9 mW at ss_hot and 275.4 mW at tt (model bench, above).
 
 Ripple rejection against ripple frequency, 65% duty:
 
@@ -154,29 +154,29 @@ Ripple rejection against ripple frequency, 65% duty:
      - tt (dB)
      - ss_hot (dB)
    * - 100
-     - 111.53
-     - 135.09
+     - 111.46
+     - 134.10
    * - 200
-     - 105.54
-     - 129.63
+     - 105.47
+     - 128.58
    * - 500
-     - 97.64
-     - 123.16
+     - 97.57
+     - 121.97
    * - 1000
-     - 91.81
-     - 123.03
+     - 91.74
+     - 121.75
    * - 2000
-     - 86.61
-     - 102.11
+     - 86.54
+     - 102.56
    * - 5000
-     - 84.67
-     - 75.86
+     - 84.66
+     - 75.90
    * - 10000
      - 64.05
-     - 57.82
+     - 57.81
    * - 20000
-     - 44.95
-     - 40.94
+     - 44.93
+     - 40.92
 
 Above 5 kHz the figure falls by about 19 dB per octave, as the third-order loop's gain does. Below about 5 kHz it rises only slowly with falling frequency, and it differs by 30 dB between tt and ss_hot at 1 kHz: a path outside the loop's suppression sets the load ripple there, which was not traced (Model step check note).
 
@@ -189,37 +189,37 @@ Ripple rejection against duty, 10 kHz:
      - tt (dB)
      - ss_hot (dB)
    * - 10%
-     - 56.35
+     - 46.60
      - 1.17
    * - 20%
-     - 57.69
-     - 53.73
+     - 57.66
+     - 53.71
    * - 30%
-     - 59.17
-     - 55.98
+     - 59.14
+     - 55.95
    * - 40%
-     - 62.30
-     - 60.71
+     - 62.27
+     - 60.68
    * - 50%
-     - 68.82
-     - 76.22
+     - 68.77
+     - 76.12
    * - 60%
      - 68.28
      - 61.52
    * - 65%
      - 64.05
-     - 57.82
+     - 57.81
    * - 70%
      - 61.07
-     - 55.34
+     - 55.33
    * - 80%
-     - 57.33
-     - 52.41
+     - 57.32
+     - 52.40
    * - 90%
-     - 41.95
+     - 41.74
      - 1.17
 
-At 10% and 90% duty and ss_hot (3.0 V) the bridge cannot give the DC that the loop asks for, so the loop clips, the bridge stops switching and the ripple passes to the load (1.17 dB). At tt (3.3 V) the loop still switches at 10% and 90%, but drops edges (1.60 and 1.35 per stream period), so those two figures are not those of a tracking loop.
+At 10% and 90% duty and ss_hot (3.0 V) the bridge cannot give the DC that the loop asks for, so the loop clips, the bridge stops switching and the ripple passes to the load (1.17 dB). At tt (3.3 V) the loop still switches at 10% and 90%, but drops edges (1.50 and 1.40 per stream period), so those two figures are not those of a tracking loop.
 
 Model against transistors
 -------------------------

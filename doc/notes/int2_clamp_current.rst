@@ -50,4 +50,4 @@ The figures below come from ``signoff sim`` runs of the psrr, tone and clipping 
      - 12.5
      - 10.0
 
-A third run of commit 00a688e with the eight clamp devices of int2 and int3 commented out, and nothing else changed, gave 64.15 dB with int2's networks at 0.898 V, so the clamps alone cost the 10 dB, and the fix takes it back while they stay in place. The psrr testbench and the tone testbench now print ``int2_network_v`` and ``int3_network_v`` at every corner, and own row ``psrr_10k_ff_hot_3v0`` holds the crossing in every CI run. The figures of the fix at the locked corners are in the Results of the README and the datasheet.
+A third run of commit 00a688e with the eight clamp devices of int2 and int3 commented out, and nothing else changed, gave 64.15 dB with int2's networks at 0.898 V, so the clamps alone cost the 10 dB, and the fix takes it back while they stay in place. The psrr testbench and the tone testbench now print ``int2_network_v`` and ``int3_network_v`` at every corner, and own row ``psrr_10k_ff_hot_3v0`` holds the crossing in every CI run. Under the eight mismatch samples of ``make psrr-mismatch`` at ss_hot the fix moves single samples by −0.17 to +0.10 dB, to 56.73 to 57.89 dB (Ripple rejection under mismatch). The figures of the fix at the locked corners are in the Results of the README and the datasheet, from the CI run on commit 06a5014.

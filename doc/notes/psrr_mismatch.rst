@@ -71,3 +71,41 @@ Eight fixed-seed samples at ss_hot still spread from 55.10 to 58.43 dB with the 
      - 0.8049
 
 The column for the 2 µm units comes from ``make psrr-mismatch`` on commit d7d3685 on 2026-12-24 in a folder of its own (``PSRR_JOBS=4``), with the same eight seeds: 55.108 to 58.427 dB (sigma 1.35 dB), 57.762 dB without mismatch. With the four-times units the samples spread from 57.245 to 57.964 dB, 0.72 dB (sigma 0.26 dB) against the 3.33 dB of the 2 µm units, and the worst sample keeps 2.2 dB above the 55 dB of psrr_10k. Every sample kept 2.000 bridge edges per stream period. The run exits with an error because int1's swing misses its 0.8 V budget at ss_hot on this commit, with and without mismatch (Int1 swing after the redraw). On the same commit the own row int1_battery_rejection of the ota_supply testbench reads 80.1 to 101.7 dB over its 30 samples at tt, against 71.3 to 98.1 dB in the CI run of commit d76ccad.
+
+With C1 at 18 pF and int2's and int3's input resistors scaled
+---------------------------------------------------------------
+
+``make psrr-mismatch`` with the same eight seeds was run on 2026-12-24 on commit 00a688e (C1 = 18 pF, int2 at 32.03 kΩ) and on the netlists of commit 7fe6572 (int2 at 48.05 kΩ, int3 at 96.13 kΩ), each in a folder of its own with ``PSRR_JOBS=4`` and int1 extracted.
+
+.. list-table:: psrr_db at ss_hot under mismatch
+   :header-rows: 1
+
+   * - Sample
+     - 00a688e
+     - 7fe6572
+   * - 1
+     - 57.023
+     - 57.062
+   * - 2
+     - 57.333
+     - 57.322
+   * - 3
+     - 57.284
+     - 57.199
+   * - 4
+     - 57.787
+     - 57.891
+   * - 5
+     - 57.815
+     - 57.827
+   * - 6
+     - 56.896
+     - 56.726
+   * - 7
+     - 57.500
+     - 57.524
+   * - 8
+     - 56.820
+     - 56.784
+
+The samples spread over 1.00 dB on 00a688e and 1.17 dB on 7fe6572, and the worst sample lies 1.73 dB above the 55 dB of psrr_10k. The scaling moves single samples by −0.17 to +0.10 dB. The spread was already wider than on 3fb8ad5 (0.72 dB) on 00a688e, before the scaling. Every sample kept 2.000 bridge edges per stream period. On 7fe6572 the testbench's post stopped after int2's figures, because the decks had been written before the testbench saved int3's nodes, so its figures were read by running the post again on each sample's record without the int3 figure.

@@ -255,6 +255,12 @@ Every CI run below was made on a clean clone with an empty HOME on this kind of 
      - 40.0 min
      - 277.1 CPU min (16,518 s user, 110 s system)
      - SIGNOFF PASS for celda and celda_int1; the wake-up run starts from zero rails, and the production trim's netlist holds the watchdog
+   * - 06a5014, 2026-12-24
+     - 8
+     - four other ngspice runs (a psrr run under eight mismatch samples at ss_hot) for the first hour
+     - 62.0 min
+     - 316.5 CPU min (18,867 s user, 121 s system)
+     - SIGNOFF PASS for celda and celda_int1; one psrr run more, at ff, 85 °C, 3.0 V (own row psrr_10k_ff_hot_3v0), and int2's and int3's input resistors scaled
 The two-core run is not a two-core machine, whose cache and memory may differ. A whole-loop run costs about 1.45 times as much with eight runs at once as with two (Second pass, above), so on an idle machine a two-core run should need less CPU in all than an eight-core run.
 
 The run on commit 4ae1464 is within the plan's 30 minutes on eight cores and 200 CPU minutes. No two-core run was made on it. Since a whole-loop run costs less CPU with two runs at a time than with eight, its 160 CPU minutes should fit two cores in about 80 minutes of wall time, against the 120-minute limit. A larger maximum step on every whole-loop run, now that the starts agree with themselves, was not tried in this step.

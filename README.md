@@ -14,22 +14,23 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the CI run on commit aef7d08 (2026-12-24, a clean clone with an empty HOME, eight cores with nothing else running), which took 40.0 minutes of wall time and 277 CPU minutes and ended SIGNOFF PASS for both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+The figures below come from the CI run on commit 06a5014 (2026-12-24, a clean clone with an empty HOME, eight cores with four other ngspice runs beside it for its first hour), which took 62.0 minutes of wall time and 316.5 CPU minutes and ended SIGNOFF PASS for both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
-| psrr_10k | ≥ 55 dB | int1 extracted | 61.90 | 57.49 | 58.02 | 66.15 | psrr |
-| efficiency | ≥ 80% | int1 extracted | 88.19 | 86.20 | 88.19 | 89.13 | tone |
+| psrr_10k | ≥ 55 dB | int1 extracted | 61.82 | 57.51 | 58.02 | 66.15 | psrr |
+| psrr_10k_ff_hot_3v0 (own) | ≥ 55 dB | int1 extracted |  |  |  | 63.99 at 3.0 V, 85 °C | psrr_crossing |
+| efficiency | ≥ 80% | int1 extracted | 88.18 | 86.20 | 88.19 | 89.12 | tone |
 | dead_time_min | ≥ 1 ns | schematic | 2.25 | 3.26 | 2.53 | 1.6 | deadtime |
 | dead_time_max | ≤ 5 ns | schematic | 2.49 | 3.8 | 3 | 1.72 | deadtime |
 | offset_trimmed | ±2 mV, 30 samples | int1 extracted | -0.723 to 0.77 |  |  |  | trim |
 | idle_current | ≤ 2 mA | int1 extracted | 1.19 |  |  |  | idle |
 | thdn_1k | ≤ 0.1% | model | 0.0015 | 0.0022 | 0.0019 | 0.0011 | model |
-| pout_1pct | ≥ 160 mW at 3.0 V | model |  | 211.6 |  |  | model |
-| model_match | ±3 dB | model against int1 extracted | 2.11 | 0.305 | 0.492 | 2.98 | psrr |
+| pout_1pct | ≥ 160 mW at 3.0 V | model |  | 216.9 |  |  | model |
+| model_match | ±3 dB | model against int1 extracted | 2.23 | 0.296 | 0.505 | 2.90 | psrr |
 | function | 7.2 to 9.2 dB | int1 extracted | 8.94 | 8.94 | 8.94 | 8.94 | tone |
-| loop_pm | ≥ 30° | int1 extracted | 44.00 | 49.02 | 48.59 | 36.19 | loop |
-| ota_pm | ≥ 45° | int1 extracted | 52.70 | 55.75 | 56.01 | 49.08 | ota |
+| loop_pm | ≥ 30° | int1 extracted | 43.95 | 49.23 | 48.72 | 36.15 | loop |
+| ota_pm | ≥ 45° | int1 extracted | 57.32 | 60.65 | 60.38 | 53.46 | ota |
 | bias_startup | ≤ 20 µs | schematic | 1.12 | 1.63 | 1.34 | 0.794 | startup |
 | trim_step | ≤ 1.6 mV | int1 extracted | 1.58 | 1.58 | 1.58 | 1.59 | trim |
 | logic_bench | 0 failures | RTL on the model | 0 |  |  |  | logic |
@@ -41,13 +42,13 @@ The figures below come from the CI run on commit aef7d08 (2026-12-24, a clean cl
 | stream_loss_mute (own) | ≤ 10 µs | int1 extracted | 6.51 |  |  | 5.17 | stream_loss_inp |
 | watchdog_mute_inp (own) | 4 to 10 µs | schematic | 6.51 | 8.14 | 7.84 | 5.17 | watchdog |
 | duty_ends_mutes (own) | 0 at 2% and 98% | int1 extracted | 0 to 0 |  |  |  | duty_ends |
-| int1_swing (own) | ≤ 0.8 V | int1 extracted | 0.684 | 0.685 | 0.656 | 0.65 | psrr |
+| int1_swing (own) | ≤ 0.8 V | int1 extracted | 0.674 | 0.677 | 0.649 | 0.637 | psrr |
 
 Whole-loop testbenches integrate by the trapezoidal rule with KLU at a 2 ns maximum step and reltol 1e-4, and block testbenches use Gear. Int1 is simulated from the project's extraction of its layout (capacitance only, parallel fingers merged) in every testbench that holds it, and every other block from its schematic with estimated wire loads. The model rows use block parameters extracted at the corner from those same netlists (Block parameters of the model). A row with samples ran fixed-seed mismatch samples at typical, and its column gives the range. A row marked open or missed is on `signoff/pending`.
 
-The planted faults are caught: no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min, int2's zero resistors at a tenth of their length fail thdn_1k on the model, and a sequencer that releases the drivers after 16 clock periods fails logic_bench. The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same run (zero DRC errors in the kit's KLayout deck, an LVS match, ota_pm on the extraction at every corner, 73.98° worst at ff_cold); its planted layout fault is caught by LVS. The cell measures 361 × 571 µm (`doc/celda_int1_layout.png`).
+The planted faults are caught: no start-up device fails bias_startup, dead-time sensing before the final stage fails dead_time_min, int2's zero resistors at a tenth of their length fail thdn_1k on the model, and a sequencer that releases the drivers after 16 clock periods fails logic_bench. The drawn int1 has its own configuration, `signoff/celda_int1.toml`, which ended SIGNOFF PASS in the same run (zero DRC errors in the kit's KLayout deck, an LVS match, ota_pm on the extraction at every corner, 72.93° worst at ff_cold); its planted layout fault is caught by LVS. The cell measures 361 × 571 µm (`doc/celda_int1_layout.png`).
 
-Outside CI, the production trim left all 30 mismatch samples within −0.55 to +0.82 mV, each at the servo trim bench's code (Production trim, on the int1 drawn before its hold switches), the whole loop started at 2 to 98% duty at every locked corner and crossing with the watchdog in the core and never muted (Whole-loop starts), eight mismatch samples of the ripple run at ss_hot spread over 0.72 dB with R_in and R_fb units of four times the area, against 3.33 dB before (Ripple rejection under mismatch note), every row was judged at five corner crossings, where int1's swing missed its budget at two, the ripple run at ff with 3.0 V gave 63.99 dB at 85 °C and 64.66 dB at −20 °C (Corner crossings), and the model's sweeps of THD+N, efficiency and ripple rejection are in the Real-number model document.
+Outside CI, the production trim left all 30 mismatch samples within −0.55 to +0.82 mV, each at the servo trim bench's code (Production trim, on the int1 drawn before its hold switches), the whole loop started at 2 to 98% duty at every locked corner and crossing with the watchdog in the core and never muted (Whole-loop starts), eight mismatch samples of the ripple run at ss_hot gave 56.73 to 57.89 dB (Ripple rejection under mismatch note), every row was judged at five corner crossings, where int1's swing missed its budget at two, the ripple run at ff with 3.0 V gave 63.99 dB at 85 °C and 64.66 dB at −20 °C (Corner crossings), and the model's sweeps of THD+N, efficiency and ripple rejection are in the Real-number model document.
 
 ## Running it
 
