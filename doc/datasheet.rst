@@ -114,7 +114,7 @@ The stream may still run from 2 to 98% duty. Outside the tracking range the outp
 Reliability exceptions
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The kit rates HV gates to 3.3 V at the lengths used here. The battery range reaches 3.6 V, and 3.7 V at the ripple crest, so operation from 3.3 to 3.7 V is a reliability exception. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within 0.7 V of its rail, and their leakage adds about 0.16 mA to the idle current at tt.
+The kit rates HV devices to 3.3 V at the lengths used here. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within about 0.7 V of its rail at 150 mW in steady operation (own row bridge_overshoot), and further while the filter's common mode rings after a start or at higher load current. In the CI run at ff_cold the tone testbench takes the outputs 0.672 V beyond a rail, and the wake-up testbench, which starts with the filter empty, 0.717 V below PGND. An off bridge switch therefore sees the rail plus this excursion, up to 4.262 V drain to source at ff_cold in the tone testbench (bridge_vds_max_v), and operation above 3.3 V across any bridge device is a reliability exception of this design. The clamps' leakage adds about 0.16 mA to the idle current at tt.
 
 Performance
 -----------

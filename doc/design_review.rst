@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R6
      - On-resistance at ss_hot is about 1.7 times typical, and HV gates are rated to 3.3 V only at L ≥ 0.6 µm (NMOS) and 0.5 µm (PMOS) while the battery reaches 3.7 V at the ripple crest.
      - medium
-     - Bridge sized for 1.4 Ω at ss_hot. Rated lengths for every device whose gate sees the rail. Operation from 3.3 to 3.7 V is a stated reliability exception.
+     - Bridge sized for 1.4 Ω at ss_hot. Rated lengths for every device whose gate sees the rail. Operation above 3.3 V across any bridge device, the rail plus the dead-time excursion, is a stated reliability exception.
      - ``tone`` bench at ss_hot (row ``efficiency``) and ``bridge`` bench (``ron_ohm``). The tone run prints the largest bridge gate-source and drain-source voltages (``bridge_vgs_max_v``, ``bridge_vds_max_v``) at every corner. Own row ``bridge_overshoot`` holds the excursion past the rails at 1.5 V. It was missed with 1.66 and 1.79 V at ss_hot and ss_cold until Schottky arrays (schottky_nbl1) clamped each output to both rails; the CI run named in the README gives 0.675 to 0.692 V at the four corners (Bridge transient stopped at the first dead time, under ``doc/notes``).
    * - R7
      - On a fast ramp the bias is up before AVDD reaches 3.0 V, so a figure measured from 3.0 V is negative and fails a lone maximum.

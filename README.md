@@ -10,7 +10,7 @@ CELDA is a closed-loop class-D earpiece driver for hearing-aid and earbud chips 
  EN,CLK,RST_N ─ sequencer ─ bias_en ─ bias generator (every block), drive_en ─ stream watchdog
 ```
 
-Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The loop gain G is 3.0, and the loop filter is scaled for dynamic range, so the first integrator's OTA never slews. The comparator has 99 to 130 mV of hysteresis for the ripple crest at ff_cold and real capacitance on its latch, so ngspice follows every regeneration. Schottky clamps hold the bridge outputs within 0.7 V of the rails in the dead time. The first integrator is drawn in Magic and simulated from its extraction, and every whole-loop run reaches its end at every corner (Results). A timed real-number SystemVerilog model under `model/`, with its block parameters extracted from the transistors at each corner, gives THD+N, output power and ripple rejection at 1 kHz, and tracks the transistors' ripple rejection at 10 kHz (Real-number model). The offset is trimmed as a tester would, on the whole loop (Production trim). A SystemVerilog sequencer powers the amplifier up and down from EN, releasing the bridge only after the bias has settled, and a clock-free stream watchdog mutes the bridge and holds the three integrators when either stream line stops. The datasheet (`doc/datasheet.rst`) gives every figure with its corner, view and run.
+Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim under `cells/`. The loop gain G is 3.0, and the loop filter is scaled for dynamic range, so the first integrator's OTA never slews. The comparator has 99 to 130 mV of hysteresis for the ripple crest at ff_cold and real capacitance on its latch, so ngspice follows every regeneration. Schottky clamps catch the bridge outputs beyond the rails in the dead time. The first integrator is drawn in Magic and simulated from its extraction, and every whole-loop run reaches its end at every corner (Results). A timed real-number SystemVerilog model under `model/`, with its block parameters extracted from the transistors at each corner, gives THD+N, output power and ripple rejection at 1 kHz, and tracks the transistors' ripple rejection at 10 kHz (Real-number model). The offset is trimmed as a tester would, on the whole loop (Production trim). A SystemVerilog sequencer powers the amplifier up and down from EN, releasing the bridge only after the bias has settled, and a clock-free stream watchdog mutes the bridge and holds the three integrators when either stream line stops. The datasheet (`doc/datasheet.rst`) gives every figure with its corner, view and run.
 
 ## Results
 
@@ -96,7 +96,7 @@ Run the tests of the project's own measurements:
 | CLK | VIO logic | 12.288 MHz sequencer clock |
 | RST_N | VIO logic | asynchronous reset of the sequencer, active low |
 
-The kit rates HV gates to 3.3 V at the lengths used here. The battery range reaches 3.6 V, and 3.7 V at the ripple crest, so operation from 3.3 to 3.7 V is a reliability exception of this design. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within 0.7 V of its rail (own row `bridge_overshoot`, at most 1.5 V). Their leakage adds about 0.16 mA to the idle current at tt (Bridge transient stopped at the first dead time, under `doc/notes`).
+The kit rates HV devices to 3.3 V at the lengths used here. In the dead time the inductor current flows through the Schottky rail clamps, which hold each bridge output within about 0.7 V of its rail at 150 mW in steady operation (own row `bridge_overshoot`), and further while the filter's common mode rings after a start or at higher load current. An off bridge switch therefore sees the rail plus this excursion, up to 4.262 V drain to source at ff_cold in the tone testbench (`bridge_vds_max_v`), and operation above 3.3 V across any bridge device is a reliability exception of this design. Their leakage adds about 0.16 mA to the idle current at tt (Bridge transient stopped at the first dead time, under `doc/notes`).
 
 ## Documents
 
