@@ -58,7 +58,7 @@ if {$whole} {
 }
 puts [format "int1_vg_mean_mv = %.4f" [expr {[measure::mean $time $virtual $start $stop] * 1e3}]]
 
-# check that the clamps of int2 and int3 stay off
+# print the voltage across the clamps of int2 and int3
 set swing2 [measure::difference [dict get $data v(xcore.y2p)] [dict get $data v(xcore.y2n)]]
 puts [format "int2_swing_v = %.4f" [expr {abs([measure::peak $time $swing2 $start $stop])}]]
 foreach stage {2 3} {

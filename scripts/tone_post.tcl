@@ -64,7 +64,7 @@ puts [format "bridge_vgs_max_v = %.3f" $vgs_max]
 puts [format "bridge_vds_max_v = %.3f" $vds_max]
 puts [format "bridge_overshoot_v = %.3f" $overshoot]
 
-# check that the clamps of int2 and int3 stay off at the tone's crest
+# print the voltage across the clamps of int2 and int3 at the tone's crest
 foreach stage {2 3} {
     puts [format "int${stage}_network_v = %.4f" [measure::network_peak $time [dict get $data v(xcore.y${stage}p)] \
         [dict get $data v(xcore.y${stage}n)] [dict get $data v(xcore.xint${stage}.vgp)] \
