@@ -295,10 +295,14 @@ proc measure::peak {times values tstart tstop} {
 }
 
 # largest voltage across either network of a differential integrator
-# Each network spans one output and the opposite virtual ground.
-proc measure::network_peak {times out_p out_n ground_p ground_n tstart tstop} {
-    set across_p [peak $times [difference $out_p $ground_n] $tstart $tstop]
-    set across_n [peak $times [difference $out_n $ground_p] $tstart $tstop]
+# Each network spans one output and the opposite virtual ground. The record holds the core's
+# outputs v(xcore.yNp), v(xcore.yNn) and virtual grounds v(xcore.xintN.vgp), v(xcore.xintN.vgn).
+proc measure::network_peak {data stage tstart tstop} {
+    set times [dict get $data time]
+    set out_p [dict get $data v(xcore.y${stage}p)]
+    set out_n [dict get $data v(xcore.y${stage}n)]
+    set across_p [peak $times [difference $out_p [dict get $data v(xcore.xint${stage}.vgn)]] $tstart $tstop]
+    set across_n [peak $times [difference $out_n [dict get $data v(xcore.xint${stage}.vgp)]] $tstart $tstop]
     return [expr {max(abs($across_p), abs($across_n))}]
 }
 

@@ -62,9 +62,7 @@ puts [format "int1_vg_mean_mv = %.4f" [expr {[measure::mean $time $virtual $star
 set swing2 [measure::difference [dict get $data v(xcore.y2p)] [dict get $data v(xcore.y2n)]]
 puts [format "int2_swing_v = %.4f" [expr {abs([measure::peak $time $swing2 $start $stop])}]]
 foreach stage {2 3} {
-    puts [format "int${stage}_network_v = %.4f" [measure::network_peak $time [dict get $data v(xcore.y${stage}p)] \
-        [dict get $data v(xcore.y${stage}n)] [dict get $data v(xcore.xint${stage}.vgp)] \
-        [dict get $data v(xcore.xint${stage}.vgn)] $start $stop]]
+    puts [format "int${stage}_network_v = %.4f" [measure::network_peak $data $stage $start $stop]]
 }
 
 # count bridge edges against the stream's

@@ -66,7 +66,5 @@ puts [format "bridge_overshoot_v = %.3f" $overshoot]
 
 # print the voltage across the clamps of int2 and int3 at the tone's crest
 foreach stage {2 3} {
-    puts [format "int${stage}_network_v = %.4f" [measure::network_peak $time [dict get $data v(xcore.y${stage}p)] \
-        [dict get $data v(xcore.y${stage}n)] [dict get $data v(xcore.xint${stage}.vgp)] \
-        [dict get $data v(xcore.xint${stage}.vgn)] $start $stop]]
+    puts [format "int${stage}_network_v = %.4f" [measure::network_peak $data $stage $start $stop]]
 }

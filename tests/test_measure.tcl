@@ -97,17 +97,24 @@ check::fails "peak of a garbled sample fails" {measure::peak {0 1 2} {0 x 2} 0 2
 check::fails "peak of missing values fails" {measure::peak {0 1 2} {} 0 2}
 
 puts "  integrator network peak"
+# build a record of int2's outputs and virtual grounds
+proc network_record {times out_p out_n ground_p ground_n} {
+    return [dict create time $times v(xcore.y2p) $out_p v(xcore.y2n) $out_n \
+        v(xcore.xint2.vgp) $ground_p v(xcore.xint2.vgn) $ground_n]
+}
 set network_times {0 1 2 3}
-check::near "network peak on the p side" [measure::network_peak $network_times \
-    {1.2 1.9 1.3 1.2} {1.2 0.8 1.1 1.2} {1.0 1.0 1.0 1.0} {1.2 1.2 1.2 1.2} 0 3] 0.7 1e-12
-check::near "network peak on the n side" [measure::network_peak $network_times \
-    {1.2 0.8 1.1 1.2} {1.2 1.9 1.3 1.2} {1.2 1.2 1.2 1.2} {1.0 1.0 1.0 1.0} 0 3] 0.7 1e-12
-check::near "network peak below the virtual ground" [measure::network_peak $network_times \
-    {1.2 1.9 1.3 1.2} {1.2 0.3 1.1 1.2} {1.2 1.2 1.2 1.2} {1.2 1.2 1.2 1.2} 0 3] 0.9 1e-12
-check::fails "network peak of unequal lengths fails" {measure::network_peak {0 1 2} \
-    {1 2 1} {1 0 1} {1 1} {1 1 1} 0 2}
-check::fails "network peak of a garbled sample fails" {measure::network_peak {0 1 2} \
-    {1 x 1} {1 0 1} {1 1 1} {1 1 1} 0 2}
+check::near "network peak on the p side" [measure::network_peak [network_record $network_times \
+    {1.2 1.9 1.3 1.2} {1.2 0.8 1.1 1.2} {1.0 1.0 1.0 1.0} {1.2 1.2 1.2 1.2}] 2 0 3] 0.7 1e-12
+check::near "network peak on the n side" [measure::network_peak [network_record $network_times \
+    {1.2 0.8 1.1 1.2} {1.2 1.9 1.3 1.2} {1.2 1.2 1.2 1.2} {1.0 1.0 1.0 1.0}] 2 0 3] 0.7 1e-12
+check::near "network peak below the virtual ground" [measure::network_peak [network_record $network_times \
+    {1.2 1.9 1.3 1.2} {1.2 0.3 1.1 1.2} {1.2 1.2 1.2 1.2} {1.2 1.2 1.2 1.2}] 2 0 3] 0.9 1e-12
+check::fails "network peak of unequal lengths fails" {measure::network_peak [network_record {0 1 2} \
+    {1 2 1} {1 0 1} {1 1} {1 1 1}] 2 0 2}
+check::fails "network peak of a garbled sample fails" {measure::network_peak [network_record {0 1 2} \
+    {1 x 1} {1 0 1} {1 1 1} {1 1 1}] 2 0 2}
+check::fails "network peak of a missing stage fails" {measure::network_peak [network_record {0 1 2} \
+    {1 2 1} {1 0 1} {1 1 1} {1 1 1}] 3 0 2}
 
 puts "  crossings"
 lassign [sample_tones {1.0 1000.0 0.0} 2.1e-3] times values
