@@ -261,6 +261,12 @@ Every CI run below was made on a clean clone with an empty HOME on this kind of 
      - 62.0 min
      - 316.5 CPU min (18,867 s user, 121 s system)
      - SIGNOFF PASS for celda and celda_int1; one psrr run more, at ff, 85 °C, 3.0 V (own row psrr_10k_ff_hot_3v0), and int2's and int3's input resistors scaled
+   * - 7fd11aa, 2026-12-24
+     - 8
+     - nothing else running
+     - 44.6 min
+     - 306.6 CPU min (18,271 s user, 122 s system)
+     - SIGNOFF PASS for celda and celda_int1; every figure as on 06a5014 (the posts share one network measurement)
 The two-core run is not a two-core machine, whose cache and memory may differ. A whole-loop run costs about 1.45 times as much with eight runs at once as with two (Second pass, above), so on an idle machine a two-core run should need less CPU in all than an eight-core run.
 
 The run on commit 4ae1464 is within the plan's 30 minutes on eight cores and 200 CPU minutes. No two-core run was made on it. Since a whole-loop run costs less CPU with two runs at a time than with eight, its 160 CPU minutes should fit two cores in about 80 minutes of wall time, against the 120-minute limit. A larger maximum step on every whole-loop run, now that the starts agree with themselves, was not tried in this step.

@@ -14,7 +14,7 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rppd and cap_cmim
 
 ## Results
 
-The figures below come from the CI run on commit 06a5014 (2026-12-24, a clean clone with an empty HOME, eight cores with four other ngspice runs beside it for its first hour), which took 62.0 minutes of wall time and 316.5 CPU minutes and ended SIGNOFF PASS for both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+The figures below come from the CI run on commit 7fd11aa (started 2026-12-24, a clean clone with an empty HOME, eight cores with nothing else running), which took 44.6 minutes of wall time and 306.6 CPU minutes and ended SIGNOFF PASS for both configurations. Every figure equals that of the CI run on commit 06a5014, which the datasheet names. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Testbench |
 |---|---|---|---|---|---|---|---|
